@@ -1,0 +1,1 @@
+"""Sizing, drawing and mismatch analysis of a SKY130 bias tree."""

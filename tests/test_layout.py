@@ -1,0 +1,72 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from aqueduct import layout, lef, netlist
+from aqueduct.blocks import MirrorArray
+from aqueduct.devices import Mosfet
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "tests/cases/devices/devices.toml"
+CELLS = {
+    "nfet_two_fingers": lambda: layout.nfet_cell(layout.Nfet(w=2.0, l=0.5, fingers=2), "nfet_two_fingers"),
+    "nfet_three_fingers": lambda: layout.nfet_cell(layout.Nfet(w=4.5, l=2.0, fingers=3), "nfet_three_fingers"),
+    "mirror_stack": lambda: layout.stack_cell(layout.Stack(1.17, 4.0, 0.5), "mirror_stack"),
+    "nfet_wrong_width": lambda: layout.nfet_cell(layout.Nfet(w=2.0, l=0.5, fingers=2), "nfet_wrong_width"),
+}
+
+
+def block() -> MirrorArray:
+    return MirrorArray(
+        segment=Mosfet("unit", "nfet_01v8_lvt", 1.17, 12.4),
+        segments=2,
+        cascode=Mosfet("cascode", "nfet_01v8_lvt", 1.17, 0.5),
+    )
+
+
+def extract(cell: str) -> subprocess.CompletedProcess:
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    CELLS[cell]().write_gds(ROOT / "build" / "test_devices" / "gds" / f"{cell}.gds")
+    return subprocess.run(["signoff", "extract", CONFIG, cell], cwd=ROOT, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("cell", ["nfet_two_fingers", "nfet_three_fingers", "mirror_stack"])
+def test_generator_matches_its_netlist(cell):
+    result = extract(cell)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert f"wrote build/extracted/{cell}.spice" in result.stdout
+
+
+def test_wrong_width_does_not_match():
+    result = extract("nfet_wrong_width")
+    assert result.returncode != 0
+    assert "FAIL" in result.stdout
+
+
+def test_every_unit_is_centred():
+    top, bottom = layout.mirror_pattern(8)
+    centre = (len(top) - 1) / 2
+    for label in top:
+        columns = [top.index(label), bottom.index(label)]
+        assert sum(columns) / 2 == centre
+    assert sorted(top) == sorted(bottom)
+
+
+def test_netlist_repeats_instances():
+    text = netlist.mirror_array(block())
+    devices = [line for line in text.splitlines() if line.startswith("X")]
+    assert len(devices) == 9 * 2 * 2
+    assert all(" m=" not in line for line in devices)
+    assert text.splitlines()[0] == ".subckt mirror_array IREF NCAS " + " ".join(f"OUT{k}" for k in range(1, 9)) + " VSS"
+
+
+def test_lef_has_every_port():
+    drawing = layout.draw_mirror_array(block())
+    text = lef.write(drawing)
+    for port in block().ports:
+        assert f"PIN {port}\n" in text
+    assert f"SIZE {drawing.width:.3f} BY {drawing.height:.3f} ;" in text
+    assert "USE GROUND" in text
