@@ -1,0 +1,14 @@
+import pytest
+
+from aqueduct.pdk import Kit
+from aqueduct.sizing import size_mirror_array
+
+
+@pytest.fixture(scope="session")
+def kit():
+    return Kit.load()
+
+
+@pytest.fixture(scope="session")
+def sized_array(kit):
+    return size_mirror_array(kit)

@@ -1,0 +1,146 @@
+import json
+import math
+
+import pytest
+
+from aqueduct.sizing import (
+    DEVICE,
+    HEADROOM_V,
+    MIN_SEGMENT_W,
+    SizingError,
+    compliance_margins,
+    meets_headroom,
+    pelgrom_pair_sigma_pct,
+    pick_smallest,
+    size_mirror_array,
+    worst,
+)
+
+
+@pytest.fixture(scope="module")
+def array(sized_array):
+    return sized_array
+
+
+# Pelgrom
+
+def test_pelgrom_hand_value():
+    # sqrt(2) * 9 * 5.456e-3 / sqrt(2.34 * 12.4) = 0.069445 / 5.38665 = 1.2892 %
+    assert pelgrom_pair_sigma_pct(9.0, 5.456e-3, 2.34, 12.4) == pytest.approx(1.290, abs=1e-3)
+
+
+def test_pelgrom_rejects_empty_device():
+    with pytest.raises(ValueError):
+        pelgrom_pair_sigma_pct(9.0, 5.456e-3, 0.0, 12.4)
+
+
+# compliance decision
+
+def test_unit_margin_just_under_rule():
+    margins = compliance_margins(0.1501, 0.05)
+    assert margins["unit"] == pytest.approx(0.0499)
+    assert not meets_headroom(margins)
+
+
+def test_unit_margin_just_over_rule():
+    margins = compliance_margins(0.1499, 0.05)
+    assert margins["unit"] == pytest.approx(0.0501)
+    assert meets_headroom(margins)
+
+
+def test_cascode_margin_just_under_rule():
+    margins = compliance_margins(0.10, 0.0701)
+    assert margins["cascode"] == pytest.approx(0.0499)
+    assert not meets_headroom(margins)
+
+
+def test_cascode_margin_just_over_rule():
+    margins = compliance_margins(0.10, 0.0699)
+    assert margins["cascode"] == pytest.approx(0.0501)
+    assert meets_headroom(margins)
+
+
+def test_margin_on_the_rule_passes():
+    assert meets_headroom({"unit": HEADROOM_V})
+
+
+# worst and least picks
+
+@pytest.mark.parametrize("values", [{"unit": 0.06, "cascode": 0.08}, {"cascode": 0.08, "unit": 0.06}])
+def test_worst_both_orders(values):
+    assert worst(values, "min") == ("unit", 0.06)
+    assert worst(values, "max") == ("cascode", 0.08)
+
+
+def test_worst_rejects_bad_input():
+    with pytest.raises(ValueError):
+        worst({})
+    with pytest.raises(ValueError):
+        worst({"unit": 0.06}, key="median")
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_pick_smallest_area_both_orders(reverse):
+    rows = [{"area": 40.0, "l": 10.0}, {"area": 30.0, "l": 12.0}]
+    assert pick_smallest(rows[::-1] if reverse else rows)["l"] == 12.0
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_near_tie_goes_to_shorter_device(reverse):
+    rows = [{"area": 30.0, "l": 12.0}, {"area": 29.8, "l": 13.0}]
+    assert pick_smallest(rows[::-1] if reverse else rows)["l"] == 12.0
+
+
+def test_pick_smallest_rejects_empty():
+    with pytest.raises(ValueError):
+        pick_smallest([])
+
+
+# refusals before any run
+
+def test_target_looser_than_limit_fails(kit):
+    with pytest.raises(SizingError, match="looser"):
+        size_mirror_array(kit, target_pct=2.5, limit_pct=2.0)
+
+
+def test_cascode_outside_bin_fails(kit):
+    with pytest.raises(SizingError, match="outside the kit"):
+        size_mirror_array(kit, cascode_l=25.0)
+
+
+# sizing with ngspice
+
+def test_sized_unit_meets_target_and_compliance(array):
+    predicted = array.predicted
+    assert predicted["sigma_pct"] <= predicted["target_pct"] == 1.3
+    assert predicted["limit_pct"] == 2.0
+    assert predicted["compliance_margin_v"] >= HEADROOM_V
+    assert predicted["unit_margin_v"] >= HEADROOM_V
+    assert predicted["cascode_margin_v"] >= HEADROOM_V
+    assert predicted["compliance_margin_v"] == min(predicted["unit_margin_v"], predicted["cascode_margin_v"])
+    assert predicted["compliance_corner"] == "sf, -40 C, 1.08 V, load node 0.32 V"
+    assert predicted["candidates_run"] > 0
+
+
+def test_recorded_sigma_matches_hand_calculation(kit, array):
+    predicted = array.predicted
+    unit_w = array.segment.w * array.segments
+    by_hand = math.sqrt(2) * predicted["gm_id"] * kit.mismatch[DEVICE] / math.sqrt(unit_w * array.segment.l) * 100
+    assert predicted["sigma_pct"] == pytest.approx(by_hand, rel=1e-9)
+
+
+def test_sized_devices_are_drawable(kit, array):
+    assert array.segment.name == "unit" and array.segment.kind == DEVICE
+    assert array.cascode.name == "cascode" and array.cascode.kind == DEVICE
+    assert (array.cascode.w, array.cascode.l) == (array.segment.w, 0.5)
+    assert array.segments == 2 and array.outputs == 8
+    assert array.segment.w >= MIN_SEGMENT_W
+    assert array.segment.w * 100 == pytest.approx(round(array.segment.w * 100), abs=1e-9)
+    kit.check_size(DEVICE, array.segment.w, array.segment.l)
+    kit.check_size(DEVICE, array.cascode.w, array.cascode.l)
+    json.dumps(array.to_dict())
+
+
+def test_impossible_target_fails(kit):
+    with pytest.raises(SizingError, match="no output unit"):
+        size_mirror_array(kit, target_pct=0.3)

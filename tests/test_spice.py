@@ -1,0 +1,149 @@
+import pytest
+
+from aqueduct import spice
+from aqueduct.pdk import Kit
+from aqueduct.spice import SpiceError
+
+
+def divider(extra_control: str = "") -> str:
+    return "\n".join(
+        [
+            "* divider",
+            "v1 top 0 1.2",
+            "r1 top mid 1k",
+            "r2 mid 0 2k",
+            ".control",
+            "op",
+            "let mid_v = v(mid)",
+            "print mid_v",
+            extra_control,
+            ".endc",
+            ".end",
+        ]
+    )
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return Kit.load()
+
+
+# ngspice runs
+
+def test_divider_figure(tmp_path):
+    figures = spice.run(divider(), workdir=tmp_path, expect=["mid_v"])
+    assert figures == {"mid_v": [pytest.approx(0.8, rel=1e-9)]}
+    assert "set num_threads=1" in (tmp_path / ".spiceinit").read_text()
+    assert (tmp_path / spice.DECK_NAME).is_file()
+    assert "mid_v" in (tmp_path / spice.STDOUT_NAME).read_text()
+
+
+def test_repeated_figure_keeps_order():
+    deck = divider("let mid_v = v(top)\nprint mid_v")
+    assert spice.run(deck)["mid_v"] == [pytest.approx(0.8), pytest.approx(1.2)]
+
+
+def test_garbled_figure_fails(tmp_path):
+    with pytest.raises(SpiceError, match="does not parse"):
+        spice.run(divider('echo "mid_v = 0.8V"'), workdir=tmp_path)
+
+
+def test_empty_figure_fails(tmp_path):
+    with pytest.raises(SpiceError, match="does not parse"):
+        spice.run(divider('echo "gain ="'), workdir=tmp_path)
+
+
+def test_missing_vector_fails(tmp_path):
+    with pytest.raises(SpiceError, match="not available"):
+        spice.run(divider("print nothere"), workdir=tmp_path)
+
+
+def test_missing_expected_name_fails(tmp_path):
+    with pytest.raises(SpiceError, match="gain"):
+        spice.run(divider(), workdir=tmp_path, expect=["mid_v", "gain"])
+
+
+def test_size_outside_bin_fails(kit, tmp_path):
+    deck = "\n".join(
+        [
+            "* outside a bin",
+            spice.library_line(kit, "tt"),
+            "ib 0 gate 1u",
+            "xm1 gate gate 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=25",
+            ".control",
+            "op",
+            "let vgs = v(gate)",
+            "print vgs",
+            ".endc",
+            ".end",
+        ]
+    )
+    with pytest.raises(SpiceError, match="valid modelname"):
+        spice.run(deck, workdir=tmp_path, expect=["vgs"])
+
+
+def test_no_convergence_fails(tmp_path):
+    deck = "\n".join(
+        [
+            "* no dc solution",
+            "b1 0 node i=1+v(node)*v(node)",
+            "r1 node 0 1",
+            ".control",
+            "op",
+            "let vn = v(node)",
+            "print vn",
+            ".endc",
+            ".end",
+        ]
+    )
+    with pytest.raises(SpiceError):
+        spice.run(deck, workdir=tmp_path)
+
+
+def test_floating_node_fails(tmp_path):
+    deck = "\n".join(
+        [
+            "* floating node",
+            "v1 top 0 1",
+            "r1 top mid 1k",
+            "c1 mid float 1p",
+            "r2 float other 1k",
+            ".control",
+            "op",
+            "let mid_v = v(mid)",
+            "print mid_v",
+            ".endc",
+            ".end",
+        ]
+    )
+    with pytest.raises(SpiceError, match="singular matrix"):
+        spice.run(deck, workdir=tmp_path)
+
+
+def test_ngspice_missing_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SpiceError, match="not found"):
+        spice.run(divider())
+
+
+# parsing and helpers
+
+def test_parse_figures():
+    text = "Circuit: * x\nDoing analysis at TEMP = 27.000000 and TNOM = 27.000000\na = 1.5e-03\nb = -2\na = .25\n"
+    assert spice.parse_figures(text) == {"a": [1.5e-3, 0.25], "b": [-2.0]}
+
+
+@pytest.mark.parametrize("line", ["a = nan", "a = 1_000", "a = 1.2.3", "a = ", "a = 0.8 V"])
+def test_parse_figures_rejects(line):
+    with pytest.raises(SpiceError):
+        spice.parse_figures(line)
+
+
+def test_error_lines_allow():
+    text = "Fatal error: w perturbed\nsens done\n"
+    assert spice.error_lines(text) == ["Fatal error: w perturbed"]
+    assert spice.error_lines(text, allow=["perturbed"]) == []
+
+
+def test_library_line(kit):
+    assert spice.library_line(kit, "tt_mm") == f'.lib "{kit.library}" tt_mm'
