@@ -198,13 +198,17 @@ class Nfet:
             gates.append(x)
             x += self.l + inner
         length = gates[-1] + self.l + strip
-        diff_y0 = POLY_CONTACT_TO_DIFF + CONTACT + POLY_ENCLOSE_CONTACT + 0.4
-        diff_y1 = diff_y0 + finger_w
+        bar_space = 0.12
+        comb_space = 0.6
+        bottom = 0.0
+        bar_y0 = bottom + comb_space
+        bar_y1 = snap(bar_y0 + CONTACT + 2 * POLY_ENCLOSE_CONTACT)
+        diff_y0 = snap(bar_y1 + bar_space)
+        diff_y1 = snap(diff_y0 + finger_w)
         drawing.add("diff", 0, diff_y0, length, diff_y1)
 
         # gates, strapped by a poly bar below the diffusion
-        bar_y1 = diff_y0 - 0.12
-        bar_y0 = bar_y1 - CONTACT - 2 * POLY_ENCLOSE_CONTACT
+
         for g in gates:
             drawing.add("poly", g, bar_y0, g + self.l, diff_y1 + POLY_ENDCAP)
         drawing.add("poly", gates[0], bar_y0, gates[-1] + self.l, bar_y1)
@@ -217,14 +221,12 @@ class Nfet:
         drawing.add("npc", pads[0] - NPC_ENCLOSE_CONTACT, contact_y - NPC_ENCLOSE_CONTACT,
                     pads[-1] + CONTACT + NPC_ENCLOSE_CONTACT, contact_y + CONTACT + NPC_ENCLOSE_CONTACT)
         drawing.add("li1", pads[0] - LI_ENCLOSE_CONTACT, contact_y, pads[-1] + CONTACT + LI_ENCLOSE_CONTACT, contact_y + CONTACT, gate)
-        gate_pad = (pads[0], contact_y)
 
         # source and drain columns, each with li1 and an mcon to met1
         columns = [0.0] + [g + self.l for g in gates]
         edges = contact_row(finger_w, DIFF_ENCLOSE_CONTACT)
         column_nets = []
         for k, x0 in enumerate(columns):
-            width = strip if k in (0, len(columns) - 1) else inner
             cx = x0 + (CONTACT_TO_GATE if k > 0 else DIFF_ENCLOSE_CONTACT)
             net = source if k % 2 == 0 else drain
             for edge in edges:
@@ -234,7 +236,6 @@ class Nfet:
 
         # met1 combs: sources above, drains below the gate strap
         top = diff_y1 + 0.5
-        bottom = bar_y0 - 0.6
         for cx, net in column_nets:
             mcon_y = diff_y0 + finger_w / 2 - MCON / 2
             mcon_on(drawing, cx, mcon_y, net)
@@ -247,15 +248,13 @@ class Nfet:
         drawing.add("met1", sources[0] - 0.03, top, sources[-1] + MCON + 0.03, top + WIRE, source)
         drawing.add("met1", drains[0] - 0.03, bottom, drains[-1] + MCON + 0.03, bottom + WIRE, drain)
 
-        gx, gy = gate_pad
-
         # implants
         drawing.add("nsdm", -IMPLANT_ENCLOSE, diff_y0 - IMPLANT_ENCLOSE, length + IMPLANT_ENCLOSE, diff_y1 + IMPLANT_ENCLOSE)
         drawing.add("lvtn", gates[0] - LVT_ENCLOSE_GATE, diff_y0 - LVT_ENCLOSE_GATE, gates[-1] + self.l + LVT_ENCLOSE_GATE, diff_y1 + LVT_ENCLOSE_GATE)
 
         drawing.width = snap(length)
         drawing.height = snap(top + WIRE)
-        drawing.pins.append(Pin(gate, "li1", gx - LI_ENCLOSE_CONTACT, gy, gx + CONTACT + LI_ENCLOSE_CONTACT, gy + CONTACT))
+        drawing.pins.append(Pin(gate, "li1", pads[0] - LI_ENCLOSE_CONTACT, contact_y, pads[0] + CONTACT + LI_ENCLOSE_CONTACT, contact_y + CONTACT))
         drawing.pins.append(Pin(source, "met1", sources[0] - 0.03, top, sources[-1] + MCON + 0.03, top + WIRE))
         drawing.pins.append(Pin(drain, "met1", drains[0] - 0.03, bottom, drains[-1] + MCON + 0.03, bottom + WIRE))
         return drawing
@@ -303,18 +302,29 @@ def guard_ring(drawing: Drawing, x0: float, y0: float, x1: float, y1: float, net
 
 
 def ringed(inner: Drawing, name: str, space: float = 0.6, net: str = "VSS") -> Drawing:
-    """`inner` inside a guard ring, with the ring labelled as `net` on met1."""
+    """`inner` inside a guard ring, with the ring labelled as `net` on met1.
+
+    The cell's outline includes the ring's p+ implant, so that the LEF's size
+    covers every drawn shape.
+    """
     drawing = Drawing(name)
-    origin = space + RING
+    edge = IMPLANT_ENCLOSE
+    origin = ring_offset(space)
     drawing.place(inner, origin, origin)
     drawing.pins.extend(Pin(p.name, p.layer, p.x0 + origin, p.y0 + origin, p.x1 + origin, p.y1 + origin, p.use) for p in inner.pins)
-    guard_ring(drawing, RING, RING, origin + inner.width + space, origin + inner.height + space, net)
+    guard_ring(drawing, edge + RING, edge + RING, origin + inner.width + space, origin + inner.height + space, net)
     drawing.width = snap(2 * origin + inner.width)
     drawing.height = snap(2 * origin + inner.height)
-    for x0, y0, x1, y1 in ((0, 0, drawing.width, RING), (0, drawing.height - RING, drawing.width, drawing.height),
-                           (0, RING, RING, drawing.height - RING), (drawing.width - RING, RING, drawing.width, drawing.height - RING)):
+    far_x, far_y = drawing.width - edge, drawing.height - edge
+    for x0, y0, x1, y1 in ((edge, edge, far_x, edge + RING), (edge, far_y - RING, far_x, far_y),
+                           (edge, edge + RING, edge + RING, far_y - RING), (far_x - RING, edge + RING, far_x, far_y - RING)):
         drawing.pins.append(Pin(net, "met1", x0, y0, x1, y1, "GROUND"))
     return drawing
+
+
+def ring_offset(space: float) -> float:
+    """Where `ringed` places the inner drawing's origin."""
+    return snap(IMPLANT_ENCLOSE + RING + space)
 
 
 @dataclass
@@ -497,7 +507,7 @@ def draw_mirror_array(block: MirrorArray) -> Drawing:
     for label, xs in spans.items():
         net = net_of(label)
         left = spine_vg if label == "R" else min(xs)
-        inner.add("met2", left - MET_ENCLOSE_VIA_SIDE, track_y[label] - WIRE / 2, inner_width + space + RING, track_y[label] + WIRE / 2, net)
+        inner.add("met2", left - MET_ENCLOSE_VIA_SIDE, track_y[label] - WIRE / 2, inner_width + ring_offset(space), track_y[label] + WIRE / 2, net)
 
     # implants over every device
     inner.add("nsdm", column_x(0) - IMPLANT_ENCLOSE, -IMPLANT_ENCLOSE, column_x(columns - 1) + seg.w + IMPLANT_ENCLOSE, inner_height + IMPLANT_ENCLOSE)
@@ -505,7 +515,7 @@ def draw_mirror_array(block: MirrorArray) -> Drawing:
               column_x(columns - 1) + stack.width, inner_height + LVT_ENCLOSE_GATE)
 
     drawing = ringed(inner, "mirror_array", space=space)
-    offset = space + RING
+    offset = ring_offset(space)
 
     # pins: outputs and reference on the right edge, cascode gate on the left, all met2
     for label in channel_tracks:

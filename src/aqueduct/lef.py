@@ -1,4 +1,4 @@
-from .layout import Drawing, RING
+from .layout import IMPLANT_ENCLOSE, RING, Drawing
 
 METALS = ("li1", "met1", "met2", "met3")
 PIN_CLEARANCE = 0.2
@@ -18,7 +18,9 @@ def obstructions(drawing: Drawing) -> list[tuple[str, tuple[float, float, float,
         x0, y0 = min(r.x0 for r in shapes), min(r.y0 for r in shapes)
         x1, y1 = max(r.x1 for r in shapes), max(r.y1 for r in shapes)
         if metal == "met1":
-            x0, y0, x1, y1 = RING, RING, drawing.width - RING, drawing.height - RING
+            # inside the guard ring, whose met1 is the VSS pin
+            inset = IMPLANT_ENCLOSE + RING
+            x0, y0, x1, y1 = inset, inset, drawing.width - inset, drawing.height - inset
         for pin in drawing.pins:
             if pin.layer != metal or pin.use != "SIGNAL":
                 continue
@@ -33,6 +35,7 @@ def obstructions(drawing: Drawing) -> list[tuple[str, tuple[float, float, float,
 def write(drawing: Drawing, directions: dict[str, str] | None = None) -> str:
     directions = directions or {}
     lines = [
+        f"# {drawing.name}, written by aqueduct build from the sized block; not edited by hand",
         "VERSION 5.8 ;",
         'BUSBITCHARS "[]" ;',
         'DIVIDERCHAR "/" ;',

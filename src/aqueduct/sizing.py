@@ -346,7 +346,7 @@ def size_mirror_array(
         if not pending:
             break
 
-    # a length left open after the last round keeps its smallest verified pass
+    # a length left open after the last round keeps its smallest simulated pass
     for length in pending:
         passing = sorted(s for (s, l) in bench.points if l == length and judge.passes((s, l)))
         if passing:
