@@ -168,22 +168,16 @@ class UnitBench:
         lines += [".control", "op"]
         expect = []
         for index in range(len(candidates)):
-            names = [f"u{index}_i"]
-            lines.append(f"let u{index}_i = -i(vd{index})")
-            for segment in range(self.segments):
-                vector = f"@m.xu{index}s{segment}.m{model}"
-                for quantity in ("gm", "id", "vdsat"):
-                    name = f"u{index}s{segment}_{quantity}"
-                    lines.append(f"let {name} = {vector}[{quantity}]")
-                    names.append(name)
-            names.append(f"c{index}_i")
-            lines.append(f"let c{index}_i = -i(vcd{index})")
-            for segment in range(self.segments):
-                vector = f"@m.xc{index}s{segment}.m{model}"
-                for quantity in ("gm", "id", "vdsat"):
-                    name = f"c{index}s{segment}_{quantity}"
-                    lines.append(f"let {name} = {vector}[{quantity}]")
-                    names.append(name)
+            names = []
+            for prefix, source in (("u", "vd"), ("c", "vcd")):
+                names.append(f"{prefix}{index}_i")
+                lines.append(f"let {prefix}{index}_i = -i({source}{index})")
+                for segment in range(self.segments):
+                    vector = f"@m.x{prefix}{index}s{segment}.m{model}"
+                    for quantity in ("gm", "id", "vdsat"):
+                        name = f"{prefix}{index}s{segment}_{quantity}"
+                        lines.append(f"let {name} = {vector}[{quantity}]")
+                        names.append(name)
             lines.append("print " + " ".join(names))
             expect += names
         lines += [".endc", ".end"]
