@@ -59,7 +59,9 @@ The prediction was compared with a second simulation in ``tests/test_mirror_chec
 copies of the drawn netlist under the kit's ``tt_mm`` section (seed 7, one operating point) gave a pooled
 sigma of 1.308 % between two outputs, 2.3 % above the prediction, with a mean output of 0.997 uA. At sf,
 -40 C and 1.08 V, with the unit drains at 0.2 V, an output held at 0.32 V carried 0.9964 of its current at
-1.08 V. These figures are from a run of that test's decks on the sized unit above.
+1.08 V. These figures are from a run of that test's decks on the sized unit above. The same test runs the
+netlist that the sign-off command extracts from the drawn cell at sf, -40 C with the outputs held between
+0.32 V and 1.08 V, and requires every output current within 0.2 % of the schematic's.
 
 Layout
 ------

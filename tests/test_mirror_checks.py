@@ -1,7 +1,14 @@
+import shutil
+import subprocess
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from aqueduct import netlist, spice
+from aqueduct.blocks import MirrorArray
+
+ROOT = Path(__file__).resolve().parents[1]
 
 MODEL = "sky130_fd_pr__nfet_01v8_lvt"
 COPIES = 25
@@ -9,7 +16,7 @@ SEED = 7
 
 
 def mirror_deck(kit, block, *, section: str, temp: float, copies: int, drain_v: float, outputs: list[float],
-                seed: int | None = None) -> tuple[str, list[str]]:
+                seed: int | None = None, subcircuit: str | None = None) -> tuple[str, list[str]]:
     """Copies of the drawn mirror array, each with its own reference and cascode bias.
 
     The cascode bias comes from a diode-connected replica of the cascode
@@ -18,7 +25,7 @@ def mirror_deck(kit, block, *, section: str, temp: float, copies: int, drain_v: 
     lines = [f"* mirror array at {section} {temp:g} C", spice.library_line(kit, section), f".temp {temp:g}"]
     if seed is not None:
         lines.append(f".option seed={seed}")
-    lines.append(netlist.mirror_array(block))
+    lines.append(subcircuit or netlist.mirror_array(block))
     names = []
     for copy in range(copies):
         lines.append(f"ir{copy} 0 ref{copy} {block.iref_ua:g}u")
@@ -78,3 +85,24 @@ def test_load_node_is_inside_compliance(kit, sized_array):
     assert sized_array.predicted["compliance_margin_v"] > 0
     assert table[1] / table[0] >= 0.99
     assert table[2] / table[0] < 0.5
+
+
+def test_extracted_array_carries_the_schematic_currents(kit):
+    # the drawn array from `make views`, extracted by the sign-off command's
+    # Magic run, at the compliance corner with every output at another voltage
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    block = MirrorArray.load(ROOT / "build" / "mirror_array.json")
+    result = subprocess.run(["signoff", "extract", "signoff/bias_tree.toml", "mirror_array"], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    extracted = (ROOT / "build" / "extracted" / "mirror_array.spice").read_text()
+    outputs = [0.32, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.08]
+    tables = []
+    for subcircuit in (None, extracted):
+        deck, names = mirror_deck(kit, block, section="sf", temp=-40, copies=1, drain_v=0.2, outputs=outputs,
+                                  subcircuit=subcircuit)
+        tables.append(currents(spice.run(deck, expect=names), 1, block.outputs)[0])
+    schematic, drawn = tables
+    assert schematic.min() > 0.98e-6 * block.iref_ua
+    assert np.abs(drawn / schematic - 1).max() < 0.002
