@@ -145,8 +145,8 @@ Findings
      - ``aqueduct.pdk`` reads the bins from the model files, and the sizer refuses any size outside
        them (AqueductBias architecture, section Start-up).
      - ``tests/test_pdk.py`` (a length just inside and just outside each bin edge of nfet_01v8_lvt,
-       pfet_01v8_lvt and nfet_03v3_nvt, read from the model files, with ngspice runs on both sides of
-       the native device's edge). Partly covered for the sizer, which refuses sizes outside the bins
+       pfet_01v8_lvt and nfet_03v3_nvt, read from the model files, with ngspice runs inside the native
+       device's bins and 2 nm past its last edge). Partly covered for the sizer, which refuses sizes outside the bins
        through the kit reader. The core sizer follows in step 2.
    * - R13
      - The cascode alone at the output of the stand-in output stage gave 4.9 %/V at 1 MHz and 48 %/V at

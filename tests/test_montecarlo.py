@@ -2,18 +2,12 @@ import numpy as np
 import pytest
 
 from aqueduct import spice
-from aqueduct.pdk import Kit
 
 DEVICE = "nfet_01v8_lvt"
 MODEL = "sky130_fd_pr__" + DEVICE
 W, L = 5.0, 1.0
 SAMPLES = 200
 SEED = 1
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return Kit.load()
 
 
 def mc_deck(kit, *, seed: int, copies: int, parallel: bool) -> tuple[str, list[str]]:

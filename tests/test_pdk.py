@@ -1,11 +1,12 @@
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from aqueduct import spice
 from aqueduct.pdk import DEVICES, Kit, KitError
+from aqueduct.spice import SpiceError
 
 SMALL_KIT = Path(__file__).parent / "cases" / "pdk"
 COMBINED = Path("libs.tech", "combined")
@@ -18,11 +19,6 @@ EDGES = {
     "pfet_01v8_lvt": (0.35, 1.0, 20.2),
     "nfet_03v3_nvt": (0.5, 0.6, 0.908),
 }
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return Kit.load()
 
 
 @pytest.fixture(scope="module")
@@ -215,35 +211,34 @@ def test_pelgrom_sigma_refuses_bad_input(kit, device, w, l):
 
 # agreement with ngspice
 
-def start_ngspice(folder, library, device, w, l):
-    folder.mkdir()
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    (folder / "edge.sp").write_text(
-        f"* bin edge of {device}\n"
-        f".lib {library} tt\n"
-        f"Xdut d g 0 0 sky130_fd_pr__{device} w={w} l={l}\n"
-        "Vd d 0 0.5\nVg g 0 0.5\n"
-        ".control\nop\nprint i(Vd)\n.endc\n.end\n"
-    )
-    return subprocess.Popen(["ngspice", "-b", "edge.sp"], cwd=folder, text=True,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+def edge_deck(kit, device, w, l):
+    return "\n".join([
+        f"* bin edge of {device}",
+        spice.library_line(kit, "tt"),
+        f"xdut d g 0 0 sky130_fd_pr__{device} w={w} l={l}",
+        "vd d 0 0.5",
+        "vg g 0 0.5",
+        ".control",
+        "op",
+        "let id = -i(vd)",
+        "print id",
+        ".endc",
+        ".end",
+    ])
 
 
-def test_ngspice_agrees_on_native_length_edges(kit, tmp_path):
+def test_ngspice_takes_every_size_the_kit_reader_takes(kit):
+    # ngspice, as the project's runner sets it up, still takes a native device
+    # up to about 0.1 % past its last lmax, so the reader is the stricter of the
+    # two at the edge itself and both refuse a size 2 nm further out
     device = "nfet_03v3_nvt"
     low, _, high = EDGES[device]
-    cases = [(low, True), (high - STEP, True), (high, False)]
-    runs = [start_ngspice(tmp_path / f"run{k}", kit.library, device, 5, l) for k, (l, _) in enumerate(cases)]
-
-    for (l, inside), run in zip(cases, runs):
-        output, _ = run.communicate()
-        if inside:
-            assert run.returncode == 0, output
-            current = re.search(r"^i\(vd\)\s*=\s*(\S+)", output, re.M | re.I)
-            assert current and abs(float(current[1])) > 0, output
-            kit.bin_for(device, 5, l)
-        else:
-            assert run.returncode != 0, output
-            assert "could not find a valid modelname" in output
-            with pytest.raises(KitError):
-                kit.bin_for(device, 5, l)
+    for l in (low, high - STEP):
+        kit.bin_for(device, 5, l)
+        assert spice.run(edge_deck(kit, device, 5, l), expect=["id"])["id"][0] > 0
+    with pytest.raises(KitError):
+        kit.bin_for(device, 5, high)
+    with pytest.raises(KitError):
+        kit.bin_for(device, 5, high + 2 * STEP)
+    with pytest.raises(SpiceError, match="valid modelname"):
+        spice.run(edge_deck(kit, device, 5, high + 2 * STEP), expect=["id"])

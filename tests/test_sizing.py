@@ -36,28 +36,16 @@ def test_pelgrom_rejects_empty_device():
 
 # compliance decision
 
-def test_unit_margin_just_under_rule():
-    margins = compliance_margins(0.1501, 0.05)
-    assert margins["unit"] == pytest.approx(0.0499)
-    assert not meets_headroom(margins)
-
-
-def test_unit_margin_just_over_rule():
-    margins = compliance_margins(0.1499, 0.05)
-    assert margins["unit"] == pytest.approx(0.0501)
-    assert meets_headroom(margins)
-
-
-def test_cascode_margin_just_under_rule():
-    margins = compliance_margins(0.10, 0.0701)
-    assert margins["cascode"] == pytest.approx(0.0499)
-    assert not meets_headroom(margins)
-
-
-def test_cascode_margin_just_over_rule():
-    margins = compliance_margins(0.10, 0.0699)
-    assert margins["cascode"] == pytest.approx(0.0501)
-    assert meets_headroom(margins)
+@pytest.mark.parametrize("vdsat_unit, vdsat_cascode, device, margin, passes", [
+    (0.1501, 0.05, "unit", 0.0499, False),
+    (0.1499, 0.05, "unit", 0.0501, True),
+    (0.10, 0.0701, "cascode", 0.0499, False),
+    (0.10, 0.0699, "cascode", 0.0501, True),
+])
+def test_margin_around_rule(vdsat_unit, vdsat_cascode, device, margin, passes):
+    margins = compliance_margins(vdsat_unit, vdsat_cascode)
+    assert margins[device] == pytest.approx(margin)
+    assert meets_headroom(margins) is passes
 
 
 def test_margin_on_the_rule_passes():

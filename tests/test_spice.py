@@ -1,7 +1,6 @@
 import pytest
 
 from aqueduct import spice
-from aqueduct.pdk import Kit
 from aqueduct.spice import SpiceError
 
 
@@ -21,11 +20,6 @@ def divider(extra_control: str = "") -> str:
             ".end",
         ]
     )
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return Kit.load()
 
 
 # ngspice runs

@@ -13,8 +13,10 @@ RES_HEAD_CONSTANT = "sw_mm_sky130_fd_pr__res_generic_po_head"
 COMBINED = Path("libs.tech", "combined")
 
 # a size within this fraction of a bin edge counts as on the edge, so that
-# rounding noise in a computed size cannot move it across. ngspice 45 takes
-# a size on lmin or wmin and refuses one on lmax or wmax.
+# rounding noise in a computed size cannot move it across. A size on lmin or
+# wmin is taken and one on lmax or wmax refused, as ngspice 45 does under
+# ngbehavior=hsa; with its default behaviour ngspice takes about 0.1 % more
+# on each side, so this reader is the stricter of the two.
 EDGE_TOLERANCE = 1e-9
 
 
