@@ -2,7 +2,7 @@ import json
 from dataclasses import dataclass, field, asdict
 from pathlib import Path
 
-from .devices import Mosfet
+from .devices import Mosfet, Resistor
 
 
 @dataclass
@@ -62,4 +62,114 @@ class MirrorArray:
 
     @classmethod
     def load(cls, path: Path) -> "MirrorArray":
+        return cls.from_dict(json.loads(Path(path).read_text()))
+
+
+MOSFET_FIELDS = (
+    "nmos", "ncas", "nbias", "pmos", "pcas", "pbias", "pdiode",
+    "array_diode", "leaker", "sense", "sense_cascode", "injector",
+)
+RESISTOR_FIELDS = ("segment", "trim", "rb", "rb_trim", "rp", "rp_trim", "rn", "rn_trim")
+
+
+@dataclass
+class BiasCore:
+    """Cascoded beta multiplier with its cascode biases and sensed start-up.
+
+    M1 is one `nmos`, M2 is `k` instances of it over the resistor chain of
+    `segments` res_xhigh_po segments and the res_generic_nd trim. The M2-side
+    cascode bias carries a copy of that chain, so it tracks the resistor drop.
+    """
+
+    k: int
+    nmos: Mosfet
+    ncas: Mosfet
+    nbias: Mosfet
+    pmos: Mosfet
+    pcas: Mosfet
+    pbias: Mosfet
+    pdiode: Mosfet
+    array_diode: Mosfet
+    array_diodes: int
+    leaker: Mosfet
+    sense: Mosfet
+    sense_cascode: Mosfet
+    injector: Mosfet
+    segment: Resistor
+    segments: int
+    trim: Resistor
+    rb: Resistor
+    rb_trim: Resistor
+    rp: Resistor
+    rp_trim: Resistor
+    rn: Resistor
+    rn_trim: Resistor
+    predicted: dict = field(default_factory=dict)
+
+    ports = ("VDD", "VSS", "PG", "PC", "NCAS")
+
+    def to_dict(self) -> dict:
+        data = {"block": "bias_core", "k": self.k, "segments": self.segments, "array_diodes": self.array_diodes}
+        for name in MOSFET_FIELDS + RESISTOR_FIELDS:
+            data[name] = getattr(self, name).to_dict()
+        data["predicted"] = self.predicted
+        return data
+
+    @classmethod
+    def from_dict(cls, data: dict) -> "BiasCore":
+        if data.get("block") != "bias_core":
+            raise ValueError("not a bias_core record")
+        values = {name: Mosfet(**data[name]) for name in MOSFET_FIELDS}
+        values.update({name: Resistor(**data[name]) for name in RESISTOR_FIELDS})
+        return cls(
+            k=int(data["k"]),
+            segments=int(data["segments"]),
+            array_diodes=int(data["array_diodes"]),
+            predicted=dict(data.get("predicted", {})),
+            **values,
+        )
+
+
+@dataclass
+class BiasTree:
+    """The core, its cascoded PMOS copy and the mirror array."""
+
+    core: BiasCore
+    array: MirrorArray
+    copy: Mosfet
+    copy_cascode: Mosfet
+    predicted: dict = field(default_factory=dict)
+
+    @property
+    def ports(self) -> list[str]:
+        return ["VDD", "VSS"] + [f"OUT{k}" for k in range(1, self.array.outputs + 1)]
+
+    def to_dict(self) -> dict:
+        return {
+            "block": "bias_tree",
+            "core": self.core.to_dict(),
+            "array": self.array.to_dict(),
+            "copy": self.copy.to_dict(),
+            "copy_cascode": self.copy_cascode.to_dict(),
+            "predicted": self.predicted,
+        }
+
+    @classmethod
+    def from_dict(cls, data: dict) -> "BiasTree":
+        if data.get("block") != "bias_tree":
+            raise ValueError("not a bias_tree record")
+        return cls(
+            core=BiasCore.from_dict(data["core"]),
+            array=MirrorArray.from_dict(data["array"]),
+            copy=Mosfet(**data["copy"]),
+            copy_cascode=Mosfet(**data["copy_cascode"]),
+            predicted=dict(data.get("predicted", {})),
+        )
+
+    def save(self, path: Path) -> None:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(self.to_dict(), indent=2) + "\n")
+
+    @classmethod
+    def load(cls, path: Path) -> "BiasTree":
         return cls.from_dict(json.loads(Path(path).read_text()))

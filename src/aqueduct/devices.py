@@ -38,6 +38,9 @@ class Resistor:
     def model(self) -> str:
         return MODEL_PREFIX + self.kind
 
+    def to_dict(self) -> dict:
+        return asdict(self)
+
 
 @dataclass
 class MosCapacitor:
@@ -49,3 +52,4 @@ class MosCapacitor:
     @property
     def model(self) -> str:
         return MODEL_PREFIX + self.kind
+

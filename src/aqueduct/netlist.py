@@ -1,14 +1,24 @@
-from .blocks import MirrorArray
-from .devices import Mosfet
+from .blocks import BiasCore, BiasTree, MirrorArray
+from .devices import Mosfet, Resistor
+
+# the res_xhigh_po card takes its body length as l - 0.0592 um
+XHIGH_LENGTH_OFFSET = 0.0592
 
 
 def instance(name: str, device: Mosfet, drain: str, gate: str, source: str, bulk: str) -> str:
     return f"X{name} {drain} {gate} {source} {bulk} {device.model} w={device.w:g} l={device.l:g}"
 
 
-def mirror_array(block: MirrorArray) -> str:
+def resistor(name: str, device: Resistor, top: str, bottom: str, body: str = "VSS", scale: float = 1.0) -> str:
+    length = device.l
+    if device.kind == "res_xhigh_po" and scale != 1.0:
+        length = XHIGH_LENGTH_OFFSET + (device.l - XHIGH_LENGTH_OFFSET) * scale
+    return f"X{name} {top} {bottom} {body} {device.model} w={device.w:g} l={length:.6g}"
+
+
+def mirror_array(block: MirrorArray, name: str = "mirror_array") -> str:
     """Subcircuit of the mirror array, one line a drawn segment."""
-    lines = [f".subckt mirror_array {' '.join(block.ports)}"]
+    lines = [f".subckt {name} {' '.join(block.ports)}"]
     units = ["R"] + [str(k) for k in range(1, block.outputs + 1)]
     for unit in units:
         drain = "IREF" if unit == "R" else f"OUT{unit}"
@@ -18,5 +28,109 @@ def mirror_array(block: MirrorArray) -> str:
             lines.append(instance(f"u{tag}", block.segment, middle, "IREF", "VSS", "VSS"))
             cascode = Mosfet(block.cascode.name, block.cascode.kind, block.segment.w, block.cascode.l)
             lines.append(instance(f"c{tag}", cascode, drain, "NCAS", middle, "VSS"))
-    lines.append(".ends mirror_array")
+    lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
+
+
+def _chain(core: BiasCore, tag: str, top: str, scale: float) -> list[str]:
+    lines = [resistor(f"{tag}_d1", core.segment, "VSS", "VSS", scale=scale)]
+    node = top
+    for index in range(1, core.segments + 1):
+        following = f"{tag.lower()}{index}"
+        lines.append(resistor(f"{tag}_{index}", core.segment, node, following, scale=scale))
+        node = following
+    lines.append(resistor(f"{tag}_d2", core.segment, "VSS", "VSS", scale=scale))
+    lines.append(resistor(f"{tag}t", core.trim, node, "VSS", scale=scale))
+    return lines
+
+
+def bias_core(core: BiasCore, res_scale: float = 1.0, name: str = "bias_core") -> str:
+    """Subcircuit of the reference core; res_scale stretches every res_xhigh_po body (study decks only)."""
+    lines = [f".subckt {name} {' '.join(core.ports)}"]
+    add = lines.append
+
+    # main loop
+    add(instance("m3", core.pmos, "p3", "PG", "VDD", "VDD"))
+    add(instance("m3c", core.pcas, "ng", "PC", "p3", "VDD"))
+    add(instance("m1c", core.ncas, "ng", "nc1", "d1", "VSS"))
+    add(instance("m1", core.nmos, "d1", "ng", "VSS", "VSS"))
+    add(instance("m4", core.pmos, "p4", "PG", "VDD", "VDD"))
+    add(instance("m4c", core.pcas, "PG", "PC", "p4", "VDD"))
+    add(instance("m2c", core.ncas, "PG", "nc2", "d2", "VSS"))
+    for index in range(1, core.k + 1):
+        add(instance(f"m2_{index}", core.nmos, "d2", "ng", "s2", "VSS"))
+    lines += _chain(core, "R", "s2", res_scale)
+
+    # cascode gate of M1
+    add(instance("b1p", core.pbias, "b1p", "PG", "VDD", "VDD"))
+    add(instance("b1pc", core.pcas, "nc1", "PC", "b1p", "VDD"))
+    add(instance("b1", core.nbias, "nc1", "nc1", "x1", "VSS"))
+    add(resistor("rb1", core.rb, "x1", "x1t", scale=res_scale))
+    add(resistor("rb1t", core.rb_trim, "x1t", "VSS"))
+
+    # cascode gate of M2, lifted by a copy of the resistor chain
+    add(instance("b2p", core.pbias, "b2p", "PG", "VDD", "VDD"))
+    add(instance("b2pc", core.pcas, "nc2", "PC", "b2p", "VDD"))
+    add(instance("b2", core.nbias, "nc2", "nc2", "x2", "VSS"))
+    add(resistor("rb2", core.rb, "x2", "x2t", scale=res_scale))
+    add(resistor("rb2t", core.rb_trim, "x2t", "y2"))
+    lines += _chain(core, "C", "y2", res_scale)
+
+    # pmos cascode gate
+    add(resistor("rp", core.rp, "VDD", "xpt", scale=res_scale))
+    add(resistor("rpt", core.rp_trim, "xpt", "xp"))
+    add(instance("bp", core.pdiode, "PC", "PC", "xp", "VDD"))
+    add(instance("bpc", core.ncas, "PC", "nc1", "bpn", "VSS"))
+    add(instance("bpn", core.nmos, "bpn", "ng", "VSS", "VSS"))
+
+    # mirror array cascode gate
+    add(instance("bnp", core.pbias, "bnp", "PG", "VDD", "VDD"))
+    add(instance("bnpc", core.pcas, "NCAS", "PC", "bnp", "VDD"))
+    for index in range(1, core.array_diodes + 1):
+        add(instance(f"bn_{index}", core.array_diode, "NCAS", "NCAS", "xn", "VSS"))
+    add(resistor("rn", core.rn, "xn", "xnt", scale=res_scale))
+    add(resistor("rnt", core.rn_trim, "xnt", "VSS"))
+
+    # start-up: the leaker lifts the sense node until the core's copy holds it down
+    add(instance("lk", core.leaker, "VDD", "sn", "sn", "VSS"))
+    add(instance("snc", core.sense_cascode, "sn", "nc1", "snx", "VSS"))
+    add(instance("sn", core.sense, "snx", "ng", "VSS", "VSS"))
+    add(instance("i1", core.injector, "PG", "sn", "VSS", "VSS"))
+    add(instance("i2", core.injector, "PC", "sn", "VSS", "VSS"))
+    add(instance("i3", core.injector, "VDD", "sn", "nc1", "VSS"))
+    add(instance("i4", core.injector, "VDD", "sn", "nc2", "VSS"))
+
+    add(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+def bias_tree(
+    tree: BiasTree,
+    copy_scale: float = 1.0,
+    name: str = "bias_tree",
+    core: str = "bias_core",
+    array: str = "mirror_array",
+) -> str:
+    """Subcircuit of the whole block; copy_scale widens the array's feed (study decks only)."""
+    copy = tree.copy
+    if copy_scale != 1.0:
+        copy = Mosfet(copy.name, copy.kind, copy.w * copy_scale, copy.l)
+    lines = [
+        f".subckt {name} {' '.join(tree.ports)}",
+        f"Xcore VDD VSS PG PC NCAS {core}",
+        instance("cp", copy, "pcp", "PG", "VDD", "VDD"),
+        instance("cpc", tree.copy_cascode, "IREF", "PC", "pcp", "VDD"),
+        "Xarray IREF NCAS " + " ".join(f"OUT{k}" for k in range(1, tree.array.outputs + 1)) + f" VSS {array}",
+        f".ends {name}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def bias_tree_netlist(tree: BiasTree, res_scale: float = 1.0, copy_scale: float = 1.0, tag: str = "") -> str:
+    """The block with every subcircuit it needs; a tag renames them so that variants share a deck."""
+    names = {"core": f"bias_core{tag}", "array": f"mirror_array{tag}"}
+    return "\n".join([
+        bias_core(tree.core, res_scale, names["core"]),
+        mirror_array(tree.array, names["array"]),
+        bias_tree(tree, copy_scale, f"bias_tree{tag}", **names),
+    ])

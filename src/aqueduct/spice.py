@@ -54,6 +54,31 @@ def library_line(kit, section: str) -> str:
     return f'.lib "{kit.library}" {section}'
 
 
+def continuous_lines(kit, section: str) -> list[str]:
+    """A library section's parameters and continuous models, without its legacy discrete models.
+
+    The discrete models (RF devices, vpp capacitors, SONOS, SRAM) take about
+    4 s of every run to read and none of the project's devices uses them.
+    """
+    text = Path(kit.library).read_text(errors="replace")
+    match = re.search(rf"^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl\s+{re.escape(section)}\s*$", text, re.M | re.S)
+    if not match:
+        raise SpiceError(f"no section {section!r} in {kit.library}")
+    lines, includes = [], 0
+    for line in match[1].splitlines():
+        line = line.strip()
+        if line.lower().startswith(".param"):
+            lines.append(line)
+        elif line.lower().startswith(".include"):
+            target = line.split(None, 1)[1].strip().strip('"')
+            if target.startswith("continuous/"):
+                lines.append(f'.include "{Path(kit.library).parent / target}"')
+                includes += 1
+    if not includes:
+        raise SpiceError(f"section {section!r} of {kit.library} includes no continuous models")
+    return lines
+
+
 def parse_figures(text: str) -> dict[str, list[float]]:
     figures: dict[str, list[float]] = {}
     for line in text.splitlines():

@@ -1,0 +1,149 @@
+import math
+
+import pytest
+
+from aqueduct.tree_sizing import (
+    card_spread,
+    choose_trim_fraction,
+    headroom_met,
+    least_margin,
+    rss,
+    segment_cap,
+    sense_width,
+    sigma_bound_pct,
+    sigma_parts,
+)
+
+
+# shorted-segment cap
+
+def test_segment_cap_at_the_review_point():
+    # 1.414 uA at 85 C with no trim: eight segments give 1.616 uA, which is
+    # over 1.6 but not 3 % over it, so seven is the cap; 1.414 / (6/7) = 1.650
+    assert segment_cap(1.414, 0.0) == 7
+    assert segment_cap(1.414, 0.0, margin=0.0) == 8
+
+
+def test_segment_cap_with_trim_by_hand():
+    # 1.36 uA: 1 - 1.36 / 1.648 = 0.17476, and 1 / 0.17476 = 5.72
+    assert segment_cap(1.36, 0.0) == 5
+    # a trim carrying 0.6 of R leaves 0.4 to short: 0.4 / 0.35073 = 1.14
+    assert segment_cap(1.07, 0.6) == 1
+
+
+@pytest.mark.parametrize("current, segments", [(0.824, 2), (0.8239, 1)])
+def test_segment_cap_around_two(current, segments):
+    # with half of R in each of two segments a short doubles the current: 0.824 * 2 = 1.648
+    assert segment_cap(current, 0.0) == segments
+
+
+def test_segment_cap_when_no_count_serves():
+    assert segment_cap(0.5, 0.6) == 0
+
+
+@pytest.mark.parametrize("current, fraction", [(0.0, 0.6), (-1.0, 0.2), (1.0, 1.0), (1.0, -0.1)])
+def test_segment_cap_rejects_bad_input(current, fraction):
+    with pytest.raises(ValueError):
+        segment_cap(current, fraction)
+
+
+# common-current sigma
+
+def test_sigma_parts_by_hand():
+    parts = sigma_parts(
+        a_n=5.456e-3, a_p=10.89e-3, nmos_area=50.0, k=8, pmos_area=300.0, copy_area=300.0,
+        ir_eff=0.054, gm_id_n=25.0, gm_id_p=20.0, resistor_pct=0.3, unit_pct=0.9,
+    )
+    # 5.456 mV * sqrt(1/50 + 1/400) = 0.8184 mV over 54 mV
+    assert parts["nmos_pair"] == pytest.approx(1.5156, rel=1e-3)
+    # 20 * 10.89 mV * sqrt(2/300) = 1.7783 %, over 25 * 0.054 = 1.35 for the loop
+    assert parts["pmos_mirror"] == pytest.approx(1.3173, rel=1e-3)
+    assert parts["pmos_copy"] == pytest.approx(1.7783, rel=1e-3)
+    assert (parts["resistor"], parts["array_reference"]) == (0.3, 0.9)
+    assert rss(parts) == pytest.approx(math.sqrt(1.5156**2 + 1.3173**2 + 1.7783**2 + 0.09 + 0.81), rel=1e-3)
+
+
+def test_rss_rejects_nothing():
+    with pytest.raises(ValueError):
+        rss({})
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_sigma_bound_picks_tighter_temperature(reverse):
+    extremes = {-40.0: (0.85, 0.95), 85.0: (1.0, 1.5)}
+    if reverse:
+        extremes = dict(reversed(list(extremes.items())))
+    bound, temp = sigma_bound_pct(extremes)
+    # 85 C: (1.6 / 1.5 - 1) / 3 = 2.22 %, against 9.80 % from the low side at -40 C
+    assert temp == 85.0
+    assert bound == pytest.approx(2.2222, rel=1e-3)
+
+
+def test_sigma_bound_at_the_window_edge():
+    bound, _ = sigma_bound_pct({27.0: (0.6, 1.0)})
+    assert bound == pytest.approx(0.0, abs=1e-12)
+    bound, _ = sigma_bound_pct({27.0: (0.599, 1.0)})
+    assert bound < 0
+
+
+@pytest.mark.parametrize("extremes", [{}, {27.0: (1.2, 1.0)}, {27.0: (0.0, 1.0)}])
+def test_sigma_bound_rejects_bad_input(extremes):
+    with pytest.raises(ValueError):
+        sigma_bound_pct(extremes)
+
+
+# window spread of a PTAT current
+
+def test_card_spread_of_plain_xhigh_by_hand():
+    # 358.15 / 0.8615 over 233.15 / 1.172: the card's TC alone gives 2.09, and 2.83
+    # with the plus and minus 15 % corners
+    xhigh = {-40.0: 1.172, 85.0: 0.8615}
+    trim = {-40.0: 1.0, 85.0: 1.0}
+    assert card_spread(0.0, xhigh, trim, {"nom": (1.0, 1.0)}) == pytest.approx(2.0898, rel=1e-3)
+    corners = {"nom": (1.0, 1.0), "high": (1.15, 1.1), "low": (0.85, 0.9)}
+    assert card_spread(0.0, xhigh, trim, corners) == pytest.approx(2.0898 * 1.15 / 0.85, rel=1e-3)
+
+
+def test_trim_fraction_takes_least_spread():
+    fraction, spreads = choose_trim_fraction(lambda x: (x - 0.35) ** 2 + 1.0)
+    assert fraction == pytest.approx(0.35)
+    assert min(spreads.values()) == spreads[fraction]
+    assert max(spreads) == pytest.approx(0.6)
+
+
+def test_trim_fraction_tie_goes_to_larger_fraction():
+    fraction, _ = choose_trim_fraction(lambda x: 1.0)
+    assert fraction == pytest.approx(0.6)
+
+
+# start-up sense copy
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_sense_width_follows_largest_leak(reverse):
+    leak = {"fs -40": 0.28e-9, "sf 85": 1.34e-6}
+    capacity = {"fs -40": 0.2e-6, "sf 85": 0.4e-6}
+    if reverse:
+        leak, capacity = dict(reversed(list(leak.items()))), dict(reversed(list(capacity.items())))
+    width, corner = sense_width(leak, capacity)
+    assert corner == "sf 85"
+    assert width == pytest.approx(2 * 1.34e-6 / 0.4e-6)
+
+
+def test_sense_width_needs_the_same_corners():
+    with pytest.raises(ValueError):
+        sense_width({"tt 27": 1e-9}, {"ss 85": 1e-7})
+
+
+# headroom
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_least_margin_both_orders(reverse):
+    cases = {"sf -40": {"m2c": 0.062, "m1": 0.09}, "fs 85": {"m4c": 0.055, "m4": 0.07}}
+    if reverse:
+        cases = dict(reversed(list(cases.items())))
+    assert least_margin(cases) == ("fs 85", "m4c", 0.055)
+
+
+@pytest.mark.parametrize("value, met", [(0.0499, False), (0.0501, True), (0.05, True)])
+def test_headroom_rule_around_50_mv(value, met):
+    assert headroom_met({"ss -40": {"m1": 0.2, "m2c": value}}) is met
