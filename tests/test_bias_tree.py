@@ -71,8 +71,8 @@ def test_sized_devices_lie_in_their_bins(kit, tree):
 def test_card_tc_stretches_only_xhigh_bodies():
     xhigh = Resistor("segment", "res_xhigh_po", 1.41, 20.0)
     trim = Resistor("trim", "res_generic_nd", 1.0, 200.0)
-    # 0.0592 + (20 - 0.0592) * 0.86152 = 17.2384
-    assert netlist.resistor("r", xhigh, "a", "b", scale=0.86152).endswith("l=17.2384")
+    # 0.0592 + 19.9408 * 0.86152 = 17.23860
+    assert netlist.resistor("r", xhigh, "a", "b", scale=0.86152).endswith("l=17.2386")
     assert netlist.resistor("t", trim, "a", "b", scale=0.86152).endswith("l=200")
 
 
@@ -99,10 +99,11 @@ def test_dc_bench_current_against_hand_calculation(kit, tree):
     chain = resistor_ohms(kit, "res_xhigh_po", [(core.segment.w, core.segment.l)] * core.segments)
     trim = resistor_ohms(kit, "res_generic_nd", [(core.trim.w, core.trim.l)])
     ohms = sum(chain) + trim[0]
-    # n from M1's gm/ID in the table at its density: gm/ID = 1 / (n UT) in weak inversion
+    # n from the table's gm/ID = 1 / (n UT) at M1's length in deep weak
+    # inversion, the table's lowest density
     thermal = BOLTZMANN_OVER_Q * (27 + 273.15)
     table = tables.load_all(ROOT / "tables")["nfet_01v8_lvt"]
-    gm_id = table.lookup("tt", 27, core.nmos.l, currents[0] * 1e-6 / core.nmos.w).gm_id
+    gm_id = table.lookup("tt", 27, core.nmos.l, tables.densities()[0]).gm_id
     n = 1 / (thermal * gm_id)
     by_hand_ua = n * thermal * math.log(core.k) / ohms * 1e6
     assert 1.0 < n < 2.0

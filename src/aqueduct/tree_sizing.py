@@ -1,5 +1,6 @@
 import math
 import os
+import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -62,6 +63,9 @@ SENSE_L = 1.0
 SENSE_CASCODE_L = 0.5
 INJECTOR = (0.42, 1.0)
 SENSE_OFF_V = 0.1
+PLAUSIBLE_UA = (0.2, 5.0)
+PLAUSIBLE_V = 2.0
+RUNNING_NODES_V = {"ng": 0.55, "nc1": 0.75, "nc2": 0.8, "d1": 0.12, "d2": 0.17, "s2": 0.05, "sn": 0.0}
 
 # knobs of the headroom search and their finite-difference steps: the three
 # bias drops (V at the nominal current), the widths of the PMOS mirror and of
@@ -75,7 +79,7 @@ KNOB_STEPS = {
 KNOB_BOUNDS = {
     "rb": (0.03, 0.30), "rp": (0.03, 0.30), "rn": (0.08, 0.40),
     "pmos": (math.log(0.4), math.log(1.4)), "pcas": (0.0, math.log(6.0)), "ncas": (0.0, math.log(4.0)),
-    "casc": (0.25, 0.6),
+    "casc": (0.5, 0.6),
 }
 SEARCH_MODES = ("s", "sx", "kx")
 COPY_CASCODE_RATIO = 2
@@ -237,6 +241,18 @@ def headroom_met(margins_by_case: dict[str, dict[str, float]], rule_v: float = H
     return round(value, 9) >= rule_v
 
 
+def implausible(result: dict) -> str:
+    """Why an operating point cannot be the running block, or an empty string."""
+    currents = result["iout_ua"]
+    if not all(PLAUSIBLE_UA[0] < value < PLAUSIBLE_UA[1] for value in currents):
+        return f"output currents {min(currents):.3g} to {max(currents):.3g} uA"
+    if result["vsn_v"] > SENSE_OFF_V:
+        return f"sense node at {result['vsn_v']:.3f} V"
+    if not all(abs(value) < PLAUSIBLE_V for value in result["margins"].values()):
+        return "a headroom margin beyond the supply"
+    return ""
+
+
 # simulation
 
 @dataclass(frozen=True)
@@ -256,7 +272,7 @@ class TreeRunner:
         self.jobs = jobs or os.cpu_count() or 1
         self.runs = 0
 
-    def deck(self, section: str, temp: float, cases: list[Case]) -> tuple[str, list[str]]:
+    def deck(self, section: str, temp: float, cases: list[Case], hint: bool = False) -> tuple[str, list[str]]:
         lines = [
             f"* bias tree sizing, {section} {temp:g} C",
             *spice.continuous_lines(self.kit, section),
@@ -267,6 +283,11 @@ class TreeRunner:
         for case in cases:
             lines.append(f"Vs{case.tag} s{case.tag} 0 {case.vdd:g}")
             lines += benches.tree_instance(f"{case.tag}", f"s{case.tag}", cell=f"bias_tree_{case.tag}")
+            if hint:
+                top = f"x{case.tag}dut"
+                sets = {f"{top}.pg": case.vdd - 0.55, f"{top}.pc": case.vdd - 0.8, f"{top}.ncas": 0.65}
+                sets.update({f"{top}.xcore.{net}": volts for net, volts in RUNNING_NODES_V.items()})
+                lines.append(".nodeset " + " ".join(f"v({net})={volts:.3f}" for net, volts in sets.items()))
         lines += [".control", "op"]
         names = []
         for case in cases:
@@ -284,9 +305,9 @@ class TreeRunner:
         return "\n".join(lines), names
 
     def run(self, jobs: list[tuple[str, float, list[Case]]]) -> dict[tuple[str, float], dict[str, dict]]:
-        def one(job):
+        def one(job, hint: bool = False):
             section, temp, cases = job
-            text, names = self.deck(section, temp, cases)
+            text, names = self.deck(section, temp, cases, hint)
             figures = spice.run(text, expect=names)
             found = {}
             for case in cases:
@@ -304,6 +325,16 @@ class TreeRunner:
                     "idd_ua": value("idd") * 1e6,
                     "vsn_v": value("vsn"),
                 }
+                trouble = implausible(found[tag])
+                if trouble and not hint:
+                    # Newton can settle where node voltages run far below VSS, which
+                    # the schematic allows because its devices carry no junction
+                    # areas; a node set near the running state takes it back
+                    return one(job, hint=True)
+                if trouble:
+                    folder = Path(tempfile.mkdtemp(prefix="aqueduct-tree-"))
+                    spice.run(text, expect=names, workdir=folder)
+                    raise SizingError(f"case {tag} at {section} {temp:g} C: {trouble} (deck kept in {folder})")
             return (section, temp), found
 
         # one case a deck: with several copies in one deck ngspice's gmin
@@ -585,6 +616,7 @@ def size_bias_tree(
     # differences, the least of them maximised, and the result simulated again
     values = {**START_DROPS_V, "pmos": 0.0, "pcas": 0.0, "ncas": 0.0, "casc": array.cascode.l}
     searches = []
+    best = None
     for _ in range(SEARCH_ROUNDS):
         points = [("b", dict(values))]
         for index, knob in enumerate(KNOBS):
@@ -607,6 +639,8 @@ def size_bias_tree(
                         for index, knob in enumerate(KNOBS)
                     ])
         start = min(base)
+        if best is None or start > best[0]:
+            best = (start, dict(values))
         if start >= HEADROOM_V + SEARCH_SPARE_V:
             searches.append({"least_before_v": start, "knobs": dict(values)})
             log(f"headroom search: least margin {start * 1e3:.1f} mV")
@@ -625,6 +659,13 @@ def size_bias_tree(
         searches.append({"least_before_v": start, "least_predicted_v": predicted, "knobs": dict(values),
                          "binding": [f"{label} {value * 1e3:.1f} mV" for value, label in binding]})
         log(f"headroom search: least margin {start * 1e3:.1f} mV, {predicted * 1e3:.1f} mV predicted")
+    # the last step is taken only if it beats the best point simulated so far
+    if values != best[1]:
+        trial = _headroom_runs(runner, [("t", tree_of(with_knobs(core, values)), 1.0)], sigma_scale, modes=SEARCH_MODES)
+        least = min(m for by_case in trial.values() for result in by_case.values() for m in result["margins"].values())
+        searches.append({"least_before_v": least, "knobs": dict(values)})
+        if least < best[0]:
+            values = dict(best[1])
     core = with_knobs(core, values)
     record["headroom_search"] = searches
 
