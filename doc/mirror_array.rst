@@ -19,7 +19,7 @@ voltage.
      - reference current, 1 uA, into the reference cascodes; also the unit gate line
    * - NCAS
      - input
-     - cascode gate bias, which must hold the unit drains near 0.2 V at sf, -40 C
+     - cascode gate bias from ``bias_core``, which holds the unit drains at a multiple of the core's PTAT voltage
    * - OUT1 to OUT8
      - output
      - current sinks, 1 uA each
@@ -54,6 +54,11 @@ meets both, over lengths of 4 um to 18 um.
      - 0.150 V (unit), 0.051 V (cascode)
    * - compliance margin at sf, -40 C, 1.08 V
      - 50.4 mV (unit), 69.2 mV (cascode)
+
+The fixed 0.2 V drain is a sizing assumption only. In the tree, NCAS comes from ``bias_core``, and the
+tree's sizer judges the unit and cascode margins again with that bias at the four process corners at
+-40 C and 85 C, with the current fed 3 sigma high and with the card's resistor TC (Bias tree, section
+Sizing). The array's cascode length is one of that sizer's knobs, and it stayed at 0.5 um.
 
 The prediction was compared with a second simulation in ``tests/test_mirror_checks.py``. Twenty-five
 copies of the drawn netlist under the kit's ``tt_mm`` section (seed 7, one operating point) gave a pooled

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from aqueduct import netlist, spice
-from aqueduct.blocks import MirrorArray
+from aqueduct.blocks import BiasTree
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -92,7 +92,7 @@ def test_extracted_array_carries_the_schematic_currents(kit):
     # Magic run, at the compliance corner with every output at another voltage
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
-    block = MirrorArray.load(ROOT / "build" / "mirror_array.json")
+    block = BiasTree.load(ROOT / "build" / "bias_tree.json").array
     result = subprocess.run(["signoff", "extract", "signoff/bias_tree.toml", "mirror_array"], cwd=ROOT,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr

@@ -44,6 +44,20 @@ def _chain(core: BiasCore, tag: str, top: str, scale: float) -> list[str]:
     return lines
 
 
+def _fed_diode(core: BiasCore, tag: str, node: str, diode: Mosfet, count: int,
+               res: Resistor, trim: Resistor, bottom: str, scale: float) -> list[str]:
+    """A PMOS copy of the core current into diode-connected NMOS over a resistor and its trim."""
+    lines = [
+        instance(f"{tag}p", core.pbias, f"{tag}p", "PG", "VDD", "VDD"),
+        instance(f"{tag}pc", core.pcas, node, "PC", f"{tag}p", "VDD"),
+    ]
+    names = [tag] if count == 1 else [f"{tag}_{index}" for index in range(1, count + 1)]
+    lines += [instance(name, diode, node, node, f"{tag}x", "VSS") for name in names]
+    lines.append(resistor(f"r{tag}", res, f"{tag}x", f"{tag}t", scale=scale))
+    lines.append(resistor(f"r{tag}t", trim, f"{tag}t", bottom))
+    return lines
+
+
 def bias_core(core: BiasCore, res_scale: float = 1.0, name: str = "bias_core") -> str:
     """Subcircuit of the reference core; res_scale stretches every res_xhigh_po body (study decks only)."""
     lines = [f".subckt {name} {' '.join(core.ports)}"]
@@ -61,20 +75,11 @@ def bias_core(core: BiasCore, res_scale: float = 1.0, name: str = "bias_core") -
         add(instance(f"m2_{index}", core.nmos, "d2", "ng", "s2", "VSS"))
     lines += _chain(core, "R", "s2", res_scale)
 
-    # cascode gate of M1
-    add(instance("b1p", core.pbias, "b1p", "PG", "VDD", "VDD"))
-    add(instance("b1pc", core.pcas, "nc1", "PC", "b1p", "VDD"))
-    add(instance("b1", core.nbias, "nc1", "nc1", "x1", "VSS"))
-    add(resistor("rb1", core.rb, "x1", "x1t", scale=res_scale))
-    add(resistor("rb1t", core.rb_trim, "x1t", "VSS"))
-
-    # cascode gate of M2, lifted by a copy of the resistor chain
-    add(instance("b2p", core.pbias, "b2p", "PG", "VDD", "VDD"))
-    add(instance("b2pc", core.pcas, "nc2", "PC", "b2p", "VDD"))
-    add(instance("b2", core.nbias, "nc2", "nc2", "x2", "VSS"))
-    add(resistor("rb2", core.rb, "x2", "x2t", scale=res_scale))
-    add(resistor("rb2t", core.rb_trim, "x2t", "y2"))
+    # cascode gates: M1's, M2's lifted by a copy of the resistor chain, the array's
+    lines += _fed_diode(core, "b1", "nc1", core.nbias, 1, core.rb, core.rb_trim, "VSS", res_scale)
+    lines += _fed_diode(core, "b2", "nc2", core.nbias, 1, core.rb, core.rb_trim, "y2", res_scale)
     lines += _chain(core, "C", "y2", res_scale)
+    lines += _fed_diode(core, "bn", "NCAS", core.array_diode, core.array_diodes, core.rn, core.rn_trim, "VSS", res_scale)
 
     # pmos cascode gate
     add(resistor("rp", core.rp, "VDD", "xpt", scale=res_scale))
@@ -82,14 +87,6 @@ def bias_core(core: BiasCore, res_scale: float = 1.0, name: str = "bias_core") -
     add(instance("bp", core.pdiode, "PC", "PC", "xp", "VDD"))
     add(instance("bpc", core.ncas, "PC", "nc1", "bpn", "VSS"))
     add(instance("bpn", core.nmos, "bpn", "ng", "VSS", "VSS"))
-
-    # mirror array cascode gate
-    add(instance("bnp", core.pbias, "bnp", "PG", "VDD", "VDD"))
-    add(instance("bnpc", core.pcas, "NCAS", "PC", "bnp", "VDD"))
-    for index in range(1, core.array_diodes + 1):
-        add(instance(f"bn_{index}", core.array_diode, "NCAS", "NCAS", "xn", "VSS"))
-    add(resistor("rn", core.rn, "xn", "xnt", scale=res_scale))
-    add(resistor("rnt", core.rn_trim, "xnt", "VSS"))
 
     # start-up: the leaker lifts the sense node until the core's copy holds it down
     add(instance("lk", core.leaker, "VDD", "sn", "sn", "VSS"))

@@ -1,0 +1,195 @@
+Bias tree
+=========
+
+The bias tree makes a reference current in ``bias_core``, copies it with a cascoded PMOS device into the
+reference unit of ``mirror_array``, and sinks eight copies of it at its outputs. It runs from 1.08 V to
+1.32 V. Every output is loaded, in every bench, by a diode-connected pfet_01v8_lvt (W 5 um, L 1 um) from
+VDD. This step covers the block at DC on the schematic. Layout, mismatch, start-up transients, supply
+rejection and the resistor-TC study follow in later steps and stay in ``signoff/pending``.
+
+.. list-table:: Ports of bias_tree
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - 1.08 V to 1.32 V
+   * - VSS
+     - ground
+     - ground and substrate
+   * - OUT1 to OUT8
+     - output
+     - current sinks, 0.98 uA nominal at tt, 27 C
+
+.. list-table:: Ports of bias_core
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - as above
+   * - PG
+     - output
+     - PMOS gate line, for copies of the core current
+   * - PC
+     - output
+     - PMOS cascode gate line
+   * - NCAS
+     - output
+     - cascode gate of the mirror array
+
+Circuit
+-------
+
+The core is a beta multiplier. M1 is one nfet_01v8_lvt and M2 is K instances of it, with M2's sources on
+the resistor. A PMOS mirror (M3, M4) forces equal branch currents, so the loop settles where the gate
+voltage difference of M1 and M2 equals the resistor drop IR. Every main device has a cascode, and both
+diode connections wrap around the cascodes (M1's gate on M1c's drain, M4's gate on M4c's drain), so each
+stacked device needs only its saturation voltage.
+
+The resistor is one res_xhigh_po segment between two dummy segments, in series with a res_generic_nd
+trim that carries 0.6 of R. The trim's positive TC flattens the current over temperature, which matters
+most on silicon that follows the res_xhigh_po model card, whose TC ngspice drops.
+
+Four branches, each fed by a PMOS copy on PG and PC, make the cascode gates:
+
+* NC1, M1c's gate: a diode of the NMOS cascode's kind, five times narrower, over the resistor Rb.
+* NC2, M2c's gate: the same diode over Rb and a full copy of the core's resistor chain, so M2's drain
+  sits as far above its source as M1's above VSS.
+* PC: the resistor Rp from VDD and a diode of the PMOS cascode's kind, four times narrower, fed by a
+  copy of M1's stack.
+* NCAS: two diodes of the array's cascode over the resistor Rn.
+
+Every bias resistor is res_xhigh_po in series with res_generic_nd in the core's own proportion. Its drop
+is then a fixed multiple of the core's IR, which is a PTAT voltage, whatever the resistor corner and
+whichever TC the res_xhigh_po body follows. The narrow bias diodes add n UT ln of their width ratio to
+each drop. That offset keeps M1 and M2 out of deep triode at low current, which removes a second,
+starved operating point that a sketch with equal diodes showed.
+
+The start-up follows the architecture. A native nfet_03v3_nvt leaker (W/L 0.42/0.9, gate on source)
+lifts a sense node, and a cascoded copy of M1's stack pulls it down once the core runs. While the sense
+node is high, four nfet_01v8_lvt injectors pull PG and PC toward VSS and lift NC1 and NC2. The sense
+copy is sized to sink twice the leaker's largest current in the leakage table (1.41 uA at sf, 85 C,
+1.32 V).
+
+The tree adds a PMOS copy equal to M3 and M4, with a cascode twice as wide as the core's. The wider
+cascode gives the copy more drain-source voltage, where a current 3 sigma above nominal squeezes it.
+
+Sizing
+------
+
+``aqueduct size`` sizes the mirror array's output unit, then the core, and writes ``build/bias_tree.json``.
+The core is sized in this order:
+
+#. The core current is the window's geometric centre, 0.98 uA at tt, 27 C.
+#. The trim fraction gives the least window spread of a PTAT current over -40 C to 85 C and the resistor
+   corners under the card's TC, with the spreads and TCs read from the kit (1.99 at 0.6, against 2.83
+   for res_xhigh_po alone). The fraction is capped at 0.6, because the kit models no mismatch for the
+   trim and its junction grows with its length.
+#. K and M1 give the least NMOS-pair area for its share of a 3 % common-current sigma, from the gm/ID
+   tables, with IR kept under 60 mV at sf, -40 C. K is 4 and M1 is 10.81/4 um.
+#. The PMOS mirror's area comes from its share of the sigma, and its length (8 um) from the table's
+   headroom at sf, -40 C and at fs, 85 C.
+#. R is scaled until the simulated current at tt, 27 C is 0.98 uA (51.1 kohm).
+#. The segment count is capped so that one shorted segment lifts the largest 85 C current at least 3 %
+   over 1.6 uA. At 1.08 uA the cap is one segment, so the window row can catch the fault.
+#. The three bias drops, the PMOS width, the two cascode widths and the array cascode's length are set
+   by a linear program that maximises the least headroom margin, linearised by finite differences in
+   ngspice and checked by simulation after each step.
+#. The final judgement simulates the tree at ss, ff, sf and fs at -40 C and 85 C, 1.08 V, four ways: with
+   the simulator's resistor TC, with the card's TC applied through each res_xhigh_po body's length, and
+   each of those with the array fed 3 sigma of common current high. Every main device must keep its
+   saturation voltage plus 50 mV, and the sense node must stay under 0.1 V.
+
+The sizer's decks load only the continuous models of each library section, which takes about 4 s less
+a run than the whole section. Sign-off's benches load the whole library.
+
+Figures
+-------
+
+The figures below come from the sizing run of ``make`` on 2026-12-25, recorded in
+``build/bias_tree.json``, and from ``signoff run signoff/bias_tree.toml`` on the same build.
+
+.. list-table:: Sized devices
+   :header-rows: 1
+
+   * - Device
+     - Kind
+     - W/L (um)
+   * - M1, and four instances for M2
+     - nfet_01v8_lvt
+     - 10.81/4
+   * - M1c, M2c
+     - nfet_01v8_lvt
+     - 22.86/1
+   * - M3, M4, the tree's copy
+     - pfet_01v8_lvt
+     - 38.79/8
+   * - M3c, M4c
+     - pfet_01v8_lvt
+     - 116.37/1
+   * - resistor segment
+     - res_xhigh_po
+     - 1.41/13.798 (20.4 kohm)
+   * - trim
+     - res_generic_nd
+     - 1/259.72 (30.6 kohm)
+   * - sense copy and its cascode
+     - nfet_01v8_lvt
+     - 15.15/1 and 15.15/0.5
+
+.. list-table:: Predicted and measured figures
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Source
+   * - least headroom margin
+     - 56.8 mV (M2c, sf, -40 C, 1.08 V)
+     - sizer, 32 operating points
+   * - window spread, simulator's TC
+     - 1.53 (0.79 to 1.21 uA)
+     - sizer, every process and resistor section, three temperatures, both supplies
+   * - window spread, card's TC
+     - 1.76 (0.73 to 1.29 uA)
+     - as above
+   * - common-current sigma
+     - 3.09 % (bound 6.0 %)
+     - sizer, from the tables and Pelgrom's constants, worst at sf, -40 C
+   * - output current at tt, 27 C, 1.2 V
+     - 0.980 uA, against 0.854 uA from n UT ln(K) / R with n 1.22
+     - dc bench, ``tests/test_bias_tree.py``
+   * - output window, schematic
+     - 0.876 to 1.080 uA
+     - sign-off, five corners, three supplies, three temperatures
+   * - line regulation, schematic
+     - 1.85 %/V worst (ss, -40 C)
+     - sign-off
+   * - quiescent current (stretch row)
+     - 6.24 to 8.62 uA, against 4 uA
+     - sign-off
+
+The common-current sigma is above the sizer's 3 % target, because the headroom search narrowed the PMOS
+mirror, but inside the bound that keeps 3 sigma within the window at -40 C and 85 C with the card's TC
+(6.0 %). Its parts are the NMOS pair (2.01 %), the PMOS mirror (1.39 %), the PMOS copy (1.60 %), the
+res_xhigh_po segment (0.42 %) and the array's reference unit (0.90 %). The trim's share is unknown, since
+the kit models no mismatch for res_generic_nd.
+
+The hand calculation takes n from the table's gm/ID in deep weak inversion. M1 runs in moderate
+inversion, so its gate-source difference to M2 is larger than n UT ln(K), and the simulated current is
+15 % above the hand value.
+
+The quiescent stretch row is missed. The core's two branches, its four bias branches and the array's
+reference each draw about 1 uA, and the leaker adds up to 1.4 uA at sf, 85 C.
+
+Not yet done
+------------
+
+No layout exists for ``bias_core`` or ``bias_tree``, so the window and line rows are met only on the
+schematic. The sigma estimate has not been compared with a Monte Carlo (step 3). The start-up circuit has
+been seen only in DC operating points, where the sense node stays under 26 mV with the core running; the
+transient start-up from the all-zero state is step 4. The bypass capacitors are step 5.
