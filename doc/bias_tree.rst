@@ -125,13 +125,13 @@ The figures below come from the sizing run of ``make`` on 2026-12-25, recorded i
      - 10.81/4
    * - M1c, M2c
      - nfet_01v8_lvt
-     - 22.86/1
+     - 31.68/1
    * - M3, M4, the tree's copy
      - pfet_01v8_lvt
-     - 38.79/8
+     - 41.24/8
    * - M3c, M4c
      - pfet_01v8_lvt
-     - 116.37/1
+     - 123.72/1
    * - resistor segment
      - res_xhigh_po
      - 1.41/13.798 (20.4 kohm)
@@ -149,7 +149,7 @@ The figures below come from the sizing run of ``make`` on 2026-12-25, recorded i
      - Value
      - Source
    * - least headroom margin
-     - 56.8 mV (M2c, sf, -40 C, 1.08 V)
+     - 57.2 mV (M2c, sf, -40 C, 1.08 V, array fed 3 sigma high)
      - sizer, 32 operating points
    * - window spread, simulator's TC
      - 1.53 (0.79 to 1.21 uA)
@@ -158,24 +158,24 @@ The figures below come from the sizing run of ``make`` on 2026-12-25, recorded i
      - 1.76 (0.73 to 1.29 uA)
      - as above
    * - common-current sigma
-     - 3.09 % (bound 6.0 %)
+     - 3.06 % (bound 6.0 %)
      - sizer, from the tables and Pelgrom's constants, worst at sf, -40 C
    * - output current at tt, 27 C, 1.2 V
-     - 0.980 uA, against 0.854 uA from n UT ln(K) / R with n 1.22
+     - 0.981 uA, against 0.854 uA from n UT ln(K) / R with n 1.22
      - dc bench, ``tests/test_bias_tree.py``
    * - output window, schematic
-     - 0.876 to 1.080 uA
+     - 0.876 to 1.081 uA
      - sign-off, five corners, three supplies, three temperatures
    * - line regulation, schematic
-     - 1.85 %/V worst (ss, -40 C)
+     - 1.91 %/V worst (ss, -40 C)
      - sign-off
    * - quiescent current (stretch row)
-     - 6.24 to 8.62 uA, against 4 uA
+     - 6.24 to 8.61 uA, against 4 uA
      - sign-off
 
 The common-current sigma is above the sizer's 3 % target, because the headroom search narrowed the PMOS
 mirror, but inside the bound that keeps 3 sigma within the window at -40 C and 85 C with the card's TC
-(6.0 %). Its parts are the NMOS pair (2.01 %), the PMOS mirror (1.39 %), the PMOS copy (1.60 %), the
+(6.0 %). Its parts are the NMOS pair (2.01 %), the PMOS mirror (1.36 %), the PMOS copy (1.57 %), the
 res_xhigh_po segment (0.42 %) and the array's reference unit (0.90 %). The trim's share is unknown, since
 the kit models no mismatch for res_generic_nd.
 

@@ -141,3 +141,20 @@ def test_error_lines_allow():
 
 def test_library_line(kit):
     assert spice.library_line(kit, "tt_mm") == f'.lib "{kit.library}" tt_mm'
+
+
+# continuous models of a library section
+
+def test_continuous_models_give_the_full_section_result(kit):
+    circuit = ["v1 a 0 0.6", "xm1 a a 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1",
+               "xr1 a b 0 sky130_fd_pr__res_xhigh_po w=1.41 l=10", "v2 b 0 0",
+               ".control", "op", "let id = -i(v1)", "print id", ".endc", ".end"]
+    full = spice.run("\n".join(["* full section", spice.library_line(kit, "ss"), ".temp 85"] + circuit), expect=["id"])
+    part = spice.run("\n".join(["* continuous models", *spice.continuous_lines(kit, "ss"), ".temp 85"] + circuit),
+                     expect=["id"])
+    assert part["id"][0] == pytest.approx(full["id"][0], rel=1e-9)
+
+
+def test_continuous_models_of_a_missing_section_fail(kit):
+    with pytest.raises(SpiceError, match="nokit"):
+        spice.continuous_lines(kit, "nokit")

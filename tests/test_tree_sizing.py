@@ -6,7 +6,9 @@ from aqueduct.tree_sizing import (
     card_spread,
     choose_trim_fraction,
     headroom_met,
+    implausible,
     least_margin,
+    most_least_margin,
     rss,
     segment_cap,
     sense_width,
@@ -147,3 +149,51 @@ def test_least_margin_both_orders(reverse):
 @pytest.mark.parametrize("value, met", [(0.0499, False), (0.0501, True), (0.05, True)])
 def test_headroom_rule_around_50_mv(value, met):
     assert headroom_met({"ss -40": {"m1": 0.2, "m2c": value}}) is met
+
+
+# headroom search
+
+def test_linear_program_balances_two_margins_by_hand():
+    # margins 0.02 + x and 0.10 - x, x within +-0.1: best x = 0.04, both 0.06
+    offsets, least = most_least_margin([0.02, 0.10], [[1.0], [-1.0]], [(-0.1, 0.1)])
+    assert offsets[0] == pytest.approx(0.04, abs=1e-9)
+    assert least == pytest.approx(0.06, abs=1e-9)
+
+
+def test_linear_program_stops_at_its_bound():
+    offsets, least = most_least_margin([0.02, 0.10], [[1.0], [-1.0]], [(-0.1, 0.01)])
+    assert offsets[0] == pytest.approx(0.01, abs=1e-9)
+    assert least == pytest.approx(0.03, abs=1e-9)
+
+
+@pytest.mark.parametrize("base, gradients, bounds", [
+    ([], [], [(-1.0, 1.0)]),
+    ([0.1], [[1.0, 2.0]], [(-1.0, 1.0)]),
+    ([0.1, 0.2], [[1.0]], [(-1.0, 1.0)]),
+])
+def test_linear_program_rejects_mismatched_input(base, gradients, bounds):
+    with pytest.raises(ValueError):
+        most_least_margin(base, gradients, bounds)
+
+
+# plausibility of an operating point
+
+def running(**changes):
+    result = {"iout_ua": [0.98] * 8, "vsn_v": 0.02, "margins": {"margin_m1_v": 0.08, "margin_m4c_v": 0.06}}
+    result.update(changes)
+    return result
+
+
+@pytest.mark.parametrize("result, flagged", [
+    (running(), False),
+    (running(iout_ua=[0.98] * 7 + [0.21]), False),
+    (running(iout_ua=[0.98] * 7 + [0.19]), True),
+    (running(iout_ua=[4.9] + [0.98] * 7), False),
+    (running(iout_ua=[5.1] + [0.98] * 7), True),
+    (running(vsn_v=0.099), False),
+    (running(vsn_v=0.101), True),
+    (running(margins={"margin_m2_v": -1.99}), False),
+    (running(margins={"margin_m2_v": -42.95}), True),
+])
+def test_implausible_operating_points(result, flagged):
+    assert bool(implausible(result)) is flagged
