@@ -30,7 +30,7 @@ RESISTOR_SECTIONS = ("hh", "ll")
 KELVIN = 273.15
 
 # common-current sigma target; the window leaves about 3 % once the card's TC
-# and the resistor corners are in (Window over temperature)
+# and the resistor corners are in
 SIGMA_TARGET_PCT = 3.0
 K_CHOICES = (4, 6, 8, 10, 12)
 IR_MAX_V = 0.06
@@ -512,12 +512,7 @@ def size_bias_tree(
         rn=Resistor("rn", XHIGH, BIAS_RES_W, 40.0),
         rn_trim=Resistor("rn_trim", TRIM, BIAS_TRIM_W, 100.0),
     )
-    for device in (core.nmos, core.ncas, core.nbias, core.pmos, core.pcas, core.pbias, core.pdiode,
-                   core.leaker, core.sense, core.sense_cascode, core.injector):
-        try:
-            kit.check_size(device.kind, device.w, device.l)
-        except KitError as error:
-            raise SizingError(f"{device.name}: {error}") from None
+    _check_bins(kit, core)
 
     # resistor values at tt 27 C, as lines in length
     lines = {
@@ -684,13 +679,14 @@ def size_bias_tree(
 
     # final headroom judgement, simulated and with the card's TC, nominal and +3 sigma
     tree = tree_of(core)
+    _check_bins(kit, core, tree)
     found = _headroom_runs(runner, [("f", tree, 1.0)], sigma_scale)
     margins = {}
     startup = {}
     for (section, temp), by_case in found.items():
-        for tag, values in by_case.items():
-            margins[f"{section} {temp:g} {_case_words(tag)}"] = values["margins"]
-            startup[f"{section} {temp:g} {_case_words(tag)}"] = values["vsn_v"]
+        for tag, result in by_case.items():
+            margins[f"{section} {temp:g} {_case_words(tag)}"] = result["margins"]
+            startup[f"{section} {temp:g} {_case_words(tag)}"] = result["vsn_v"]
     case, device, value = least_margin(margins)
     record["headroom"] = {"least_margin_v": value, "device": device, "case": case, "rule_v": HEADROOM_V,
                           "by_case": {name: worst(m, "min") for name, m in margins.items()}}
@@ -741,6 +737,18 @@ def pmos_family(wp: float, lp: float, cascode_scale: float = 1.0) -> dict[str, M
         "pbias": Mosfet("pbias", PMOS, _round(wp / PBIAS_SCALE), max(lp / PBIAS_SCALE, 0.35)),
         "pdiode": Mosfet("pdiode", PMOS, max(_round(pcas / PDIODE_RATIO), 0.42), CASCODE_L),
     }
+
+
+def _check_bins(kit: Kit, core: BiasCore, tree: BiasTree | None = None) -> None:
+    devices = [core.nmos, core.ncas, core.nbias, core.pmos, core.pcas, core.pbias, core.pdiode,
+               core.array_diode, core.leaker, core.sense, core.sense_cascode, core.injector]
+    if tree is not None:
+        devices += [tree.copy, tree.copy_cascode, tree.array.cascode]
+    for device in devices:
+        try:
+            kit.check_size(device.kind, device.w, device.l)
+        except KitError as error:
+            raise SizingError(f"{device.name}: {error}") from None
 
 
 def _failed(message: str, record: dict) -> SizingError:
