@@ -56,15 +56,6 @@ class MirrorArray:
             predicted=dict(data.get("predicted", {})),
         )
 
-    def save(self, path: Path) -> None:
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(self.to_dict(), indent=2) + "\n")
-
-    @classmethod
-    def load(cls, path: Path) -> "MirrorArray":
-        return cls.from_dict(json.loads(Path(path).read_text()))
-
-
 MOSFET_FIELDS = (
     "nmos", "ncas", "nbias", "pmos", "pcas", "pbias", "pdiode",
     "array_diode", "leaker", "sense", "sense_cascode", "injector",
