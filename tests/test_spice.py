@@ -1,3 +1,5 @@
+import subprocess
+
 import pytest
 
 from aqueduct import spice
@@ -27,9 +29,8 @@ def divider(extra_control: str = "") -> str:
 def test_divider_figure(tmp_path):
     figures = spice.run(divider(), workdir=tmp_path, expect=["mid_v"])
     assert figures == {"mid_v": [pytest.approx(0.8, rel=1e-9)]}
-    assert "set num_threads=1" in (tmp_path / ".spiceinit").read_text()
     assert (tmp_path / spice.DECK_NAME).is_file()
-    assert "mid_v" in (tmp_path / spice.STDOUT_NAME).read_text()
+    assert "mid_v" in (tmp_path / spice.DECK_NAME).with_suffix(".log").read_text()
 
 
 def test_repeated_figure_keeps_order():
@@ -158,3 +159,87 @@ def test_continuous_models_give_the_full_section_result(kit):
 def test_continuous_models_of_a_missing_section_fail(kit):
     with pytest.raises(SpiceError, match="nokit"):
         spice.continuous_lines(kit, "nokit")
+
+
+# spicelib
+
+def mirror_deck(kit) -> str:
+    return "\n".join([
+        "* nfet mirror",
+        spice.library_line(kit, "tt"),
+        "vdd vdd 0 1.2",
+        "ib vdd gate 1u",
+        "xm1 gate gate 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=2",
+        "xm2 out gate 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=2",
+        "vout vdd out 0",
+        ".control",
+        "op",
+        "let vgs = v(gate)",
+        "let iout = i(vout)",
+        "print vgs iout",
+        ".endc",
+        ".end",
+    ])
+
+
+def test_spicelib_run_equals_plain_ngspice(kit, tmp_path):
+    deck = mirror_deck(kit)
+    through = spice.run(deck, workdir=tmp_path / "spicelib", expect=["vgs", "iout"])
+
+    plain = tmp_path / "plain"
+    plain.mkdir()
+    (plain / "deck.sp").write_text(deck + "\n")
+    (plain / ".spiceinit").write_text(spice.SPICEINIT)
+    output = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=plain, capture_output=True, text=True)
+    assert output.returncode == 0
+    direct = spice.parse_figures(output.stdout)
+    assert through == direct
+
+
+def test_no_compatibility_mode(tmp_path):
+    spice.run(divider(), workdir=tmp_path)
+    assert spice.KitNgspice._compatibility_mode is None
+    assert "No compatibility mode selected" in (tmp_path / "deck.log").read_text()
+
+
+def test_control_deck_runs_once(tmp_path):
+    spice.run(divider(), workdir=tmp_path)
+    assert (tmp_path / "deck.log").read_text().count("Doing analysis") == 1
+
+
+def test_raw_of_a_deck_without_control(tmp_path):
+    deck = "\n".join(["* divider op", "v1 top 0 1.2", "r1 top mid 1k", "r2 mid 0 2k", ".op", ".end"])
+    result = spice.run_deck(deck, workdir=tmp_path, raw=True)
+    assert result.raw.get_trace("v(mid)").get_wave()[0] == pytest.approx(0.8)
+
+
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(SpiceError, match="no raw file"):
+        spice.run_deck(divider(), workdir=tmp_path, raw=True)
+
+
+@pytest.mark.parametrize("damage", ["head -c 300 deck.raw > cut.raw", "echo garbled > cut.raw"])
+def test_garbled_raw_fails(tmp_path, damage):
+    deck = divider(f"write {spice.RAW_NAME}\nshell {damage}\nshell mv cut.raw {spice.RAW_NAME}")
+    with pytest.raises(SpiceError, match="does not read"):
+        spice.run_deck(deck, workdir=tmp_path, raw=True)
+
+
+def test_raw_without_an_expected_vector_fails(tmp_path):
+    deck = divider(f"write {spice.RAW_NAME} mid")
+    assert spice.run_deck(deck, workdir=tmp_path / "a", raw=True, raw_expect=["v(mid)"]).raw
+    with pytest.raises(SpiceError, match="lacks v.nothere."):
+        spice.run_deck(deck, workdir=tmp_path / "b", raw=True, raw_expect=["v(mid)", "v(nothere)"])
+
+
+def test_run_many_keeps_order(tmp_path):
+    decks = [divider(f"let top_v = {value}\nprint top_v") for value in (3, 1, 2)]
+    results = spice.run_many(decks, folder=tmp_path, jobs=2, expect=["top_v"])
+    assert [result.figures["top_v"][0] for result in results] == [3, 1, 2]
+    assert len({result.folder for result in results}) == 3
+
+
+def test_run_many_fails_with_one_bad_run(tmp_path):
+    decks = [divider(), divider("print nothere"), divider()]
+    with pytest.raises(SpiceError, match="run001"):
+        spice.run_many(decks, folder=tmp_path, jobs=2)

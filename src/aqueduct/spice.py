@@ -2,18 +2,29 @@ import re
 import shutil
 import subprocess
 import tempfile
-from collections.abc import Iterable
+from collections.abc import Iterable, Sequence
+from dataclasses import dataclass
 from pathlib import Path
 
+from spicelib import RawRead, SimRunner
+from spicelib.sim.simulator import run_function
+from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+
 DECK_NAME = "deck.sp"
-STDOUT_NAME = "ngspice.out"
-STDERR_NAME = "ngspice.err"
+INPUT_NAME = "input.sp"
+RAW_NAME = "deck.raw"
 TAIL_LINES = 25
 ERROR_SUMMARY_LINES = 3
+# spicelib's wait on a run; a guard against a hung process, never a result
+RUN_TIMEOUT_S = 3600.0
 
-# every ngspice run is single threaded; numdgt widens `print` to 13 significant
-# digits, because `echo $&vec` is fixed at 6 and loses Monte Carlo resolution
+# Every run is single threaded. numdgt widens `print` to 13 significant
+# digits, because `echo $&vec` is fixed at 6 and loses Monte Carlo resolution.
+# ngspice reads the run folder's .spiceinit in place of the user's, and its
+# -D switch does not take numdgt ("Excuse me??").
 SPICEINIT = "set num_threads=1\nset numdgt=12\n"
+SWITCHES: list[str] = []
+CONTROL_BLOCK = re.compile(r"^\s*\.control\b", re.I | re.M)
 
 # lines of ngspice 45 output that void a run even when it exits with code 0
 ERROR_PATTERNS = [
@@ -108,6 +119,140 @@ def _tail(*texts: str) -> str:
     return "\n".join(lines[-TAIL_LINES:])
 
 
+class KitNgspice(NGspiceSimulator):
+    """ngspice as spicelib runs it, reading the kit as a plain ngspice run does."""
+
+    # spicelib's default -D ngbehavior=kiltpsa would read the kit under PSPICE
+    # and LTspice rules
+    _compatibility_mode = None
+
+    @classmethod
+    def run(cls, netlist_file, cmd_line_switches=None, timeout=None, stdout=None, stderr=None,
+            cwd=None, exe_log=False) -> int:
+        """spicelib's ngspice command, run in the deck's own folder.
+
+        Under -r, batch ngspice runs the circuit once more after a control
+        block, so -r is given only to a deck without one. Such a deck writes
+        its own raw file.
+        """
+        if not cls.is_available():
+            raise SpiceError("ngspice not found on PATH")
+        netlist = Path(netlist_file)
+        command = cls.spice_exe + list(cmd_line_switches or [])
+        command += ["-b", "-o", netlist.with_suffix(".log").name]
+        if not CONTROL_BLOCK.search(netlist.read_text(errors="replace")):
+            command += ["-r", netlist.with_suffix(".raw").name]
+        command.append(netlist.name)
+        with open(netlist.with_suffix(".exe.log"), "w") as output:
+            return run_function(command, timeout=timeout, stdout=output, stderr=subprocess.STDOUT,
+                                cwd=cwd or netlist.parent)
+
+
+def _simulator() -> type[KitNgspice]:
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise SpiceError("ngspice not found on PATH")
+    KitNgspice.spice_exe = [ngspice]
+    KitNgspice.process_name = KitNgspice.guess_process_name(ngspice)
+    return KitNgspice
+
+
+@dataclass
+class Run:
+    folder: Path
+    figures: dict[str, list[float]]
+    raw: RawRead | None = None
+
+
+def _write(folder: Path, name: str, deck: str) -> Path:
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    path = folder / name
+    path.write_text(deck if deck.endswith("\n") else deck + "\n")
+    return path
+
+
+def _judge(folder: Path, netlist: Path, returncode: int, expect: Iterable[str], allow: Iterable[str],
+           raw: bool, raw_expect: Iterable[str] = ()) -> Run:
+    texts = []
+    for suffix in (".log", ".fail", ".exe.log"):
+        path = netlist.with_suffix(suffix)
+        if path.is_file():
+            texts.append(path.read_text(errors="replace"))
+    log = _tail(*texts)
+    output = "\n".join(texts)
+
+    errors = error_lines(output, allow)
+    summary = "; ".join(dict.fromkeys(errors[:ERROR_SUMMARY_LINES]))
+    if returncode != 0:
+        raise SpiceError(f"ngspice exited with code {returncode}: {summary}", folder, log)
+    if not netlist.with_suffix(".log").is_file():
+        raise SpiceError("ngspice wrote no log", folder, log)
+    if errors:
+        raise SpiceError(f"ngspice reported an error: {summary}", folder, log)
+    # figures come from a control block's print lines; a deck without one
+    # ends its log with batch statistics such as "Stack = 0 bytes."
+    figures = {}
+    if CONTROL_BLOCK.search(netlist.read_text(errors="replace")):
+        try:
+            figures = parse_figures(netlist.with_suffix(".log").read_text(errors="replace"))
+        except SpiceError as error:
+            raise SpiceError(str(error), folder, log) from None
+    missing = [name for name in expect if name.lower() not in figures]
+    if missing:
+        raise SpiceError(f"expected figures not printed: {', '.join(missing)}", folder, log)
+
+    result = Run(folder, figures)
+    if raw:
+        path = folder / RAW_NAME
+        if not path.is_file():
+            raise SpiceError(f"no raw file {RAW_NAME}", folder, log)
+        # reading only the wanted vectors keeps a .sens file of 60,000 quick
+        wanted = list(raw_expect) or None
+        try:
+            result.raw = RawRead(path, traces_to_read=wanted, verbose=False)
+            names = {name.lower() for name in result.raw.get_trace_names()}
+        except Exception as error:
+            raise SpiceError(f"raw file {RAW_NAME} does not read: {str(error)[:200]}", folder, log) from None
+        # spicelib reads a garbled file as one without vectors
+        if not names:
+            raise SpiceError(f"raw file {RAW_NAME} does not read: it holds no vectors", folder, log)
+        missing = [name for name in raw_expect if name.lower() not in names]
+        if missing:
+            raise SpiceError(f"raw file {RAW_NAME} lacks {', '.join(missing[:5])}", folder, log)
+    return result
+
+
+def run_deck(
+    deck: str,
+    *,
+    workdir: Path | None = None,
+    expect: Iterable[str] = (),
+    allow: Iterable[str] = (),
+    keep: bool = False,
+    raw: bool = False,
+    raw_expect: Iterable[str] = (),
+) -> Run:
+    """Run one deck through spicelib and return its printed figures by name.
+
+    ngspice lowercases vector names, so the figure names are lower case. Lines
+    containing any string of `allow` are not treated as errors. With `raw` the
+    results are also read from deck.raw, which ngspice writes for a deck
+    without a control block and a control block must write itself. A run folder
+    made here is removed after a clean run unless `keep` is set, and is always
+    kept after a failure.
+    """
+    simulator = _simulator()
+    fresh = workdir is None
+    folder = Path(tempfile.mkdtemp(prefix="aqueduct-spice-")) if fresh else Path(workdir)
+    netlist = _write(folder, DECK_NAME, deck)
+    returncode = simulator.run(netlist, SWITCHES, exe_log=True)
+    result = _judge(folder, netlist, returncode, expect, allow, raw, raw_expect)
+    if fresh and not keep and not raw:
+        shutil.rmtree(folder, ignore_errors=True)
+    return result
+
+
 def run(
     deck: str,
     *,
@@ -116,45 +261,49 @@ def run(
     allow: Iterable[str] = (),
     keep: bool = False,
 ) -> dict[str, list[float]]:
-    """Run one deck in batch mode and return its printed figures by name.
+    """Figures of one run; see run_deck."""
+    return run_deck(deck, workdir=workdir, expect=expect, allow=allow, keep=keep).figures
 
-    ngspice lowercases vector names, so the figure names are lower case.
-    Lines containing any string of `allow` are not treated as errors. A run
-    folder made here is removed after a clean run unless `keep` is set, and
-    is always kept after a failure.
+
+def run_many(
+    decks: Sequence[str],
+    *,
+    folder: Path,
+    jobs: int,
+    expect: Iterable[str] = (),
+    allow: Iterable[str] = (),
+    raw: bool = False,
+    raw_expect: Iterable[str] = (),
+    raw_expect_each: Sequence[Iterable[str]] | None = None,
+) -> list[Run]:
+    """Run decks side by side through spicelib's SimRunner, one folder and one thread each.
+
+    Results come back in the order of `decks`. Any run that fails fails the
+    whole call, naming its folder. `raw_expect_each` gives each deck its own
+    vectors in place of the shared `raw_expect`.
     """
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise SpiceError("ngspice not found on PATH")
+    if raw_expect_each is not None and len(raw_expect_each) != len(decks):
+        raise SpiceError(f"{len(raw_expect_each)} vector lists for {len(decks)} decks")
+    if jobs < 1:
+        raise SpiceError(f"{jobs} workers cannot run anything")
+    simulator = _simulator()
+    expect, allow, raw_expect = list(expect), list(allow), list(raw_expect)
+    folder = Path(folder)
+    runner = SimRunner(simulator=simulator, parallel_sims=jobs, timeout=RUN_TIMEOUT_S)
+    tasks = []
+    for index, deck in enumerate(decks):
+        run_folder = folder / f"run{index:03d}"
+        source = _write(run_folder, INPUT_NAME, deck)
+        # spicelib copies the input to deck.sp, whose log and raw file take its name
+        task = runner.run(source, switches=SWITCHES, run_filename=DECK_NAME, exe_log=True)
+        if task is None:
+            raise SpiceError("spicelib did not start a run", run_folder)
+        tasks.append((run_folder, task))
+    runner.wait_completion()
 
-    fresh = workdir is None
-    folder = Path(tempfile.mkdtemp(prefix="aqueduct-spice-")) if fresh else Path(workdir)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / DECK_NAME).write_text(deck if deck.endswith("\n") else deck + "\n")
-
-    with open(folder / STDOUT_NAME, "w") as out, open(folder / STDERR_NAME, "w") as err:
-        result = subprocess.run(
-            [ngspice, "-b", DECK_NAME], cwd=folder, stdout=out, stderr=err, stdin=subprocess.DEVNULL
-        )
-    stdout = (folder / STDOUT_NAME).read_text(errors="replace")
-    stderr = (folder / STDERR_NAME).read_text(errors="replace")
-    log = _tail(stdout, stderr)
-
-    errors = error_lines(stdout + "\n" + stderr, allow)
-    summary = "; ".join(dict.fromkeys(errors[:ERROR_SUMMARY_LINES]))
-    if result.returncode != 0:
-        raise SpiceError(f"ngspice exited with code {result.returncode}: {summary}", folder, log)
-    if errors:
-        raise SpiceError(f"ngspice reported an error: {summary}", folder, log)
-    try:
-        figures = parse_figures(stdout)
-    except SpiceError as error:
-        raise SpiceError(str(error), folder, log) from None
-    missing = [name for name in expect if name.lower() not in figures]
-    if missing:
-        raise SpiceError(f"expected figures not printed: {', '.join(missing)}", folder, log)
-
-    if fresh and not keep:
-        shutil.rmtree(folder, ignore_errors=True)
-    return figures
+    results = []
+    for index, (run_folder, task) in enumerate(tasks):
+        task.join()
+        wanted = raw_expect if raw_expect_each is None else list(raw_expect_each[index])
+        results.append(_judge(run_folder, run_folder / DECK_NAME, task.retcode, expect, allow, raw, wanted))
+    return results
