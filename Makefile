@@ -5,7 +5,7 @@ STAMP := $(VENV)/.installed
 # the package runs from this tree's src, so that a patched copy runs its own sources
 AQUEDUCT := PYTHONPATH=src $(BIN)/python -m aqueduct.cli
 
-.PHONY: all setup size views test signoff tables benches clean
+.PHONY: all setup size views mismatch mismatch200 benchmark test signoff tables benches clean
 
 all: views
 
@@ -24,7 +24,20 @@ size: build/bias_tree.json
 views: build/bias_tree.json
 	$(AQUEDUCT) build --sized build/bias_tree.json --out build
 
-test: views
+# the 40-sample proof that the tests read; the 200-sample run decides the
+# 20 % agreement of sigmas
+build/mismatch/report.json: build/bias_tree.json
+	$(AQUEDUCT) mismatch --sized build/bias_tree.json --samples 40 --seed 1 --out build/mismatch
+
+mismatch: build/mismatch/report.json
+
+mismatch200: views
+	$(AQUEDUCT) mismatch --sized build/bias_tree.json --samples 200 --seed 1 --out build/mismatch200 --decide
+
+benchmark: views
+	PYTHONPATH=src $(BIN)/python -m aqueduct.analysis.benchmark --sized build/bias_tree.json --out build/benchmark
+
+test: views mismatch
 	PYTHONPATH=src $(BIN)/python -m pytest -q
 
 signoff: views

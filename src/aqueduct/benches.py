@@ -118,7 +118,26 @@ def line_deck() -> str:
     return "\n".join(lines) + "\n"
 
 
-DECKS = {"dc.sp": dc_deck, "line.sp": line_deck}
+def match_deck() -> str:
+    lines = [
+        "* bias_tree match: deviation of output 1 from output 2 under mismatch",
+        GENERATED,
+        "",
+        "Vdd vdd 0 {vdd}",
+        *tree_instance("", "vdd"),
+        "",
+        ".control",
+        "op",
+        "let branch_dev_pct = 100 * (i(vm1) - i(vm2)) / ((i(vm1) + i(vm2)) / 2)",
+        "print branch_dev_pct",
+        ".endc",
+        "",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+DECKS = {"dc.sp": dc_deck, "line.sp": line_deck, "match.sp": match_deck}
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -1,5 +1,6 @@
 import argparse
 import json
+import os
 import sys
 from pathlib import Path
 
@@ -48,6 +49,45 @@ def build(args: argparse.Namespace) -> int:
     return 0
 
 
+def mismatch(args: argparse.Namespace) -> int:
+    from .analysis.benches import tree_circuit
+    from .analysis.breakdown import run_breakdown
+    from .analysis.montecarlo import run_monte_carlo
+    from .analysis.report import build_report, write_report
+    from .pdk import Kit
+
+    kit = Kit.load()
+    tree = BiasTree.load(args.sized)
+    circuit = tree_circuit(tree)
+    jobs = args.jobs or len(os.sched_getaffinity(0))
+    work = args.out / "runs"
+    breakdown = run_breakdown(kit, circuit, temp=args.temp, folder=work / "breakdown", jobs=jobs)
+    samples = run_monte_carlo(kit, circuit, samples=args.samples, seed=args.seed, temp=args.temp,
+                              folder=work / "montecarlo", jobs=jobs, chunk=args.chunk, nominal=breakdown)
+    command = f"aqueduct mismatch --samples {args.samples} --seed {args.seed} --chunk {args.chunk} --temp {args.temp:g}"
+    report = build_report(breakdown, samples, {"command": command, "sized": str(args.sized)})
+    for name, path in write_report(report, breakdown, samples, args.out).items():
+        print(f"wrote {path}")
+    for row in report["outputs"]:
+        agreement = row["agreement"]
+        print(f"{row['output']}: mean {row['mean_ua']:.4f} uA, sigma {row['sigma_pct']:.3f} % "
+              f"({row['sigma_interval_pct'][0]:.3f} to {row['sigma_interval_pct'][1]:.3f}), "
+              f"breakdown {row['breakdown_pct']:.3f} %, ratio {row['ratio']:.3f}, "
+              f"sample by sample slope {agreement['slope']:.3f} residual {agreement['residual_ratio']:.3f}")
+    if "pair" in report:
+        pair = report["pair"]
+        print(f"branch_dev_pct sigma: {pair['monte_carlo_pct']:.3f} % by Monte Carlo, "
+              f"{pair['breakdown_pct']:.3f} % by the breakdown")
+    if args.decide:
+        missed = [row for row in report["outputs"] if not row["within_band"]]
+        for row in missed:
+            print(f"miss: {row['output']} Monte Carlo sigma {row['sigma_pct']:.3f} % against the breakdown's "
+                  f"{row['breakdown_pct']:.3f} % (ratio {row['ratio']:.3f})")
+        print(f"{len(report['outputs']) - len(missed)} of {len(report['outputs'])} outputs agree within 20 %")
+        return 1 if missed else 0
+    return 0
+
+
 def make_tables(args: argparse.Namespace) -> int:
     from . import tables
 
@@ -69,6 +109,18 @@ def main(argv: list[str] | None = None) -> int:
     builder.add_argument("--sized", type=Path, default=Path("build/bias_tree.json"))
     builder.add_argument("--out", type=Path, default=Path("build"))
     builder.set_defaults(run=build)
+
+    matcher = commands.add_parser("mismatch", help="mismatch breakdown from .sens, proved by a chunked Monte Carlo")
+    matcher.add_argument("--sized", type=Path, default=Path("build/bias_tree.json"))
+    matcher.add_argument("--samples", type=int, default=40)
+    matcher.add_argument("--seed", type=int, default=1)
+    matcher.add_argument("--chunk", type=int, default=20, help="copies of the block in one deck")
+    matcher.add_argument("--temp", type=float, default=27.0)
+    matcher.add_argument("--jobs", type=int, default=None, help="ngspice runs at once, one thread each")
+    matcher.add_argument("--out", type=Path, default=Path("build/mismatch"))
+    matcher.add_argument("--decide", action="store_true",
+                         help="fail unless every output's Monte Carlo sigma is within 20 %% of the breakdown's")
+    matcher.set_defaults(run=mismatch)
 
     tabler = commands.add_parser("tables", help="sweep the gm/ID tables in ngspice")
     tabler.add_argument("--out", type=Path, default=Path("tables"))

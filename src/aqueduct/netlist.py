@@ -131,3 +131,54 @@ def bias_tree_netlist(tree: BiasTree, res_scale: float = 1.0, copy_scale: float 
         mirror_array(tree.array, names["array"]),
         bias_tree(tree, copy_scale, f"bias_tree{tag}", **names),
     ])
+
+
+# sensitivity view
+
+KIT_PREFIX = "sky130_fd_pr__"
+GATE_SOURCE = "Vg_"
+SEGMENT_SOURCE = "Vr_"
+
+
+def kit_kind(line: str) -> str | None:
+    """The kit device kind of an instance line, or None for anything else."""
+    words = line.split()
+    if not words or words[0][0] not in "Xx":
+        return None
+    for word in words[1:]:
+        if "=" in word:
+            break
+        if word.lower().startswith(KIT_PREFIX):
+            return word[len(KIT_PREFIX):].lower()
+    return None
+
+
+def _is_resistor(kind: str) -> bool:
+    return kind.startswith("res_")
+
+
+def sensitivity_view(text: str) -> str:
+    """The same netlist with a zero-volt source in series with every gate and every resistor segment.
+
+    A gate source Vg_<name> lifts the device's gate above its net, and a
+    segment source Vr_<name> sits between the segment's first terminal and
+    its net, so its current is the segment's current.
+    """
+    lines = []
+    for line in text.splitlines():
+        kind = kit_kind(line)
+        if kind is None:
+            lines.append(line)
+            continue
+        words = line.split()
+        name = words[0][1:]
+        if _is_resistor(kind):
+            net = words[1]
+            words[1] = f"sr_{name}"
+            lines.append(f"{SEGMENT_SOURCE}{name} {net} {words[1]} 0")
+        else:
+            net = words[2]
+            words[2] = f"sg_{name}"
+            lines.append(f"{GATE_SOURCE}{name} {words[2]} {net} 0")
+        lines.append(" ".join(words))
+    return "\n".join(lines) + ("\n" if text.endswith("\n") else "")

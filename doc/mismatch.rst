@@ -1,0 +1,159 @@
+Mismatch breakdown
+==================
+
+The breakdown gives each device's share of every output's current error, and a Monte Carlo of the
+tree proves it. Both run on the block as the dc bench holds it: ``bias_tree`` at 1.2 V with its eight
+pfet_01v8_lvt loads (W 5 um, L 1 um), at tt and 27 C. ``aqueduct mismatch`` runs both and writes
+``report.md``, ``report.json``, two Pareto plots and the output histograms into ``build/mismatch/``.
+
+Breakdown
+---------
+
+The sensitivity view is the block's own netlist with a zero-volt source in series with every gate
+(``Vg_<instance>``, which lifts the gate above its net) and with every resistor segment
+(``Vr_<instance>``, between the segment's first terminal and its net). It is written from the same
+text as the block, so it cannot drift from it. Each output gets a deck of its own whose only analysis
+is ``.sens`` of that output's load current. ngspice 45 prints "Fatal error" lines for the W and L of
+every BSIM4 device during ``.sens`` and still exits with code 0, so the runner lets exactly those lines
+pass, fails on any other error line or a non-zero exit, and fails when the raw file lacks any inserted
+source.
+
+A gate source is not exactly a threshold shift. The scale deck places every transistor alone at the
+terminal voltages of the nominal operating point, steps its gate by plus and minus 1 mV and then its
+delvto by plus and minus 1 mV with ``alter``, and takes dVGS/d(delvto) as the ratio of the two current
+changes. The terminal voltages come from the nets, because BSIM4 reports a pfet's vgs, vds and vbs
+with the sign of its type folded in. In the tree the scale is 0.98 to 1.01 for the nfet_01v8_lvt
+devices, 1.02 for the native leaker and 0.88 to 0.93 for the pfet_01v8_lvt devices, in line with the
+0.86 to 0.89 of the design review (case R8).
+
+The share of transistor k in output i is S_ik s_k A_k / sqrt(W_k L_k), with S_ik the ``.sens``
+sensitivity to its gate source, s_k its scale and A_k the kit's mismatch constant. The share of a
+res_xhigh_po segment is S_ik I_k R_k sigma_k, where the segment's current and its head and body values
+are read at the operating point and sigma_k combines 4.64 % / sqrt(W L) for the body with
+6.3 % / sqrt(W) for each head. The kit gives res_generic_nd no mismatch, so each trim is reported with
+its sensitivity and as a contributor the kit does not model, never with a zero share. The two
+start-up injectors that pull up the NMOS cascode lines (``xcore.xi3`` and ``xi4``) sit with their
+gates far below their sources and carry only gmin current, so they have no scale and no share.
+
+Each output's shares are split into the part common to all outputs (their mean) and the part that
+differs from branch to branch. The root-sum-square of the difference between outputs 1 and 2 is the
+breakdown's prediction of the match bench's ``branch_dev_pct``.
+
+Monte Carlo
+-----------
+
+Copies of the block, each with its own loads, run under the kit's ``tt_mm`` section in chunks of 20
+copies a deck and one operating point a chunk. Chunk n of a run with seed S carries
+``.option seed=`` 1000 S + n + 1, because ``set rndseed`` does not fix the kit's draws (case S5). The
+chunks share the cores at one thread each through spicelib's ``SimRunner``.
+
+Every sample's delvto of every transistor is read back, and every resistor segment's value from its
+voltage and current at the operating point. Less the nominal values, these are the draws in the
+breakdown's own units, so the breakdown's linear prediction of every output can be set against the
+simulated deviation sample by sample (case R10).
+
+The resistor body's value depends on its own voltage, which lets ngspice settle a bias branch at a
+false operating point. In chunk 3 of seed 1, the copy 18 cascode-bias branch of M1 held a node at
+13 kV and another at -0.76 V while the outputs still read about 0.95 uA. Every operating point is
+checked against the rails (-0.3 V to 1.6 V). A chunk with a copy outside them runs once more with the
+nominal operating point as node sets. This reproduced every delvto draw of that chunk exactly and
+moved the other copies' currents by at most 12 pA. A chunk still outside the rails after that fails
+the run.
+
+Results
+-------
+
+The figures below come from ``make mismatch`` (``aqueduct mismatch --samples 40 --seed 1``) and
+``make mismatch200`` (200 samples, seed 1). In the 200-sample run chunk 3 was run with node sets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Breakdown
+     - 40 samples
+     - 200 samples
+   * - sigma of each output, %
+     - 2.748
+     - 2.28 to 2.56
+     - 2.64 to 2.88
+   * - ratio of Monte Carlo to breakdown sigma
+     -
+     - 0.83 to 0.93
+     - 0.96 to 1.05
+   * - slope of simulated on predicted deviation
+     -
+     - 0.991 to 0.996
+     - 0.996 to 0.999
+   * - residual, rms of the misfit over rms of the deviation
+     -
+     - 0.017 to 0.019
+     - 0.017 to 0.018
+   * - sigma of ``branch_dev_pct``, %
+     - 1.299
+     - 1.384
+     - 1.363
+
+Every output agrees within 20 % at 200 samples, where this comparison decides. At 40 samples the
+ratios run low, but every output's 95 % chi-square interval still holds the breakdown's 2.748 %. The
+sample-by-sample check is the one that CI gates: the slope must lie within 0.1 of one and the residual
+must stay under 0.2 for every output.
+
+The common part is 2.61 % of every output and the branch part 0.86 %. The sizer's estimate of the
+common-current sigma, 3.06 %, is taken at its worst corner (sf, -40 C), not at tt, 27 C. The largest
+shares are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - W/L um
+     - Share of each output, %
+   * - M1 (``xcore.xm1``)
+     - 10.81/4
+     - 1.49
+   * - M4 (``xcore.xm4``)
+     - 41.24/8
+     - 1.37
+   * - PMOS copy into the array (``xcp``)
+     - 41.24/8
+     - 0.74
+   * - each array reference segment (``xarray.xur_1``, ``xur_2``)
+     - 1.24/12
+     - 0.65
+   * - M3 (``xcore.xm3``)
+     - 41.24/8
+     - 0.63
+   * - the core resistor (``xcore.xr_1``)
+     - 1.41/13.798
+     - 0.47
+   * - each M2 device (``xcore.xm2_1`` to ``xm2_4``)
+     - 10.81/4
+     - 0.38
+
+The main trim ``xcore.xrt`` moves every output by 0.67 % for each percent of its own value. That is the
+largest of the trims and is the share of the common error that no simulation here can see.
+
+Sign-off runs the match bench over its own 40 mismatch samples and gives a sigma of 1.41 % for
+``branch_mismatch`` (limit 2 %) on the schematic. The project's row ``output_window_mismatch`` holds
+every output of the dc bench inside 0.6 to 1.6 uA over 40 samples at -40 C and 85 C at tt. On the
+schematic the outputs stay between 0.794 uA (-40 C) and 1.103 uA. Both rows stay on the pending list
+until the block has a layout.
+
+Run time
+--------
+
+``make benchmark`` prints the CPU time of each part, ngspice included (figures in the next section).
+
+Limits
+------
+
+- The breakdown is taken at tt, 27 C only. Sign-off judges the window over mismatch at -40 C and 85 C
+  without it.
+- The runner lets the .sens "Fatal error" lines through by their text. A new wording in a later
+  ngspice would fail every breakdown, not pass one.
+- Chunks of 20 follow the project's rule. For this block a chunk of 20 copies took about 40 s to read
+  against about 2.4 s for a chunk of 5, because ngspice expands the kit's parameters ever slower as
+  copies are added.
+- Sign-off's own mismatch runs can meet the same false operating point, and nothing in this project
+  screens them.

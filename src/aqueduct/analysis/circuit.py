@@ -1,0 +1,139 @@
+from collections.abc import Callable
+from dataclasses import dataclass
+
+from ..netlist import GATE_SOURCE, SEGMENT_SOURCE, KIT_PREFIX, kit_kind
+
+RESISTOR_TERMINALS = 3
+MOSFET_TERMINALS = 4
+
+
+class CircuitError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Circuit:
+    """A bench for the breakdown and the Monte Carlo.
+
+    `cells` holds the block's own subcircuits. `copy(tag)` gives one copy's
+    top-level lines, every net and instance name carrying the tag, and
+    `probe(tag, output)` the zero-volt source whose current is that output.
+    `shared` lines (the supply) serve every copy.
+    """
+
+    name: str
+    cells: str
+    shared: tuple[str, ...]
+    copy: Callable[[str], list[str]]
+    outputs: tuple[str, ...]
+    probe: Callable[[str, str], str]
+
+
+@dataclass(frozen=True)
+class Device:
+    path: str
+    kind: str
+    w: float
+    l: float
+    nets: tuple[str, ...]
+    source: str
+
+    @property
+    def is_resistor(self) -> bool:
+        return self.kind.startswith("res_")
+
+    @property
+    def instance(self) -> str:
+        """The kit subcircuit's inner device, as @m reads it."""
+        return f"@m.{self.path}.m{KIT_PREFIX}{self.kind}"
+
+    def parameter(self, name: str) -> str:
+        return f"{self.instance}[{name}]"
+
+    def inner_net(self, name: str) -> str:
+        return f"{self.path}.{name}"
+
+
+def _subcircuits(text: str) -> dict[str, tuple[list[str], list[str]]]:
+    cells: dict[str, tuple[list[str], list[str]]] = {}
+    current = None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            if current is not None:
+                raise CircuitError(f"subcircuit {current} is not closed")
+            current = words[1].lower()
+            cells[current] = ([word.lower() for word in words[2:]], [])
+        elif head == ".ends":
+            if current is None:
+                raise CircuitError(".ends without .subckt")
+            current = None
+        elif current is not None:
+            cells[current][1].append(line)
+    if current is not None:
+        raise CircuitError(f"subcircuit {current} is not closed")
+    return cells
+
+
+def _number(text: str, line: str) -> float:
+    try:
+        return float(text)
+    except ValueError:
+        raise CircuitError(f"size {text!r} does not parse in: {line}") from None
+
+
+def _global(net: str, scope: str, ports: dict[str, str]) -> str:
+    net = net.lower()
+    if net in ports:
+        return ports[net]
+    if net in ("0", "gnd"):
+        return "0"
+    return f"{scope}.{net}" if scope else net
+
+
+def inventory(cells: str, top: list[str]) -> list[Device]:
+    """Every kit device under the top-level lines, with its path and nets as ngspice names them."""
+    subcircuits = _subcircuits(cells)
+    devices: list[Device] = []
+
+    def walk(lines: list[str], scope: str, ports: dict[str, str], depth: int) -> None:
+        if depth > 20:
+            raise CircuitError("subcircuits nest too deep")
+        for line in lines:
+            words = line.split()
+            if not words or words[0][0] not in "Xx":
+                continue
+            name = words[0].lower()
+            path = f"{scope}.{name}" if scope else name
+            positional = [word for word in words[1:] if "=" not in word]
+            kind = kit_kind(line)
+            if kind is not None:
+                count = RESISTOR_TERMINALS if kind.startswith("res_") else MOSFET_TERMINALS
+                if len(positional) != count + 1:
+                    raise CircuitError(f"{count} terminals expected in: {line}")
+                sizes = dict(word.lower().split("=", 1) for word in words if "=" in word)
+                if "w" not in sizes or "l" not in sizes:
+                    raise CircuitError(f"no W or L in: {line}")
+                nets = tuple(_global(net, scope, ports) for net in positional[:-1])
+                prefix = SEGMENT_SOURCE if kind.startswith("res_") else GATE_SOURCE
+                source = f"{prefix}{name[1:]}".lower()
+                source = f"v.{scope}.{source}" if scope else source
+                devices.append(Device(path, kind, _number(sizes["w"], line), _number(sizes["l"], line), nets, source))
+                continue
+            cell = positional[-1].lower()
+            if cell not in subcircuits:
+                raise CircuitError(f"no subcircuit {cell} for: {line}")
+            formal, body = subcircuits[cell]
+            actual = positional[:-1]
+            if len(formal) != len(actual):
+                raise CircuitError(f"{cell} takes {len(formal)} nets in: {line}")
+            inner = {port: _global(net, scope, ports) for port, net in zip(formal, actual)}
+            walk(body, path, inner, depth + 1)
+
+    walk(top, "", {}, 0)
+    if not devices:
+        raise CircuitError("the circuit holds no kit device")
+    return devices

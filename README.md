@@ -36,6 +36,13 @@ sigma with its parts, and the shorted-segment cap. `make tables` sweeps the gm/I
 again and `make benches` writes the bench decks under `benches/`. Both are committed with their generators
 and are remade only on purpose.
 
+`aqueduct mismatch --samples N --seed S` computes each device's share of every output's current error
+from ngspice `.sens` and proves it against a Monte Carlo of the tree, writing `report.md`, `report.json`
+and the plots into `build/mismatch/`. `make test` runs it with 40 samples, and the tests check the
+breakdown sample by sample against that run. `make mismatch200` runs 200 samples, where the 20 %
+agreement of each output's sigma decides, and `make benchmark` prints the CPU time of the breakdown
+against the 200-sample Monte Carlo. `doc/mismatch.rst` describes the method and its figures.
+
 ## Tools
 
 The flow needs ngspice, Magic, Netgen and KLayout, the sky130A PDK under `$PDK_ROOT`, and the sign-off
@@ -44,9 +51,11 @@ whose last line is SIGNOFF PASS is signed off. Until every part is built the ver
 `signoff/pending` lists every open item with its reason. `.ci/run` builds every view from source, runs the
 tests, prints the pending list and fails when sign-off fails.
 
-The Python side uses numpy, scipy (the sizer's linear program), gdstk and pytest, installed by the
-Makefile into `build/venv`. spicelib and matplotlib come with the mismatch breakdown and its report, which
-are not built yet. Until then the project's own runner `aqueduct.spice` calls ngspice directly.
+The Python side uses numpy, scipy (the sizer's linear program and the chi-square interval), spicelib
+(every ngspice run, raw files), matplotlib (the mismatch plots), gdstk and pytest, installed by the
+Makefile into `build/venv`. The project's runner `aqueduct.spice` starts every run through spicelib's
+ngspice class without its compatibility mode, and keeps only the screening of the log for ngspice errors
+that exit with code 0.
 
 | Folder | Contents |
 | --- | --- |
