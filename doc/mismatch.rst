@@ -143,7 +143,36 @@ until the block has a layout.
 Run time
 --------
 
-``make benchmark`` prints the CPU time of each part, ngspice included (figures in the next section).
+``make benchmark`` prints the CPU time of each part, ngspice runs included. One run on this machine
+(8 cores, eight runs at once) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - CPU s
+     - Wall s
+   * - breakdown (operating point, scale deck, eight ``.sens`` decks)
+     - 28.4
+     - 13.9
+   * - Monte Carlo, 200 samples in chunks of 20
+     - 470.6
+     - 142.9
+   * - 20 samples as one chunk of 20
+     - 52.3
+     - 53.1
+   * - 20 samples as four chunks of 5
+     - 13.2
+     - 4.5
+   * - 20 samples as 20 single runs
+     - 12.8
+     - 2.8
+
+The 200-sample figure includes chunk 3's second run with node sets. The breakdown costs about one
+sixteenth of the 200-sample Monte Carlo. Every deck here reads only the continuous models of its
+library section, so a single run loads in well under a second, and for this block 20 single runs cost
+a quarter of one chunk of 20. This reverses the finding of the design review (case S2), which was
+measured on the mirror array with the full library. The chunks keep the project's size of 20.
 
 Limits
 ------
@@ -152,8 +181,7 @@ Limits
   without it.
 - The runner lets the .sens "Fatal error" lines through by their text. A new wording in a later
   ngspice would fail every breakdown, not pass one.
-- Chunks of 20 follow the project's rule. For this block a chunk of 20 copies took about 40 s to read
-  against about 2.4 s for a chunk of 5, because ngspice expands the kit's parameters ever slower as
-  copies are added.
+- Chunks of 20 follow the project's rule, though smaller chunks run faster for this block (see Run
+  time), because ngspice expands the kit's parameters ever slower as copies are added.
 - Sign-off's own mismatch runs can meet the same false operating point, and nothing in this project
   screens them.

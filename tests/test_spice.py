@@ -243,3 +243,13 @@ def test_run_many_fails_with_one_bad_run(tmp_path):
     decks = [divider(), divider("print nothere"), divider()]
     with pytest.raises(SpiceError, match="run001"):
         spice.run_many(decks, folder=tmp_path, jobs=2)
+
+
+def test_run_many_names_each_deck(tmp_path):
+    decks = [divider("let a_v = 1\nprint a_v"), divider("let b_v = 2\nprint b_v")]
+    results = spice.run_many(decks, folder=tmp_path / "good", jobs=2, expect_each=[["a_v"], ["b_v"]])
+    assert [sorted(result.figures) for result in results] == [["a_v", "mid_v"], ["b_v", "mid_v"]]
+    with pytest.raises(SpiceError, match="b_v"):
+        spice.run_many(decks, folder=tmp_path / "swapped", jobs=2, expect_each=[["b_v"], ["a_v"]])
+    with pytest.raises(SpiceError, match="1 name lists for 2 decks"):
+        spice.run_many(decks, folder=tmp_path / "short", jobs=2, expect_each=[["a_v"]])

@@ -76,18 +76,13 @@ def margin_lines(tag: str, supply: str, outputs: int = OUTPUTS, suffix: str = ""
     return lines
 
 
+def _opening(title: str) -> list[str]:
+    return [f"* bias_tree {title}", GENERATED, "", "Vdd vdd 0 {vdd}", *tree_instance("", "vdd"), "", ".control"]
+
+
 def dc_deck() -> str:
-    lines = [
-        "* bias_tree dc: output currents into their pfet loads, quiescent current, headroom of the main devices",
-        GENERATED,
-        "",
-        "Vdd vdd 0 {vdd}",
-        *tree_instance("", "vdd"),
-        "",
-        ".control",
-        "op",
-        "",
-    ]
+    lines = _opening("dc: output currents into their pfet loads, quiescent current, headroom of the main devices")
+    lines += ["op", ""]
     for k in range(1, OUTPUTS + 1):
         lines += [f"let iout_ua = i(vm{k}) * 1e6", "print iout_ua"]
     outputs = " + ".join(f"i(vm{k})" for k in range(1, OUTPUTS + 1))
@@ -99,14 +94,7 @@ def dc_deck() -> str:
 
 
 def line_deck() -> str:
-    lines = [
-        "* bias_tree line regulation: output currents at 1.08, 1.20 and 1.32 V into their pfet loads",
-        GENERATED,
-        "",
-        "Vdd vdd 0 {vdd}",
-        *tree_instance("", "vdd"),
-        "",
-        ".control",
+    lines = _opening("line regulation: output currents at 1.08, 1.20 and 1.32 V into their pfet loads") + [
         "dc vdd 1.08 1.32 0.12",
         "",
         "* 100 |I(1.32 V) - I(1.08 V)| / I(1.20 V) / 0.24 V for each output, then the worst",
@@ -119,14 +107,7 @@ def line_deck() -> str:
 
 
 def match_deck() -> str:
-    lines = [
-        "* bias_tree match: deviation of output 1 from output 2 under mismatch",
-        GENERATED,
-        "",
-        "Vdd vdd 0 {vdd}",
-        *tree_instance("", "vdd"),
-        "",
-        ".control",
+    lines = _opening("match: deviation of output 1 from output 2 under mismatch") + [
         "op",
         "let branch_dev_pct = 100 * (i(vm1) - i(vm2)) / ((i(vm1) + i(vm2)) / 2)",
         "print branch_dev_pct",

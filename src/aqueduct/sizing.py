@@ -1,6 +1,8 @@
 import math
-from concurrent.futures import ThreadPoolExecutor
+import shutil
+import tempfile
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -125,15 +127,19 @@ class UnitBench:
         if not fresh:
             return
         # the two corner decks run side by side, one ngspice thread each
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            jobs = {corner: pool.submit(self._run, corner, fresh) for corner in (NOMINAL, COLD)}
-            results = {corner: job.result() for corner, job in jobs.items()}
+        corners = (NOMINAL, COLD)
+        decks = [self._deck(corner, fresh) for corner in corners]
+        folder = Path(tempfile.mkdtemp(prefix="aqueduct-unit-"))
+        runs = spice.run_many([text for text, _ in decks], folder=folder, jobs=len(corners),
+                              expect_each=[names for _, names in decks])
+        shutil.rmtree(folder, ignore_errors=True)
+        results = {corner: self._read(run.figures, corner, fresh) for corner, run in zip(corners, runs)}
         self.runs += len(results)
         for index, key in enumerate(fresh):
             self.points[key] = {corner[0]: results[corner][0][index] for corner in (NOMINAL, COLD)}
             self.cascode_points[key] = {corner[0]: results[corner][1][index] for corner in (NOMINAL, COLD)}
 
-    def _run(self, corner, candidates) -> tuple[list[OperatingPoint], list[OperatingPoint]]:
+    def _deck(self, corner, candidates) -> tuple[str, list[str]]:
         section, temp_c = corner
         drain_v, load_v = BIAS[corner]
         model = "sky130_fd_pr__" + DEVICE
@@ -181,8 +187,10 @@ class UnitBench:
             lines.append("print " + " ".join(names))
             expect += names
         lines += [".endc", ".end"]
+        return "\n".join(lines), expect
 
-        figures = spice.run("\n".join(lines), expect=expect)
+    def _read(self, figures, corner, candidates) -> tuple[list[OperatingPoint], list[OperatingPoint]]:
+        section = corner[0]
 
         def one(name):
             values = figures[name]

@@ -1,3 +1,4 @@
+import logging
 import re
 import shutil
 import subprocess
@@ -25,6 +26,10 @@ RUN_TIMEOUT_S = 3600.0
 SPICEINIT = "set num_threads=1\nset numdgt=12\n"
 SWITCHES: list[str] = []
 CONTROL_BLOCK = re.compile(r"^\s*\.control\b", re.I | re.M)
+
+# spicelib logs every run without a raw file of its own name as an error,
+# which a control deck is unless it writes one; the runner judges each run
+logging.getLogger("spicelib.RunTask").setLevel(logging.CRITICAL)
 
 # lines of ngspice 45 output that void a run even when it exits with code 0
 ERROR_PATTERNS = [
@@ -275,15 +280,17 @@ def run_many(
     raw: bool = False,
     raw_expect: Iterable[str] = (),
     raw_expect_each: Sequence[Iterable[str]] | None = None,
+    expect_each: Sequence[Iterable[str]] | None = None,
 ) -> list[Run]:
     """Run decks side by side through spicelib's SimRunner, one folder and one thread each.
 
     Results come back in the order of `decks`. Any run that fails fails the
-    whole call, naming its folder. `raw_expect_each` gives each deck its own
-    vectors in place of the shared `raw_expect`.
+    whole call, naming its folder. `expect_each` and `raw_expect_each` give
+    each deck its own names in place of the shared `expect` and `raw_expect`.
     """
-    if raw_expect_each is not None and len(raw_expect_each) != len(decks):
-        raise SpiceError(f"{len(raw_expect_each)} vector lists for {len(decks)} decks")
+    for each in (expect_each, raw_expect_each):
+        if each is not None and len(each) != len(decks):
+            raise SpiceError(f"{len(each)} name lists for {len(decks)} decks")
     if jobs < 1:
         raise SpiceError(f"{jobs} workers cannot run anything")
     simulator = _simulator()
@@ -304,6 +311,7 @@ def run_many(
     results = []
     for index, (run_folder, task) in enumerate(tasks):
         task.join()
-        wanted = raw_expect if raw_expect_each is None else list(raw_expect_each[index])
-        results.append(_judge(run_folder, run_folder / DECK_NAME, task.retcode, expect, allow, raw, wanted))
+        figures = expect if expect_each is None else list(expect_each[index])
+        vectors = raw_expect if raw_expect_each is None else list(raw_expect_each[index])
+        results.append(_judge(run_folder, run_folder / DECK_NAME, task.retcode, figures, allow, raw, vectors))
     return results

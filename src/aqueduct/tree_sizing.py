@@ -1,7 +1,7 @@
 import math
 import os
+import shutil
 import tempfile
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -304,47 +304,62 @@ class TreeRunner:
         lines += [".endc", ".end"]
         return "\n".join(lines), names
 
+    @staticmethod
+    def read(figures: dict, section: str, temp: float, cases: list[Case]) -> dict[str, dict]:
+        found = {}
+        for case in cases:
+            tag = case.tag
+
+            def value(name):
+                values = figures[f"{name}_{tag}".lower()]
+                if len(values) != 1:
+                    raise SizingError(f"{name} of case {tag} printed {len(values)} times at {section} {temp:g} C")
+                return values[0]
+
+            found[tag] = {
+                "margins": {m: value(m) for m in benches.MARGINS},
+                "iout_ua": [value(f"i{k}") * 1e6 for k in range(1, benches.OUTPUTS + 1)],
+                "idd_ua": value("idd") * 1e6,
+                "vsn_v": value("vsn"),
+            }
+        return found
+
     def run(self, jobs: list[tuple[str, float, list[Case]]]) -> dict[tuple[str, float], dict[str, dict]]:
-        def one(job, hint: bool = False):
-            section, temp, cases = job
-            text, names = self.deck(section, temp, cases, hint)
-            figures = spice.run(text, expect=names)
-            found = {}
-            for case in cases:
-                tag = case.tag
-
-                def value(name):
-                    values = figures[f"{name}_{tag}".lower()]
-                    if len(values) != 1:
-                        raise SizingError(f"{name} of case {tag} printed {len(values)} times at {section} {temp:g} C")
-                    return values[0]
-
-                found[tag] = {
-                    "margins": {m: value(m) for m in benches.MARGINS},
-                    "iout_ua": [value(f"i{k}") * 1e6 for k in range(1, benches.OUTPUTS + 1)],
-                    "idd_ua": value("idd") * 1e6,
-                    "vsn_v": value("vsn"),
-                }
-                trouble = implausible(found[tag])
-                if trouble and not hint:
-                    # Newton can settle where node voltages run far below VSS, which
-                    # the schematic allows because its devices carry no junction
-                    # areas; a node set near the running state takes it back
-                    return one(job, hint=True)
-                if trouble:
-                    folder = Path(tempfile.mkdtemp(prefix="aqueduct-tree-"))
-                    spice.run(text, expect=names, workdir=folder)
-                    raise SizingError(f"case {tag} at {section} {temp:g} C: {trouble} (deck kept in {folder})")
-            return (section, temp), found
-
         # one case a deck: with several copies in one deck ngspice's gmin
         # stepping drove the res_xhigh_po body expression out of range, and
         # source stepping alone stalled for minutes at fs 85 C
         singles = [(section, temp, [case]) for section, temp, cases in jobs for case in cases]
+        folder = Path(tempfile.mkdtemp(prefix="aqueduct-tree-"))
         results: dict = {}
-        with ThreadPoolExecutor(max_workers=self.jobs) as pool:
-            for key, found in pool.map(one, singles):
-                results.setdefault(key, {}).update(found)
+
+        def batch(indices: list[int], hint: bool) -> list[tuple[int, dict, str]]:
+            decks = [self.deck(*singles[index], hint) for index in indices]
+            runs = spice.run_many([text for text, _ in decks], folder=folder / ("hinted" if hint else "plain"),
+                                  jobs=self.jobs, expect_each=[names for _, names in decks])
+            out = []
+            for index, run in zip(indices, runs):
+                found = self.read(run.figures, *singles[index])
+                trouble = "; ".join(f"case {tag}: {why}" for tag, result in found.items() if (why := implausible(result)))
+                out.append((index, found, trouble))
+            return out
+
+        retry = []
+        for index, found, trouble in batch(list(range(len(singles))), hint=False):
+            if trouble:
+                retry.append(index)
+            else:
+                results.setdefault(singles[index][:2], {}).update(found)
+
+        # Newton can settle where node voltages run far below VSS, which the
+        # schematic allows because its devices carry no junction areas; a node
+        # set near the running state takes it back
+        if retry:
+            for index, found, trouble in batch(retry, hint=True):
+                if trouble:
+                    section, temp, _ = singles[index]
+                    raise SizingError(f"{trouble} at {section} {temp:g} C (decks kept in {folder})")
+                results.setdefault(singles[index][:2], {}).update(found)
+        shutil.rmtree(folder, ignore_errors=True)
         self.runs += len(singles)
         return results
 

@@ -159,40 +159,44 @@ def operating_names(circuit: Circuit, devices: list[Device]) -> list[str]:
     return list(dict.fromkeys(names))
 
 
-def _value(raw, name: str) -> float:
+def read_value(raw, name: str) -> float:
+    """One vector of an operating point's raw file."""
     try:
-        return float(raw.get_trace(name).get_wave()[0])
+        value = float(raw.get_trace(name).get_wave()[0])
     except Exception:
         raise BreakdownError(f"{name} is not in the operating point") from None
+    if not math.isfinite(value):
+        raise BreakdownError(f"{name} is {value}")
+    return value
 
 
-def _voltage(raw, net: str) -> float:
-    return 0.0 if net == "0" else _value(raw, f"v({net})")
+def read_voltage(raw, net: str) -> float:
+    return 0.0 if net == "0" else read_value(raw, f"v({net})")
 
 
 def read_operating(raw, circuit: Circuit, devices: list[Device]) -> dict:
-    currents = [_value(raw, f"i({circuit.probe('', output)})") for output in circuit.outputs]
+    currents = [read_value(raw, f"i({circuit.probe('', output)})") for output in circuit.outputs]
     transistors, segments, parts = {}, {}, {}
     for index, device in enumerate(devices):
         if not device.is_resistor:
             # BSIM4 reports a pfet's vgs, vds and vbs with the type's sign
             # folded in, so the terminal voltages come from the nets
-            drain, gate, source, bulk = (_voltage(raw, net) for net in device.nets)
-            values = {quantity: _value(raw, f"d{index}_{quantity}") for quantity in ("id", "gm", "delvto")}
+            drain, gate, source, bulk = (read_voltage(raw, net) for net in device.nets)
+            values = {quantity: read_value(raw, f"d{index}_{quantity}") for quantity in ("id", "gm", "delvto")}
             values.update(vgs=gate - source, vds=drain - source, vbs=bulk - source)
             transistors[device.path] = values
             continue
-        current = _value(raw, f"i({device.source})")
-        top, bottom = (_voltage(raw, net) for net in device.nets[:2])
+        current = read_value(raw, f"i({device.source})")
+        top, bottom = (read_voltage(raw, net) for net in device.nets[:2])
         segments[device.path] = {"current": current, "ohms": (top - bottom) / current if abs(current) > IDLE_A else 0.0}
         if device.kind == XHIGH:
             if abs(current) > IDLE_A:
-                inner = [_voltage(raw, device.inner_net(net)) for net in ("t1", "t2")]
+                inner = [read_voltage(raw, device.inner_net(net)) for net in ("t1", "t2")]
                 parts[device.path] = ((top - inner[0]) / current, (inner[0] - inner[1]) / current,
                                       (inner[1] - bottom) / current)
             else:
                 parts[device.path] = (0.0, 0.0, 0.0)
-    nets = {net: _voltage(raw, net) for device in devices for net in device.nets if net != "0"}
+    nets = {net: read_voltage(raw, net) for device in devices for net in device.nets if net != "0"}
     wrong = implausible(nets)
     if wrong:
         raise BreakdownError(f"the nominal operating point is not physical: {', '.join(wrong[:4])}")
@@ -231,16 +235,11 @@ def scale_deck(kit: Kit, devices: list[Device], operating: dict, temp: float) ->
     for step, sign in (("tu", 1), ("td", -1)):
         for index in indices:
             nominal = operating["transistors"][devices[index].path]["delvto"]
-            lines.append(f"alter {Fixture.instance(devices[index], index)}[delvto] = {nominal + sign * STEP_V:.12g}")
+            lines.append(f"alter @m.xf{index}.msky130_fd_pr__{devices[index].kind}[delvto] = "
+                         f"{nominal + sign * STEP_V:.12g}")
         measure(step)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", indices
-
-
-class Fixture:
-    @staticmethod
-    def instance(device: Device, index: int) -> str:
-        return f"@m.xf{index}.msky130_fd_pr__{device.kind}"
 
 
 def read_scales(figures: dict, indices: list[int]) -> dict[int, float]:

@@ -6,7 +6,7 @@ import numpy as np
 from .. import spice
 from ..netlist import sensitivity_view
 from ..pdk import Kit
-from .breakdown import IDLE_A, Breakdown, header, implausible
+from .breakdown import IDLE_A, Breakdown, header, implausible, read_value, read_voltage
 from .circuit import Circuit, Device, inventory
 
 MISMATCH_SECTION = "tt_mm"
@@ -116,24 +116,10 @@ class MonteCarlo:
         return self.currents.shape[0]
 
 
-def _wave(raw, name: str) -> float:
-    try:
-        value = float(raw.get_trace(name).get_wave()[0])
-    except Exception:
-        raise MonteCarloError(f"{name} is not in the chunk's results") from None
-    if not np.isfinite(value):
-        raise MonteCarloError(f"{name} is {value}")
-    return value
-
-
-def _voltage(raw, net: str) -> float:
-    return 0.0 if net == "0" else _wave(raw, f"v({net})")
-
-
 def false_copies(raw, chunk: Chunk) -> list[str]:
     found = []
     for copy, tag in enumerate(chunk.tags):
-        wrong = implausible({net: _voltage(raw, net) for net in _nets(chunk.devices[copy])})
+        wrong = implausible({net: read_voltage(raw, net) for net in _nets(chunk.devices[copy])})
         if wrong:
             found.append(f"copy {tag.rstrip('_')}: {', '.join(wrong[:3])}")
     return found
@@ -142,21 +128,21 @@ def false_copies(raw, chunk: Chunk) -> list[str]:
 def read_chunk(raw, circuit: Circuit, chunk: Chunk, nominal: Breakdown | None) -> tuple[np.ndarray, np.ndarray | None]:
     currents, draws = [], []
     for copy, tag in enumerate(chunk.tags):
-        currents.append([_wave(raw, f"i({circuit.probe(tag, output)})") for output in circuit.outputs])
+        currents.append([read_value(raw, f"i({circuit.probe(tag, output)})") for output in circuit.outputs])
         if nominal is None:
             continue
         row = []
         for index, device in enumerate(chunk.devices[copy]):
             reference = nominal.devices[index]
             if not device.is_resistor:
-                row.append(_wave(raw, f"c{copy}_d{index}") - nominal.operating["transistors"][reference.path]["delvto"])
+                row.append(read_value(raw, f"c{copy}_d{index}") - nominal.operating["transistors"][reference.path]["delvto"])
                 continue
             segment = nominal.operating["segments"][reference.path]
-            current = _wave(raw, f"i({device.source})")
+            current = read_value(raw, f"i({device.source})")
             if abs(current) <= IDLE_A or segment["ohms"] == 0.0:
                 row.append(0.0)
                 continue
-            top, bottom = (_voltage(raw, net) for net in device.nets[:2])
+            top, bottom = (read_voltage(raw, net) for net in device.nets[:2])
             row.append((top - bottom) / current / segment["ohms"] - 1.0)
         draws.append(row)
     return np.array(currents), (np.array(draws) if nominal is not None else None)
