@@ -8,7 +8,6 @@ from aqueduct.analysis.plots import NOT_MODELLED, histograms, pareto, ranked
 from aqueduct.analysis.stats import (
     agreement,
     largest,
-    root_sum_square,
     sigma_interval,
     sigma_ratio,
     summarize,
@@ -206,18 +205,6 @@ def test_largest_skips_unmodelled():
 def test_largest_rejects(contributions):
     with pytest.raises(ValueError):
         largest(contributions)
-
-
-def test_root_sum_square():
-    assert root_sum_square([3.0, -4.0]) == pytest.approx(5.0)
-    assert root_sum_square([3.0, None, 4.0]) == pytest.approx(5.0)
-    assert root_sum_square(np.array([1.0, 2.0, 2.0])) == pytest.approx(3.0)
-
-
-@pytest.mark.parametrize("values", [[], [None], [3.0, float("nan")], [3.0, "4.0"], {"vth": 3.0}])
-def test_root_sum_square_rejects(values):
-    with pytest.raises(ValueError):
-        root_sum_square(values)
 
 
 # plots

@@ -147,9 +147,3 @@ def largest(contributions: Mapping[str, float | None]) -> str:
     modelled(contributions.values(), "contribution")
     named = [(name, abs(value)) for name, value in contributions.items() if value is not None]
     return max(named, key=lambda item: item[1])[0]
-
-
-def root_sum_square(values: Iterable[float | None]) -> float:
-    if isinstance(values, (Mapping, str)):
-        raise ValueError(f"values must be a sequence of numbers, got {type(values).__name__}")
-    return math.sqrt(sum(value**2 for value in modelled(values, "value")))
