@@ -56,9 +56,11 @@ The resistor body's value depends on its own voltage, which lets ngspice settle 
 false operating point. In chunk 3 of seed 1, the copy 18 cascode-bias branch of M1 held a node at
 13 kV and another at -0.76 V while the outputs still read about 0.95 uA. Every operating point is
 checked against the rails (-0.3 V to 1.6 V). A chunk with a copy outside them runs once more with the
-nominal operating point as node sets. This reproduced every delvto draw of that chunk exactly and
-moved the other copies' currents by at most 12 pA. A chunk still outside the rails after that fails
-the run.
+nominal operating point as node sets. Chunk 3 was also run both ways side by side once: every delvto
+draw came out the same, and the other copies' currents moved by at most 12 pA.
+``tests/test_chunks.py::test_node_sets_keep_the_draws`` checks on the two-transistor mirror that the
+draws are the same and the currents agree within 0.01 %.
+A chunk still outside the rails after its second run fails the run.
 
 Results
 -------

@@ -107,3 +107,15 @@ def test_node_sets_follow_each_copy(mirror, kit):
     gate = nominal.operating["nets"]["in"]
     assert f".nodeset v(c1_in)={gate:.6g}" in chunk.deck.splitlines()
     assert not any("v(0)" in line for line in chunk.deck.splitlines())
+
+
+def test_node_sets_keep_the_draws(kit, mirror, tmp_path):
+    circuit, nominal = mirror
+    plain = mc.chunk_deck(kit, circuit, copies=4, seed=9, temp=27.0)
+    guided = mc.chunk_deck(kit, circuit, copies=4, seed=9, temp=27.0, guide=nominal)
+    runs = spice.run_many([plain.deck, guided.deck], folder=tmp_path, jobs=2, raw=True,
+                          raw_expect_each=[plain.expected, guided.expected])
+    first, second = (mc.read_chunk(run.raw, circuit, item, nominal) for run, item in zip(runs, (plain, guided)))
+    assert np.array_equal(first[1], second[1])
+    # both settle within the simulator's own tolerance of the same point
+    assert first[0] == pytest.approx(second[0], rel=1e-4)
