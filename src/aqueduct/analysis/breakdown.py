@@ -121,13 +121,12 @@ def device_sigma(kit: Kit, device: Device, operating: dict) -> float:
 
 # decks
 
-def header(kit: Kit, section: str, temp: float, full_library: bool = False) -> list[str]:
-    library = [spice.library_line(kit, section)] if full_library else spice.continuous_lines(kit, section)
-    return [*library, f".temp {temp:g}"]
+def header(kit: Kit, section: str, temp: float) -> list[str]:
+    return [*spice.continuous_lines(kit, section), f".temp {temp:g}"]
 
 
-def _view_lines(circuit: Circuit, tag: str = "") -> tuple[str, list[str]]:
-    top = "\n".join(circuit.copy(tag))
+def _view_lines(circuit: Circuit) -> tuple[str, list[str]]:
+    top = "\n".join(circuit.copy(""))
     return sensitivity_view(circuit.cells), sensitivity_view(top).splitlines()
 
 
