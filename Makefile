@@ -5,7 +5,7 @@ STAMP := $(VENV)/.installed
 # the package runs from this tree's src, so that a patched copy runs its own sources
 AQUEDUCT := PYTHONPATH=src $(BIN)/python -m aqueduct.cli
 
-.PHONY: all setup size views mismatch mismatch200 benchmark test signoff tables benches clean
+.PHONY: all setup size views mismatch mismatch200 benchmark study crossings test signoff tables benches clean
 
 all: views
 
@@ -36,6 +36,14 @@ mismatch200: views
 
 benchmark: views
 	PYTHONPATH=src $(BIN)/python -m aqueduct.analysis.benchmark --sized build/bias_tree.json --out build/benchmark
+
+# runs outside CI: the window with the card's res_xhigh_po TC, and the dc
+# bench at the resistor corners against every process
+study: views
+	$(AQUEDUCT) study resistor-tc --out build/study/resistor_tc
+
+crossings: views
+	$(AQUEDUCT) crossings --out build/crossings
 
 test: views mismatch
 	PYTHONPATH=src $(BIN)/python -m pytest -q

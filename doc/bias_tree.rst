@@ -4,8 +4,9 @@ Bias tree
 The bias tree makes a reference current in ``bias_core``, copies it with a cascoded PMOS device into the
 reference unit of ``mirror_array``, and sinks eight copies of it at its outputs. It runs from 1.08 V to
 1.32 V. Every output is loaded, in every bench, by a diode-connected pfet_01v8_lvt (W 5 um, L 1 um) from
-VDD. This step covers the block at DC on the schematic. Layout, mismatch, start-up transients, supply
-rejection and the resistor-TC study follow in later steps and stay in ``signoff/pending``.
+VDD. This document covers the block at DC on the schematic. The start-up, the mismatch proof and the
+runs at the resistor crossings have documents of their own, and layout and supply rejection are not
+built yet (``signoff/pending``).
 
 .. list-table:: Ports of bias_tree
    :header-rows: 1
@@ -70,11 +71,12 @@ whichever TC the res_xhigh_po body follows. The narrow bias diodes add n UT ln o
 each drop. That offset keeps M1 and M2 out of deep triode at low current, which removes a second,
 starved operating point that a sketch with equal diodes showed.
 
-The start-up follows the architecture. A native nfet_03v3_nvt leaker (W/L 0.42/0.9, gate on source)
-lifts a sense node, and a cascoded copy of M1's stack pulls it down once the core runs. While the sense
-node is high, four nfet_01v8_lvt injectors pull PG and PC toward VSS and lift NC1 and NC2. The sense
-copy is sized to sink twice the leaker's largest current in the leakage table (1.41 uA at sf, 85 C,
-1.32 V).
+The start-up is sensed. The current of a native nfet_03v3_nvt leaker, with its gate on VSS and
+about 1 Mohm of res_xhigh_po under its source, is mirrored onto a sense node, and a cascoded copy of
+M1's stack pulls that node down once the core runs. While the sense node is high, four nfet_01v8_lvt
+injectors pull PG and PC toward VSS and lift NC1 and NC2. The sense copy is sized to sink twice the
+leaker's largest simulated current (231 nA at 85 C, 1.32 V). The start-up and its benches are described
+in the Start-up document.
 
 The tree adds a PMOS copy equal to M3 and M4, with a cascode twice as wide as the core's. The wider
 cascode gives the copy more drain-source voltage, where a current 3 sigma above nominal squeezes it.
@@ -140,7 +142,10 @@ The figures below come from the sizing run of ``make`` on 2026-12-25, recorded i
      - 1/259.72 (30.6 kohm)
    * - sense copy and its cascode
      - nfet_01v8_lvt
-     - 15.15/1 and 15.15/0.5
+     - 2.53/1 and 2.53/0.5
+   * - start-up leaker
+     - nfet_03v3_nvt over res_xhigh_po
+     - 4.2/0.9 over four 0.35/33.92 segments
 
 .. list-table:: Predicted and measured figures
    :header-rows: 1
@@ -149,7 +154,7 @@ The figures below come from the sizing run of ``make`` on 2026-12-25, recorded i
      - Value
      - Source
    * - least headroom margin
-     - 57.2 mV (M2c, sf, -40 C, 1.08 V, array fed 3 sigma high)
+     - 57.1 mV (array unit, ss, -40 C, 1.08 V, array fed 3 sigma high)
      - sizer, 32 operating points
    * - window spread, simulator's TC
      - 1.53 (0.79 to 1.21 uA)
@@ -164,13 +169,13 @@ The figures below come from the sizing run of ``make`` on 2026-12-25, recorded i
      - 0.981 uA, against 0.854 uA from n UT ln(K) / R with n 1.22
      - dc bench, ``tests/test_bias_tree.py``
    * - output window, schematic
-     - 0.876 to 1.081 uA
-     - sign-off, five corners, three supplies, three temperatures
+     - 0.812 to 1.173 uA
+     - sign-off, five process corners and two resistor crossings, three supplies, three temperatures
    * - line regulation, schematic
      - 1.91 %/V worst (ss, -40 C)
      - sign-off
    * - quiescent current (stretch row)
-     - 6.24 to 8.61 uA, against 4 uA
+     - 5.56 to 9.09 uA, against 4 uA
      - sign-off
 
 The common-current sigma is above the sizer's 3 % target, because the headroom search narrowed the PMOS
@@ -184,12 +189,10 @@ inversion, so its gate-source difference to M2 is larger than n UT ln(K), and th
 15 % above the hand value.
 
 The quiescent stretch row is missed. The core's two branches, its four bias branches and the array's
-reference each draw about 1 uA, and the leaker adds up to 1.4 uA at sf, 85 C.
+reference each draw about 1 uA, and the leaker and its mirror add up to 0.45 uA at 85 C.
 
 Not yet done
 ------------
 
-No layout exists for ``bias_core`` or ``bias_tree``, so the window and line rows are met only on the
-schematic. The sigma estimate has not been compared with a Monte Carlo (step 3). The start-up circuit has
-been seen only in DC operating points, where the sense node stays under 26 mV with the core running; the
-transient start-up from the all-zero state is step 4. The bypass capacitors are step 5.
+No layout exists for ``bias_core`` or ``bias_tree``, so every row is met only on the schematic. The
+bypass capacitors are not in the block yet, and both start-up rows will be run again once they are.

@@ -63,7 +63,8 @@ def test_netlists_repeat_instances_and_carry_no_m(tree):
 
 
 def test_sized_devices_lie_in_their_bins(kit, tree):
-    for name in ("nmos", "ncas", "nbias", "pmos", "pcas", "pbias", "pdiode", "leaker", "sense", "sense_cascode", "injector"):
+    for name in ("nmos", "ncas", "nbias", "pmos", "pcas", "pbias", "pdiode", "leaker", "leak_mirror", "sense",
+                 "sense_cascode", "injector"):
         device = getattr(tree.core, name)
         kit.check_size(device.kind, device.w, device.l)
 

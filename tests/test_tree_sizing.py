@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 
 from aqueduct.tree_sizing import (
@@ -197,3 +198,86 @@ def running(**changes):
 ])
 def test_implausible_operating_points(result, flagged):
     assert bool(implausible(result)) is flagged
+
+
+# start-up leaker
+
+def leak_parts(kit):
+    from aqueduct import tree_sizing
+    from aqueduct.devices import Mosfet, Resistor
+
+    line = tree_sizing._resistor_line(kit, "res_xhigh_po", tree_sizing.LEAK_RES_W, (20.0, 60.0))
+    length = round(line.length(tree_sizing.LEAK_OHMS / tree_sizing.LEAK_SEGMENTS), 2)
+    return {
+        "leaker": Mosfet("leaker", "nfet_03v3_nvt", *tree_sizing.LEAKER),
+        "leak_mirror": Mosfet("leak_mirror", "pfet_01v8_lvt", *tree_sizing.LEAK_MIRROR),
+        "leak_res": Resistor("leak_res", "res_xhigh_po", tree_sizing.LEAK_RES_W, length),
+        "leak_segments": tree_sizing.LEAK_SEGMENTS,
+    }
+
+
+def test_leaker_current_against_the_native_alone(kit, tmp_path):
+    from aqueduct import spice
+    from aqueduct.pdk import resistor_ohms
+    from aqueduct.tree_sizing import leaker_currents
+
+    parts = leak_parts(kit)
+    found = leaker_currents(kit, parts, 4, tmp_path / "leak")
+    low, high = found["tt 27"]
+    assert 0 < low < high < 1.25 * low
+
+    # second simulation in two parts: the native alone swept in its source
+    # voltage, solved against the chain as the kit reads it, then the PMOS
+    # mirror fed that current, its copy into the sense node held at VSS
+    res = parts["leak_res"]
+    ohms = sum(resistor_ohms(kit, "res_xhigh_po", [(res.w, res.l)] * parts["leak_segments"]))
+    assert ohms == pytest.approx(1e6, rel=0.01)
+    leaker, mirror = parts["leaker"], parts["leak_mirror"]
+    native = "\n".join([
+        "* native leaker against its source voltage",
+        *spice.continuous_lines(kit, "tt"),
+        "Vd d 0 0.9",
+        "Vs s 0 0",
+        f"Xlk d 0 s 0 sky130_fd_pr__nfet_03v3_nvt w={leaker.w:g} l={leaker.l:g}",
+        ".control", "dc vs 0 0.3 0.002", "let alone = -i(vd)", "write deck.raw alone", ".endc", ".end",
+    ])
+    # spicelib names a current vector i(...) and the sweep v(v-sweep)
+    run = spice.run_deck(native, workdir=tmp_path / "native", raw=True, raw_expect=["i(alone)", "v(v-sweep)"])
+    swept = np.real(run.raw.get_trace("i(alone)").get_wave())
+    volts = np.real(run.raw.get_trace("v(v-sweep)").get_wave())
+    # the current falls with the source voltage while V / R rises, so one crossing
+    gap = swept - volts / ohms
+    assert gap[0] > 0 > gap[-1]
+    index = int(np.argmax(gap < 0))
+    share = gap[index - 1] / (gap[index - 1] - gap[index])
+    current = float(np.interp(volts[index - 1] + share * (volts[index] - volts[index - 1]), volts, swept))
+
+    copied = "\n".join([
+        "* leaker mirror fed the native's current",
+        *spice.continuous_lines(kit, "tt"),
+        "Vdd vdd 0 1.32",
+        f"Iin lp 0 {current:.6g}",
+        f"Xlkp lp lp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={mirror.w:g} l={mirror.l:g}",
+        f"Xlko sn lp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={mirror.w:g} l={mirror.l:g}",
+        "Vsn sn 0 0",
+        ".control", "op", "let pull = i(vsn)", "print pull", ".endc", ".end",
+    ])
+    pull = spice.run(copied, workdir=tmp_path / "mirror", expect=["pull"])["pull"][0]
+    assert pull == pytest.approx(high, rel=0.05)
+    # the native is weakest at fs -40 C and strongest with fast PMOS copies, hot
+    lows = {corner: values[0] for corner, values in found.items()}
+    highs = {corner: values[1] for corner, values in found.items()}
+    assert min(lows, key=lows.get) == "fs -40"
+    assert max(highs, key=highs.get) in {"ff 85", "sf 85"}
+
+
+@pytest.mark.parametrize("low, high", [(-1e-12, 1e-7), (1e-8, 1.01e-5), (0.0, 1e-7), (1e-8, float("nan"))])
+def test_leaker_current_out_of_range_fails(kit, tmp_path, monkeypatch, low, high):
+    from aqueduct import spice, tree_sizing
+
+    def fake(decks, **_):
+        return [spice.Run(tmp_path, {"leak_low": [low], "leak_high": [high]}, None) for _ in decks]
+
+    monkeypatch.setattr(tree_sizing.spice, "run_many", fake)
+    with pytest.raises(tree_sizing.SizingError, match="leaker current"):
+        tree_sizing.leaker_currents(kit, leak_parts(kit), 1, tmp_path)

@@ -76,8 +76,85 @@ def margin_lines(tag: str, supply: str, outputs: int = OUTPUTS, suffix: str = ""
     return lines
 
 
-def _opening(title: str) -> list[str]:
-    return [f"* bias_tree {title}", GENERATED, "", "Vdd vdd 0 {vdd}", *tree_instance("", "vdd"), "", ".control"]
+# start-up: a 10 us ramp, judged over twice the settle limit of the
+# specification; a run in which some output never stays above 90 % of its
+# operating-point current prints NEVER_US, far past any real figure
+RAMP_US = 10
+SETTLE_STOP_US = 40
+NEVER_US = 1000
+SLOW_RAMP_US = 1000
+
+
+def _opening(title: str, supply: str = "{vdd}") -> list[str]:
+    return [f"* bias_tree {title}", GENERATED, "", f"Vdd vdd 0 {supply}", *tree_instance("", "vdd"), "", ".control"]
+
+
+def _ramp(ramp_us: float) -> str:
+    """VDD at {vdd} for an operating point, and a ramp from 0 V over ramp_us in a transient."""
+    return f"dc {{vdd}} pwl(0 0 {ramp_us:g}u {{vdd}})"
+
+
+def settle_lines(outputs: int = OUTPUTS, stop_us: float = SETTLE_STOP_US, never_us: float = NEVER_US,
+                 currents: str = "i(vm{k})") -> list[str]:
+    """Control lines: an operating point, then a transient from the all-zero state, then settle_us.
+
+    settle_us is the latest time at which any output last rises through 90 %
+    of its own operating-point current; an output that ends the run below
+    that mark makes the run print never_us.
+    """
+    most_step_ns = stop_us  # a thousand points over the run at the least
+    lines = ["op", "* 90 % of each output's current at the operating point"]
+    for k in range(1, outputs + 1):
+        current = currents.format(k=k)
+        lines += [f"let mark{k} = 0.9 * {current}", f'set mark{k} = "$&mark{k}"']
+    lines += [
+        f"tran {most_step_ns / 4:g}n {stop_us:g}u 0 {most_step_ns:g}n uic",
+        "let last = length(time) - 1",
+        "let settle = 0",
+        "let hung = 0",
+    ]
+    for k in range(1, outputs + 1):
+        current = currents.format(k=k)
+        lines += [
+            f"if {current}[last] < $mark{k}",
+            "  let hung = hung + 1",
+            "else",
+            f"  meas tran rise{k} when {current}=$mark{k} cross=last",
+            f"  let settle = max(settle, rise{k})",
+            "end",
+        ]
+    lines += [
+        "if hung > 0",
+        f"  let settle_us = {never_us:g}",
+        f'  echo "never: outputs under 90 % of their operating point at {stop_us:g} us:" $&hung',
+        "else",
+        "  let settle_us = settle * 1e6",
+        "end",
+        "print settle_us",
+    ]
+    return lines
+
+
+def startup_deck() -> str:
+    lines = _opening(
+        f"startup: settle time of every output after a {RAMP_US} us VDD ramp from the all-zero state",
+        _ramp(RAMP_US),
+    )
+    lines += settle_lines()
+    lines += [".endc", "", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def slowramp_deck() -> str:
+    lines = _opening(
+        f"slowramp: output currents at the end of a {SLOW_RAMP_US} us VDD ramp from the all-zero state",
+        _ramp(SLOW_RAMP_US),
+    )
+    lines += [f"tran {SLOW_RAMP_US / 1000:g}u {SLOW_RAMP_US:g}u 0 {SLOW_RAMP_US / 200:g}u uic", "let last = length(time) - 1"]
+    for k in range(1, OUTPUTS + 1):
+        lines += [f"let iout_ua = i(vm{k})[last] * 1e6", "print iout_ua"]
+    lines += [".endc", "", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def dc_deck() -> str:
@@ -118,7 +195,8 @@ def match_deck() -> str:
     return "\n".join(lines) + "\n"
 
 
-DECKS = {"dc.sp": dc_deck, "line.sp": line_deck, "match.sp": match_deck}
+DECKS = {"dc.sp": dc_deck, "line.sp": line_deck, "match.sp": match_deck,
+         "startup.sp": startup_deck, "slowramp.sp": slowramp_deck}
 
 
 def main(argv: list[str] | None = None) -> int:

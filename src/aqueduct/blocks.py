@@ -58,9 +58,10 @@ class MirrorArray:
 
 MOSFET_FIELDS = (
     "nmos", "ncas", "nbias", "pmos", "pcas", "pbias", "pdiode",
-    "array_diode", "leaker", "sense", "sense_cascode", "injector",
+    "array_diode", "leaker", "leak_mirror", "sense", "sense_cascode", "injector",
 )
-RESISTOR_FIELDS = ("segment", "trim", "rb", "rb_trim", "rp", "rp_trim", "rn", "rn_trim")
+RESISTOR_FIELDS = ("segment", "trim", "rb", "rb_trim", "rp", "rp_trim", "rn", "rn_trim", "leak_res")
+COUNT_FIELDS = ("k", "segments", "array_diodes", "leak_segments")
 
 
 @dataclass
@@ -70,6 +71,8 @@ class BiasCore:
     M1 is one `nmos`, M2 is `k` instances of it over the resistor chain of
     `segments` res_xhigh_po segments and the res_generic_nd trim. The M2-side
     cascode bias carries a copy of that chain, so it tracks the resistor drop.
+    The start-up's native leaker sinks its current through `leak_segments`
+    segments of `leak_res`, and `leak_mirror` copies it onto the sense node.
     """
 
     k: int
@@ -83,6 +86,7 @@ class BiasCore:
     array_diode: Mosfet
     array_diodes: int
     leaker: Mosfet
+    leak_mirror: Mosfet
     sense: Mosfet
     sense_cascode: Mosfet
     injector: Mosfet
@@ -95,12 +99,14 @@ class BiasCore:
     rp_trim: Resistor
     rn: Resistor
     rn_trim: Resistor
+    leak_res: Resistor
+    leak_segments: int
     predicted: dict = field(default_factory=dict)
 
     ports = ("VDD", "VSS", "PG", "PC", "NCAS")
 
     def to_dict(self) -> dict:
-        data = {"block": "bias_core", "k": self.k, "segments": self.segments, "array_diodes": self.array_diodes}
+        data = {"block": "bias_core"} | {name: getattr(self, name) for name in COUNT_FIELDS}
         for name in MOSFET_FIELDS + RESISTOR_FIELDS:
             data[name] = getattr(self, name).to_dict()
         data["predicted"] = self.predicted
@@ -112,13 +118,8 @@ class BiasCore:
             raise ValueError("not a bias_core record")
         values = {name: Mosfet(**data[name]) for name in MOSFET_FIELDS}
         values.update({name: Resistor(**data[name]) for name in RESISTOR_FIELDS})
-        return cls(
-            k=int(data["k"]),
-            segments=int(data["segments"]),
-            array_diodes=int(data["array_diodes"]),
-            predicted=dict(data.get("predicted", {})),
-            **values,
-        )
+        values.update({name: int(data[name]) for name in COUNT_FIELDS})
+        return cls(predicted=dict(data.get("predicted", {})), **values)
 
 
 @dataclass

@@ -94,6 +94,17 @@ def make_tables(args: argparse.Namespace) -> int:
     return tables.main(["--out", str(args.out)])
 
 
+def passives(args: argparse.Namespace) -> int:
+    import shlex
+
+    from .analysis import passives as studies
+
+    words = sys.argv[1:] if args.words is None else args.words
+    line = " ".join(["aqueduct", *map(shlex.quote, words)])
+    name = args.study if args.command == "study" else "crossings"
+    return studies.command(name, args.out, args.jobs, args.netlists, args.bench, line)
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="aqueduct")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -126,7 +137,19 @@ def main(argv: list[str] | None = None) -> int:
     tabler.add_argument("--out", type=Path, default=Path("tables"))
     tabler.set_defaults(run=make_tables)
 
+    studier = commands.add_parser("study", help="studies outside sign-off, on the built netlists")
+    studier.add_argument("study", choices=["resistor-tc"],
+                         help="resistor-tc: the dc window with and without the card's res_xhigh_po TC")
+    crosser = commands.add_parser("crossings", help="the dc bench at the resistor corners against every process")
+    for command in (studier, crosser):
+        command.add_argument("--out", type=Path, required=True)
+        command.add_argument("--jobs", type=int, default=None, help="ngspice runs at once, one thread each")
+        command.add_argument("--netlists", type=Path, default=Path("build/netlist"))
+        command.add_argument("--bench", type=Path, default=Path("benches/dc.sp"))
+        command.set_defaults(run=passives)
+
     args = parser.parse_args(argv)
+    args.words = argv
     return args.run(args)
 
 

@@ -58,6 +58,19 @@ def _fed_diode(core: BiasCore, tag: str, node: str, diode: Mosfet, count: int,
     return lines
 
 
+def leaker(device: Mosfet, res: Resistor, segments: int, mirror: Mosfet, scale: float = 1.0) -> list[str]:
+    """The native leaker over its resistor chain, mirrored from VDD onto the sense node sn."""
+    lines = [instance("lk", device, "lp", "VSS", "ls", "VSS")]
+    node = "ls"
+    for index in range(1, segments + 1):
+        following = "VSS" if index == segments else f"rl{index}"
+        lines.append(resistor(f"RL_{index}", res, node, following, scale=scale))
+        node = following
+    lines.append(instance("lkp", mirror, "lp", "lp", "VDD", "VDD"))
+    lines.append(instance("lko", mirror, "sn", "lp", "VDD", "VDD"))
+    return lines
+
+
 def bias_core(core: BiasCore, res_scale: float = 1.0, name: str = "bias_core") -> str:
     """Subcircuit of the reference core; res_scale stretches every res_xhigh_po body (study decks only)."""
     lines = [f".subckt {name} {' '.join(core.ports)}"]
@@ -88,8 +101,8 @@ def bias_core(core: BiasCore, res_scale: float = 1.0, name: str = "bias_core") -
     add(instance("bpc", core.ncas, "PC", "nc1", "bpn", "VSS"))
     add(instance("bpn", core.nmos, "bpn", "ng", "VSS", "VSS"))
 
-    # start-up: the leaker lifts the sense node until the core's copy holds it down
-    add(instance("lk", core.leaker, "VDD", "sn", "sn", "VSS"))
+    # start-up: the leaker's current, mirrored, lifts the sense node until the core's copy holds it down
+    lines += leaker(core.leaker, core.leak_res, core.leak_segments, core.leak_mirror, res_scale)
     add(instance("snc", core.sense_cascode, "sn", "nc1", "snx", "VSS"))
     add(instance("sn", core.sense, "snx", "ng", "VSS", "VSS"))
     add(instance("i1", core.injector, "PG", "sn", "VSS", "VSS"))

@@ -95,6 +95,31 @@ def continuous_lines(kit, section: str) -> list[str]:
     return lines
 
 
+RESISTOR_CORNERS = ("nom", "high", "low")
+
+
+def corner_lines(kit, process: str, res: str = "nom") -> list[str]:
+    """A process section's lines with the resistor and capacitor parameters of another corner.
+
+    The kit's sections pair the fet corners with nominal passives (and tt
+    with the passive corners alone, in hh and ll); a crossing such as ss
+    with resistors and capacitors high takes the ss section and swaps its
+    parameters_res_nom and parameters_cap_nom includes, as sign-off does.
+    """
+    if res not in RESISTOR_CORNERS:
+        raise SpiceError(f"resistor corner {res!r} is not one of {', '.join(RESISTOR_CORNERS)}")
+    lines = continuous_lines(kit, process)
+    if res == "nom":
+        return lines
+    for kind in ("res", "cap"):
+        nominal = f"parameters_{kind}_nom.spice"
+        hits = [index for index, line in enumerate(lines) if line.endswith(nominal + '"')]
+        if len(hits) != 1:
+            raise SpiceError(f"section {process!r} has {len(hits)} includes of {nominal}, not one")
+        lines[hits[0]] = lines[hits[0]].replace(nominal, f"parameters_{kind}_{res}.spice")
+    return lines
+
+
 def parse_figures(text: str) -> dict[str, list[float]]:
     figures: dict[str, list[float]] = {}
     for line in text.splitlines():

@@ -56,8 +56,16 @@ NBIAS_RATIO = 5
 PDIODE_RATIO = 4
 PBIAS_SCALE = 4
 
-LEAKER = (0.42, 0.9)
-LEAK_VDS = 1.32
+# start-up leaker: the native device with its gate on VSS sinks its current
+# through about 1 Mohm, so VGS = -I R holds it near 20 nA at fs -40 C and
+# under 0.2 uA at sf 85 C. With its gate tied to its own source on the sense
+# node its body effect choked it off at 0.2 to 0.3 V at the cold slow corners.
+LEAKER = (4.2, 0.9)
+LEAK_OHMS = 1.0e6
+LEAK_SEGMENTS = 4
+LEAK_RES_W = 0.35
+LEAK_MIRROR = (2.0, 1.0)
+LEAK_PLAUSIBLE_A = 1e-5
 SENSE_MARGIN = 2.0
 SENSE_L = 1.0
 SENSE_CASCODE_L = 0.5
@@ -241,6 +249,28 @@ def headroom_met(margins_by_case: dict[str, dict[str, float]], rule_v: float = H
     return round(value, 9) >= rule_v
 
 
+def leaker_currents(kit: Kit, parts: dict, jobs: int, folder: Path) -> dict[str, tuple[float, float]]:
+    """The start-up pull-up current into the sense node held at VSS, at 1.08 V and 1.32 V, at each table condition."""
+    branch = netlist.leaker(parts["leaker"], parts["leak_res"], parts["leak_segments"], parts["leak_mirror"])
+    decks = []
+    for process, temp in tables.CONDITIONS:
+        lines = [f"* start-up leaker, {process} {temp:g} C", *spice.continuous_lines(kit, process), f".temp {temp:g}"]
+        lines += [".subckt leaker VDD VSS sn", *branch, ".ends leaker"]
+        for tag, vdd in (("low", VDD_LOW), ("high", VDD_HIGH)):
+            lines += [f"V{tag} {tag} 0 {vdd:g}", f"Vsn{tag} sn{tag} 0 0", f"X{tag} {tag} 0 sn{tag} leaker"]
+        lines += [".control", "op", "let leak_low = i(vsnlow)", "let leak_high = i(vsnhigh)",
+                  "print leak_low leak_high", ".endc", ".end"]
+        decks.append("\n".join(lines) + "\n")
+    runs = spice.run_many(decks, folder=folder, jobs=jobs, expect=["leak_low", "leak_high"])
+    found = {}
+    for (process, temp), run in zip(tables.CONDITIONS, runs):
+        low, high = run.figures["leak_low"][0], run.figures["leak_high"][0]
+        if not (0 < low < LEAK_PLAUSIBLE_A and 0 < high < LEAK_PLAUSIBLE_A):
+            raise SizingError(f"leaker current {low:.3g} A at 1.08 V and {high:.3g} A at 1.32 V at {process} {temp:g} C")
+        found[f"{process} {temp:g}"] = (low, high)
+    return found
+
+
 def implausible(result: dict) -> str:
     """Why an operating point cannot be the running block, or an empty string."""
     currents = result["iout_ua"]
@@ -408,7 +438,6 @@ def size_bias_tree(
     log=print,
 ) -> BiasTree:
     device_tables = tables.load_all(table_folder)
-    leak_table = tables.load_leak(table_folder)
     data = kit.resistors()
     ntab, ptab = device_tables[NMOS], device_tables[PMOS]
     runner = TreeRunner(kit, jobs)
@@ -491,16 +520,30 @@ def size_bias_tree(
     log(f"PMOS {wp:g}/{lp:g}")
 
     # start-up: the sense copy sinks twice the leaker's largest current
-    leak = {f"{p} {t:g}": leak_table.current(p, t, *LEAKER, LEAK_VDS) for p, t in tables.CONDITIONS}
+    leak_line = _resistor_line(kit, XHIGH, LEAK_RES_W, (20.0, 60.0))
+    leak_res = Resistor("leak_res", XHIGH, LEAK_RES_W, round(leak_line.length(LEAK_OHMS / LEAK_SEGMENTS), 2))
+    leak_parts = {
+        "leaker": Mosfet("leaker", NATIVE, *LEAKER),
+        "leak_mirror": Mosfet("leak_mirror", PMOS, *LEAK_MIRROR),
+        "leak_res": leak_res,
+        "leak_segments": LEAK_SEGMENTS,
+    }
+    with tempfile.TemporaryDirectory(prefix="leaker_") as folder:
+        leak_both = leaker_currents(kit, leak_parts, runner.jobs, Path(folder))
+    runner.runs += len(leak_both)
+    leak = {corner: high for corner, (low, high) in leak_both.items()}
     capacity = {}
     for process, temp in tables.CONDITIONS:
         vgs1 = ntab.lookup(process, temp, NMOS_L, current * _ptat(temp, 1.0) / w1).vgs
         capacity[f"{process} {temp:g}"] = ntab.density_for_vgs(process, temp, SENSE_L, vgs1)
     sense_w, sense_corner = sense_width(leak, capacity)
     sense_w = max(_round(sense_w + GRID), 0.42)
+    least_corner, least_leak = worst({corner: low for corner, (low, high) in leak_both.items()}, "min")
     record["startup"] = {
         "leak_max_a": max(leak.values()),
-        "leak_min_a": min(leak.values()),
+        "leak_min_a": least_leak,
+        "leak_min_at": least_corner,
+        "leak_res_ohm": LEAK_OHMS,
         "sense_width_um": sense_w,
         "sense_sets_width_at": sense_corner,
     }
@@ -513,7 +556,7 @@ def size_bias_tree(
         **pmos_family(wp, lp),
         array_diode=Mosfet("array_diode", NMOS, array.cascode.w, array.cascode.l),
         array_diodes=array.segments,
-        leaker=Mosfet("leaker", NATIVE, *LEAKER),
+        **leak_parts,
         sense=Mosfet("sense", NMOS, sense_w, SENSE_L),
         sense_cascode=Mosfet("sense_cascode", NMOS, sense_w, SENSE_CASCODE_L),
         injector=Mosfet("injector", NMOS, *INJECTOR),
@@ -756,7 +799,7 @@ def pmos_family(wp: float, lp: float, cascode_scale: float = 1.0) -> dict[str, M
 
 def _check_bins(kit: Kit, core: BiasCore, tree: BiasTree | None = None) -> None:
     devices = [core.nmos, core.ncas, core.nbias, core.pmos, core.pcas, core.pbias, core.pdiode,
-               core.array_diode, core.leaker, core.sense, core.sense_cascode, core.injector]
+               core.array_diode, core.leaker, core.leak_mirror, core.sense, core.sense_cascode, core.injector]
     if tree is not None:
         devices += [tree.copy, tree.copy_cascode, tree.array.cascode]
     for device in devices:

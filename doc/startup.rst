@@ -1,0 +1,121 @@
+Start-up
+========
+
+The beta multiplier has a second operating point with no current in it. With the PMOS gate lines at VDD
+and the NMOS gate lines at VSS nothing conducts, and the loop holds that state through a slow supply
+ramp. ``bias_core`` therefore carries a sensed start-up. A sense node (``sn``) is pulled up by a copy of
+a native leaker's current and pulled down by a copy of the core current. While the node is high, four
+nfet_01v8_lvt injectors pull the PMOS gate line (PG) and the PMOS cascode line (PC) toward VSS and lift
+the two NMOS cascode lines (NC1, NC2). Once the core runs, its copy holds the node near VSS and every
+injector is off.
+
+Circuit
+-------
+
+.. list-table:: Start-up devices (sized run of ``make`` on 2026-12-25, ``build/bias_tree.json``)
+   :header-rows: 1
+
+   * - Instance
+     - Kind
+     - W/L (um)
+     - Connection
+   * - Xlk
+     - nfet_03v3_nvt
+     - 4.2/0.9
+     - drain on ``lp``, gate on VSS, source on ``ls``
+   * - XRL_1 to XRL_4
+     - res_xhigh_po
+     - 0.35/33.92 each (1 Mohm in all)
+     - from ``ls`` to VSS
+   * - Xlkp, Xlko
+     - pfet_01v8_lvt
+     - 2/1
+     - diode on ``lp``, and its copy into ``sn``
+   * - Xsnc, Xsn
+     - nfet_01v8_lvt
+     - 2.53/0.5 and 2.53/1
+     - cascoded copy of M1, gates on NC1 and NG
+   * - Xi1, Xi2
+     - nfet_01v8_lvt
+     - 0.42/1
+     - pull PG and PC down, gates on ``sn``
+   * - Xi3, Xi4
+     - nfet_01v8_lvt
+     - 0.42/1
+     - lift NC1 and NC2 from VDD, gates on ``sn``
+
+The leaker is a native device with its gate on VSS and about 1 Mohm between its source and VSS. It is a
+self-biased current source: the current settles where VGS = -I R, so the resistor compresses the
+native's spread. Over the nine tabled conditions the pull-up into the sense node spans 29.0 nA (fs,
+-40 C, 1.08 V) to 231 nA (ff and sf, 85 C, 1.32 V), against 0.28 nA to 1.34 uA for a bare 0.42/0.9
+device at VGS = 0. The sizer simulates this current at every condition and sizes the sense copy to sink twice
+the largest (2.53 um at ff, 85 C). With the core running the sense node stays under 36.5 mV at every
+headroom case of the sizer.
+
+The architecture's leaker had its gate tied to its source on the sense node. That node rises, so the
+device's source rises above its body, and the body effect chokes it off. In single-device runs at fs,
+-40 C (W/L 0.42/0.9, drain at 1.2 V) its current fell from 0.28 nA with the source at 0 V to 9 pA at
+0.3 V, where the injectors conduct only picoamperes. With that leaker the start-up bench printed the
+failing value at ss, fs and tt at -40 C for every supply, and the slow ramp left 1.9 nA per output at
+fs, -40 C, 1.08 V (``signoff sim`` of both benches on the netlists of commit fd93e1e). Moving the
+native's source to a resistor on VSS and mirroring its drain current onto the sense node removes the
+body effect from the sense node, and lets the node rise to within a PMOS saturation voltage of VDD.
+
+Benches
+-------
+
+Both benches load every output with the diode-connected pfet_01v8_lvt (W 5 um, L 1 um) from VDD, and
+both start their transient with ``uic`` from the all-zero state. VDD is a source with a DC value of
+``{vdd}`` and a ramp from 0 V, so the operating point sees the full supply and the transient the ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Run
+     - Figure
+   * - ``benches/startup.sp``
+     - operating point, then a 10 us ramp and 40 us of transient (at most 40 ns a step)
+     - ``settle_us``: the latest time at which any output last rises through 90 % of its own
+       operating-point current; 1000 when an output ends the run below that mark
+   * - ``benches/slowramp.sp``
+     - a 1 ms ramp (at most 5 us a step)
+     - ``iout_ua`` of each output at the end of the ramp
+
+The last rise is found by ``meas ... cross=last`` on each output whose final value is above its mark,
+so an output that rings through the mark is timed from its final crossing. An output that ends below it
+is counted as never settled, whatever it did before. ``tests/test_startup.py`` runs the bench's own
+control block on a stand-in ``bias_tree`` made of current sources with known ramps
+(``tests/cases/startup``): the last of eight outputs at 25.5 us in both orders (output 5 last, and output
+1 last), an output that dips and crosses again at 30 us, and two cases that end below the mark, which
+print 1000.
+
+Results
+-------
+
+``signoff run signoff/bias_tree.toml -v`` on the schematic, 2026-12-25, at the five process corners and
+the two resistor crossings, three supplies and three temperatures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Result
+   * - ``startup_settle``
+     - 20 us at most
+     - 5.52 to 8.31 us over 63 runs, worst at sf, -40 C, 1.08 V
+   * - ``startup_no_zero_state``
+     - 0.6 uA at least
+     - 0.813 uA least, at ss with resistors high, -40 C, 1.08 V
+   * - ``open_leaker`` fault
+     - must fail ``startup_settle``
+     - caught: 42 of 63 runs print 1000 us
+
+The opened leaker (``tests/faults/open_leaker.patch``) cuts the native's drain from the mirror. The
+block then still settles within the limit at 21 of the 63 points. What starts it there has not been
+examined.
+
+The bypass capacitors are not in the block yet (supply rejection and decoupling are a later step). They
+add charge that the injectors must move, so both rows will be run again once they are in. Neither row
+has been judged after extraction, because ``bias_core`` has no layout.

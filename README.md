@@ -8,8 +8,10 @@ Python object (package `aqueduct`). The sizer fills in its devices, and the writ
 into an ngspice netlist, a GDS drawn with gdstk and a LEF.
 
 The block `bias_tree` contains the core `bias_core`, a cascoded PMOS copy of the core current and the
-mirror array `mirror_array`. It works at DC on the schematic. The mirror array is also drawn, and passes
-DRC, LVS and extraction. The core and the tree have no layout yet.
+mirror array `mirror_array`. On the schematic it meets the window, line regulation, branch mismatch and
+both start-up rows at every process corner and at the two resistor crossings. The mirror array is also
+drawn, and passes DRC, LVS and extraction. The core and the tree have no layout yet, and the decoupling
+and supply rejection are not built.
 
 | Port | Direction | Description |
 | --- | --- | --- |
@@ -19,7 +21,8 @@ DRC, LVS and extraction. The core and the tree have no layout yet.
 
 The core's ports are VDD, VSS, the PMOS gate and cascode lines (PG, PC) and the array's cascode bias
 (NCAS). The mirror array's ports are IREF, NCAS, OUT1 to OUT8 and VSS. `doc/bias_tree.rst` describes the
-circuit and its sized figures, and `doc/mirror_array.rst` the array.
+circuit and its sized figures, `doc/startup.rst` the start-up and its benches, `doc/crossings.rst` the
+runs at the resistor crossings and the resistor-TC study, and `doc/mirror_array.rst` the array.
 
 ## Use
 
@@ -42,6 +45,13 @@ and the plots into `build/mismatch/`. `make test` runs it with 40 samples, and t
 breakdown sample by sample against that run. `make mismatch200` runs 200 samples, where the 20 %
 agreement of each output's sigma decides, and `make benchmark` prints the CPU time of the breakdown
 against the 200-sample Monte Carlo. `doc/mismatch.rst` describes the method and its figures.
+
+Two runs stay outside CI. `make study` (`aqueduct study resistor-tc`) reruns the dc bench at -40 C and
+85 C at every process and resistor corner with each res_xhigh_po body stretched by the model card's TC,
+which ngspice drops, and reports the window with and without it. `make crossings` (`aqueduct crossings`)
+runs the dc bench at both resistor corners against every process corner, and at slow and cold and fast
+and hot at 1.08 V. Each writes `report.md` and `report.json` into `build/`, and every figure names its
+run folder.
 
 ## Tools
 
