@@ -169,13 +169,13 @@ The figures below come from the sizing run of ``make`` on 2026-12-25, recorded i
      - 0.981 uA, against 0.854 uA from n UT ln(K) / R with n 1.22
      - dc bench, ``tests/test_bias_tree.py``
    * - output window, schematic
-     - 0.812 to 1.173 uA
-     - sign-off, five process corners and two resistor crossings, three supplies, three temperatures
+     - 0.772 to 1.250 uA
+     - sign-off, five process corners and four resistor crossings, three supplies, three temperatures
    * - line regulation, schematic
-     - 1.91 %/V worst (ss, -40 C)
+     - 2.04 %/V worst (ss with resistors low, -40 C)
      - sign-off
    * - quiescent current (stretch row)
-     - 5.56 to 9.09 uA, against 4 uA
+     - 5.56 to 9.16 uA, against 4 uA
      - sign-off
 
 The common-current sigma is above the sizer's 3 % target, because the headroom search narrowed the PMOS

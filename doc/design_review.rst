@@ -47,8 +47,8 @@ Findings
      - Sensed start-up. A sense node pulled up by the native leaker and down by a copy of the core
        current drives pull-downs on the PMOS gate and cascode lines and a pull-up on the NMOS cascode
        line (AqueductBias architecture, section Start-up).
-     - ``benches/startup.sp`` under sign-off at every process corner and both resistor crossings,
-       every supply and temperature: 5.52 to 8.31 us on the schematic against 20 us. The
+     - ``benches/startup.sp`` under sign-off at every process corner and the four resistor
+       crossings, every supply and temperature: 5.42 to 8.31 us on the schematic against 20 us. The
        ``open_leaker`` [[fault]] fails ``startup_settle`` (``doc/startup.rst``). The bypass capacitors
        are not in yet (step 5).
    * - R2
@@ -81,11 +81,11 @@ Findings
        referred to 90 % of a separate DC operating point, and a run that never crosses it prints a
        failing value. The opened-leaker fault targets ``startup_settle`` (AqueductBias architecture,
        section Verification).
-     - ``benches/slowramp.sp`` (a 1 ms ramp from all-zero, judged at its end) gives at least 0.813 uA
+     - ``benches/slowramp.sp`` (a 1 ms ramp from all-zero, judged at its end) gives at least 0.771 uA
        at every corner, supply and temperature on the schematic. ``benches/startup.sp`` refers each
        output to its own operating point and prints 1000 us when an output ends below 90 % of it
        (``tests/test_startup.py``, with stand-in outputs of known ramps). The ``open_leaker``
-       [[fault]] is caught by ``startup_settle`` at 42 of 63 points.
+       [[fault]] is caught by ``startup_settle`` at 54 of 81 points.
    * - R4
      - A quarter-aspect cascode bias diode raises the cascode gate by n UT ln 4 (about 47 mV) in weak
        inversion, while saturation needs about 4 UT (80 to 123 mV). On a sketch at tt the NMOS devices
@@ -222,10 +222,10 @@ Findings
      - The sizer sizes the TC trim with the 20 % floor. The drift row is printed as unmet until the trim
        is in (AqueductBias architecture, section Window over temperature).
      - The sizer sizes the TC trim. Its fraction of R is chosen for the least window spread under the
-       card's TC and is capped at 0.6 (S1). Sign-off judges every row at ss with resistors and
-       capacitors high and at ff with both low, and ``aqueduct crossings`` runs the dc bench at both
-       resistor corners against every process outside CI (``doc/crossings.rst``). Step 5 (drift
-       bench).
+       card's TC and is capped at 0.6 (S1). Sign-off judges every row at four resistor crossings
+       (ss and ff, each with resistors and capacitors high and low), and ``aqueduct crossings`` runs
+       the dc bench at both resistor corners against every process outside CI
+       (``doc/crossings.rst``). Step 5 (drift bench).
 
 Second round
 ------------

@@ -94,7 +94,7 @@ Results
 -------
 
 ``signoff run signoff/bias_tree.toml -v`` on the schematic, 2026-12-25, at the five process corners and
-the two resistor crossings, three supplies and three temperatures:
+the four resistor crossings, three supplies and three temperatures:
 
 .. list-table::
    :header-rows: 1
@@ -104,16 +104,16 @@ the two resistor crossings, three supplies and three temperatures:
      - Result
    * - ``startup_settle``
      - 20 us at most
-     - 5.52 to 8.31 us over 63 runs, worst at sf, -40 C, 1.08 V
+     - 5.42 to 8.31 us over 81 runs, worst at sf, -40 C, 1.08 V
    * - ``startup_no_zero_state``
      - 0.6 uA at least
-     - 0.813 uA least, at ss with resistors high, -40 C, 1.08 V
+     - 0.771 uA least, at ff with resistors high, -40 C, 1.08 V
    * - ``open_leaker`` fault
      - must fail ``startup_settle``
-     - caught: 42 of 63 runs print 1000 us
+     - caught: 54 of 81 runs print 1000 us
 
 The opened leaker (``tests/faults/open_leaker.patch``) cuts the native's drain from the mirror. The
-block then still settles within the limit at 21 of the 63 points. What starts it there has not been
+block then still settles within the limit at 27 of the 81 points. What starts it there has not been
 examined.
 
 The bypass capacitors are not in the block yet (supply rejection and decoupling are a later step). They

@@ -195,10 +195,35 @@ def test_crossing_points():
 
 # the studies without ngspice
 
-def fake_runs(currents_of, margin_of=lambda index: 0.1):
-    def run_many(decks, *, folder, jobs, expect=()):
+class FakeRaw:
+    def __init__(self, nets):
+        self.nets = nets
+
+    def get_trace_names(self):
+        return [f"v({net})" for net in self.nets] + ["i(vdd)"]
+
+    def get_trace(self, name):
+        value = self.nets[name[2:-1]]
+
+        class Trace:
+            @staticmethod
+            def get_wave():
+                return [value]
+        return Trace
+
+
+PLAUSIBLE_NETS = {"vdd": 1.2, "xdut.xcore.b1x": 0.11, "xdut.xcore.nc1": 0.75}
+
+
+def fake_runs(currents_of, margin_of=lambda index: 0.1, nets_of=lambda index, guided: PLAUSIBLE_NETS, decks_seen=None):
+    def run_many(decks, *, folder, jobs, expect=(), raw=False):
+        assert raw
+        guided = Path(folder).name == passives.GUIDED
+        if decks_seen is not None:
+            decks_seen.extend(decks)
         return [spice.Run(Path(folder) / f"run{index:03d}",
-                          figures(currents_of(index), margins={"margin_m1_v": [0.3], "margin_unit_v": [margin_of(index)]}))
+                          figures(currents_of(index), margins={"margin_m1_v": [0.3], "margin_unit_v": [margin_of(index)]}),
+                          FakeRaw(nets_of(index, guided)))
                 for index in range(len(decks))]
     return run_many
 
@@ -238,6 +263,60 @@ def test_a_short_run_fails_the_study(kit, bench, cells, tmp_path, monkeypatch):
     with pytest.raises(PassivesError, match="run003"):
         passives.crossings_study(kit, bench, cells, tmp_path, 4, "test")
     assert not (tmp_path / "report.json").exists()
+
+
+# false operating points
+
+FALSE_NETS = dict(PLAUSIBLE_NETS, **{"xdut.xcore.b1x": 2.7e4})
+
+
+def test_a_false_point_runs_again_with_node_sets(kit, bench, cells, tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(spice, "run_many", fake_runs(
+        lambda index: [1.0] * 8, nets_of=lambda index, guided: FALSE_NETS if index == 13 and not guided else PLAUSIBLE_NETS,
+        decks_seen=decks))
+    report = passives.crossings_study(kit, bench, cells, tmp_path, 4, "test")
+    assert len(decks) == 93
+    assert ".nodeset v(xdut.xcore.b1x)=0.11" in decks[-1]
+    assert ".nodeset v(vdd)" not in decks[-1]
+    guided = [row for row in report["points"] if row["guided"]]
+    assert [row["run"] for row in guided] == ["runs/guided/run000"]
+    assert guided[0]["point"] == report["points"][13]["point"]
+    assert "1 of them first settled" in (tmp_path / "report.md").read_text()
+
+
+def test_a_point_that_stays_false_fails_the_study(kit, bench, cells, tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run_many", fake_runs(
+        lambda index: [1.0] * 8, nets_of=lambda index, guided: FALSE_NETS if guided or index == 13 else PLAUSIBLE_NETS))
+    with pytest.raises(PassivesError, match="false operating point after node sets, xdut.xcore.b1x"):
+        passives.crossings_study(kit, bench, cells, tmp_path, 4, "test")
+    assert not (tmp_path / "report.json").exists()
+
+
+def test_guide_prefers_the_same_corner_and_temperature():
+    point = Point("ss", "high", -40.0, 1.32)
+    near = {"net": 0.2}
+    far = {"net": 0.9}
+    for plausible in ({Point("ff", "low", -40.0, 1.2): far, Point("ss", "high", -40.0, 1.08): near},
+                      {Point("ss", "high", -40.0, 1.08): near, Point("ff", "low", -40.0, 1.2): far}):
+        assert passives.guide_for(point, plausible) is near
+    assert passives.guide_for(point, {Point("ff", "low", -40.0, 1.2): far}) is far
+    with pytest.raises(PassivesError, match="no plausible point"):
+        passives.guide_for(point, {Point("ss", "high", 85.0, 1.32): near})
+
+
+@pytest.mark.parametrize("nets, message", [({"vdd": 1.2}, "no net voltage"),
+                                           ({"vdd": 1.2, "n1": float("nan")}, "n1 is nan")])
+def test_raw_without_usable_nets_fails(nets, message):
+    with pytest.raises(PassivesError, match=message):
+        passives.node_voltages(FakeRaw(nets))
+
+
+def test_deck_writes_the_operating_point_before_the_lets(kit, bench, cells):
+    deck = passives.point_deck(kit, bench, cells, Point("tt", "nom", 27.0, 1.2))
+    assert "\nop\nwrite deck.raw\n" in deck
+    with pytest.raises(PassivesError, match="no operating point"):
+        passives.point_deck(kit, bench.replace("\nop\n", "\ndc vdd 1 1.2 0.1\n"), cells, Point("tt", "nom", 27.0, 1.2))
 
 
 def test_stray_files_in_the_run_folder_fail(kit, bench, cells, tmp_path):
@@ -282,3 +361,17 @@ def test_a_failed_run_fails_the_lot(kit, bench, tmp_path):
                        ".ends bias_tree"])
     with pytest.raises(spice.SpiceError):
         passives.run_points(kit, bench, cells, [Point("tt", "nom", 27.0, 1.2)], tmp_path / "runs", 1)
+
+
+# corner composition against the kit's own passive corners at tt
+
+@pytest.mark.parametrize("res, section", [("high", "hh"), ("low", "ll")])
+def test_crossing_at_tt_is_the_kit_section(kit, res, section):
+    assert spice.corner_lines(kit, "tt", res) == spice.continuous_lines(kit, section)
+
+
+def test_crossing_of_another_process_keeps_its_fet_corner(kit):
+    lines = spice.corner_lines(kit, "ss", "high")
+    assert any(line.endswith('parameters_fet_ss.spice"') for line in lines)
+    assert any(line.endswith('parameters_res_high.spice"') for line in lines)
+    assert not any("_nom.spice" in line for line in lines)

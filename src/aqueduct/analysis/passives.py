@@ -11,7 +11,10 @@ from datetime import datetime, timezone
 from pathlib import Path
 from typing import TypeVar
 
+import numpy as np
+
 from .. import spice
+from .breakdown import implausible
 from ..netlist import XHIGH_LENGTH_OFFSET, kit_kind
 from ..pdk import Kit, KitError, ResistorData
 
@@ -30,6 +33,9 @@ EXPECT = ("iout_ua", "iq_ua")
 MARGIN_PREFIX = "margin_"
 RUNS = "runs"
 RUN_FOLDER = re.compile(r"run\d{3,}")
+GUIDED = "guided"
+# the operating point's nets go to the raw file before the bench's own lets
+OPERATING = re.compile(r"^(\s*op\b.*)$", re.M)
 
 Key = TypeVar("Key")
 
@@ -112,16 +118,36 @@ class Outcome:
     currents: tuple[float, ...]
     iq: float
     margins: dict[str, float]
+    guided: bool = False
 
 
-def point_deck(kit: Kit, bench: str, cells: str, point: Point) -> str:
+def point_deck(kit: Kit, bench: str, cells: str, point: Point, nodesets: dict[str, float] | None = None) -> str:
     title, body = split_bench(bench)
     if point.tc == "card":
         cells = scale_xhigh(cells, point.scale)
     elif point.scale != 1.0:
         raise PassivesError(f"{point.label}: a simulated point takes no resistor scale")
+    body, count = OPERATING.subn(lambda match: f"{match[1]}\nwrite {spice.RAW_NAME}", body, count=1)
+    if not count:
+        raise PassivesError("the bench runs no operating point")
+    sets = [f".nodeset v({net})={volts:.6g}" for net, volts in (nodesets or {}).items()]
     return "\n".join([f"{title} at {point.label}", *spice.corner_lines(kit, point.process, point.res),
-                      f".temp {point.temp:g}", f".param vdd={point.vdd:g}", cells.rstrip("\n"), body])
+                      f".temp {point.temp:g}", f".param vdd={point.vdd:g}", cells.rstrip("\n"), *sets, body])
+
+
+def node_voltages(raw) -> dict[str, float]:
+    """Every net of an operating point's raw file but the supply, by name."""
+    found = {}
+    for name in raw.get_trace_names():
+        match = re.fullmatch(r"v\((.+)\)", name, re.I)
+        if match and match[1].lower() != "vdd":
+            value = float(np.real(raw.get_trace(name).get_wave()[0]))
+            if not math.isfinite(value):
+                raise PassivesError(f"net {match[1]} is {value}")
+            found[match[1]] = value
+    if not found:
+        raise PassivesError("the raw file holds no net voltage")
+    return found
 
 
 def read_figures(figures: dict[str, list[float]]) -> tuple[tuple[float, ...], float, dict[str, float]]:
@@ -151,30 +177,68 @@ def _fresh(folder: Path) -> None:
     # starts cannot be judged on an old log
     if not folder.exists():
         return
-    stray = [path.name for path in folder.iterdir() if not (path.is_dir() and RUN_FOLDER.fullmatch(path.name))]
+    stray = [path.name for path in folder.iterdir()
+             if not (path.is_dir() and (RUN_FOLDER.fullmatch(path.name) or path.name == GUIDED))]
     if stray:
         raise PassivesError(f"{folder} holds {stray[0]}, which is no run folder; choose another output folder")
     shutil.rmtree(folder)
 
 
+def _outcome(point: Point, run: spice.Run, name: str, guided: bool) -> tuple[Outcome, dict[str, float], list[str]]:
+    try:
+        currents, quiescent, margins = read_figures(run.figures)
+        nets = node_voltages(run.raw)
+    except PassivesError as error:
+        raise PassivesError(f"{name} ({point.label}): {error}") from None
+    return Outcome(point, name, currents, quiescent, margins, guided), nets, implausible(nets)
+
+
+def guide_for(point: Point, plausible: dict[Point, dict[str, float]]) -> dict[str, float]:
+    """Node sets from a plausible point at the same process, resistor corner and temperature, else the same temperature."""
+    for same in (lambda other: (other.process, other.res, other.temp) == (point.process, point.res, point.temp),
+                 lambda other: other.temp == point.temp):
+        for other, nets in plausible.items():
+            if same(other):
+                return nets
+    raise PassivesError(f"{point.label}: no plausible point to guide its operating point")
+
+
 def run_points(kit: Kit, bench: str, cells: str, points: Sequence[Point], folder: Path, jobs: int) -> list[Outcome]:
-    """Every point's figures; any failed run or missing figure fails the lot."""
+    """Every point's figures; any failed run or missing figure fails the lot.
+
+    The res_xhigh_po body's value falls at kilovolts across it, so ngspice can
+    settle a bias branch with a node far outside the rails. Such a point is
+    run again with node sets from a plausible one, and fails the lot if it
+    stays false.
+    """
     if not points:
         raise PassivesError("no points to run")
     decks = [point_deck(kit, bench, cells, point) for point in points]
     folder = Path(folder)
     _fresh(folder)
-    runs = spice.run_many(decks, folder=folder, jobs=jobs, expect=EXPECT)
+    runs = spice.run_many(decks, folder=folder, jobs=jobs, expect=EXPECT, raw=True)
     if len(runs) != len(points):
         raise PassivesError(f"{len(runs)} results for {len(points)} runs")
-    outcomes = []
-    for point, run in zip(points, runs):
-        name = f"{folder.name}/{Path(run.folder).name}"
-        try:
-            currents, quiescent, margins = read_figures(run.figures)
-        except PassivesError as error:
-            raise PassivesError(f"{name} ({point.label}): {error}") from None
-        outcomes.append(Outcome(point, name, currents, quiescent, margins))
+    outcomes, plausible, false = [], {}, []
+    for index, (point, run) in enumerate(zip(points, runs)):
+        outcome, nets, wrong = _outcome(point, run, f"{folder.name}/{Path(run.folder).name}", False)
+        outcomes.append(outcome)
+        if wrong:
+            false.append(index)
+        else:
+            plausible[point] = nets
+    if not false:
+        return outcomes
+
+    decks = [point_deck(kit, bench, cells, points[index], guide_for(points[index], plausible)) for index in false]
+    again = folder / GUIDED
+    runs = spice.run_many(decks, folder=again, jobs=jobs, expect=EXPECT, raw=True)
+    for index, run in zip(false, runs):
+        name = f"{folder.name}/{GUIDED}/{Path(run.folder).name}"
+        outcome, _, wrong = _outcome(points[index], run, name, True)
+        if wrong:
+            raise PassivesError(f"{name} ({points[index].label}): false operating point after node sets, {wrong[0]}")
+        outcomes[index] = outcome
     return outcomes
 
 
@@ -236,6 +300,7 @@ def point_row(outcome: Outcome) -> dict:
         "least_margin": margin[1],
         "margins_v": outcome.margins,
         "inside_window": inside_window(outcome.currents),
+        "guided": outcome.guided,
     }
 
 
@@ -264,10 +329,16 @@ def run_record(command: str, runs: int) -> dict:
     }
 
 
-def _made_by(record: dict) -> str:
-    return (f"Made by `{record['command']}` at commit {record['commit']} with {record['ngspice']} on "
+def _made_by(record: dict, rows: list[dict]) -> str:
+    guided = [row["point"] for row in rows if row["guided"]]
+    text = (f"Made by `{record['command']}` at commit {record['commit']} with {record['ngspice']} on "
             f"{record['date']}, {record['runs']} runs of the dc bench. The run column names each run's folder "
             "under this one.")
+    if guided:
+        text += (f" {len(guided)} of them first settled with a net outside -0.3 to 1.6 V, a false operating "
+                 "point of the res_xhigh_po model, and were run again with node sets from a plausible point "
+                 f"(under {RUNS}/{GUIDED}): {', '.join(guided)}.")
+    return text
 
 
 def _table(headers: list[str], rows: list[list[str]]) -> list[str]:
@@ -335,7 +406,7 @@ def study_markdown(report: dict) -> str:
     lines = [
         "# Resistor TC of bias_tree",
         "",
-        _made_by(report["run"]),
+        _made_by(report["run"], report["points"]),
         "",
         "ngspice 45 drops the model card's tc1 and tc2 on res_xhigh_po, so every res_xhigh_po body is "
         "stretched through its length by the card's 1 + tc1 dT + tc2 dT^2 at the sheet resistance of the "
@@ -405,7 +476,7 @@ def crossings_markdown(report: dict) -> str:
     lines = [
         "# bias_tree at the process and resistor crossings",
         "",
-        _made_by(report["run"]),
+        _made_by(report["run"], report["points"]),
         "",
         "Every run is as simulated, with no resistor TC applied by hand. "
         f"Every output is inside {low:g} to {high:g} uA at every point: {_yes(summary['inside_window'])}.",

@@ -9,7 +9,7 @@ into an ngspice netlist, a GDS drawn with gdstk and a LEF.
 
 The block `bias_tree` contains the core `bias_core`, a cascoded PMOS copy of the core current and the
 mirror array `mirror_array`. On the schematic it meets the window, line regulation, branch mismatch and
-both start-up rows at every process corner and at the two resistor crossings. The mirror array is also
+both start-up rows at every process corner and at four resistor crossings. The mirror array is also
 drawn, and passes DRC, LVS and extraction. The core and the tree have no layout yet, and the decoupling
 and supply rejection are not built.
 
