@@ -335,8 +335,9 @@ def _made_by(record: dict, rows: list[dict]) -> str:
             f"{record['date']}, {record['runs']} runs of the dc bench. The run column names each run's folder "
             "under this one.")
     if guided:
+        verb = "was" if len(guided) == 1 else "were"
         text += (f" {len(guided)} of them first settled with a net outside -0.3 to 1.6 V, a false operating "
-                 "point of the res_xhigh_po model, and were run again with node sets from a plausible point "
+                 f"point of the res_xhigh_po model, and {verb} run again with node sets from a plausible point "
                  f"(under {RUNS}/{GUIDED}): {', '.join(guided)}.")
     return text
 
