@@ -311,9 +311,9 @@ changed the plan.
        one thread each. 200 samples took 14 s on 8 cores (AqueductBias architecture, section CI
        time).
      - ``aqueduct.analysis.montecarlo`` runs chunks of 20 copies through spicelib's ``SimRunner``,
-       and ``make mismatch200`` runs 200 samples. ``make benchmark`` times the breakdown (28.4 s CPU)
-       against 200 samples (470.6 s CPU), and one chunk of 20 (52.3 s CPU) against 20 single runs
-       (12.8 s CPU). With decks that read only the continuous models, single runs cost less than
+       and ``make mismatch200`` runs 200 samples. ``make benchmark`` times the breakdown (33.0 s CPU)
+       against 200 samples (521.1 s CPU), and one chunk of 20 (47.9 s CPU) against 20 single runs
+       (13.2 s CPU). With decks that read only the continuous models, single runs cost less than
        chunks for this block, the reverse of this finding (``doc/mismatch.rst``).
    * - S3
      - Output compliance was judged at sf, -40 C alone, with the unit drain held at 0.2 V. The unit

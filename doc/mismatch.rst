@@ -66,7 +66,10 @@ Results
 -------
 
 The figures below come from ``make mismatch`` (``aqueduct mismatch --samples 40 --seed 1``) and
-``make mismatch200`` (200 samples, seed 1). In the 200-sample run chunk 3 was run with node sets.
+``make mismatch200`` (200 samples, seed 1), both rerun on 2026-12-25 on the block with the start-up of
+step 4, whose leaker, resistor chain and mirror add devices and so change every chunk's draws. No chunk
+of either run settled on a false operating point. The false point described above was found in the
+200-sample run of the block before that change.
 
 .. list-table::
    :header-rows: 1
@@ -77,27 +80,29 @@ The figures below come from ``make mismatch`` (``aqueduct mismatch --samples 40 
      - 200 samples
    * - sigma of each output, %
      - 2.748
-     - 2.28 to 2.56
-     - 2.64 to 2.88
+     - 2.07 to 2.74
+     - 2.55 to 2.68
    * - ratio of Monte Carlo to breakdown sigma
      -
-     - 0.83 to 0.93
-     - 0.96 to 1.05
+     - 0.75 to 1.00
+     - 0.93 to 0.98
    * - slope of simulated on predicted deviation
      -
-     - 0.991 to 0.996
-     - 0.996 to 0.999
+     - 0.997 to 1.001
+     - 0.997 to 1.000
    * - residual, rms of the misfit over rms of the deviation
      -
-     - 0.017 to 0.019
-     - 0.017 to 0.018
+     - 0.015 to 0.018
+     - 0.015 to 0.017
    * - sigma of ``branch_dev_pct``, %
      - 1.299
-     - 1.384
-     - 1.363
+     - 1.350
+     - 1.373
 
 Every output agrees within 20 % at 200 samples, where this comparison decides. At 40 samples the
-ratios run low, but every output's 95 % chi-square interval still holds the breakdown's 2.748 %. The
+ratios run low, and the 95 % chi-square intervals of two outputs (out2, 1.73 to 2.71 %, and out8, 1.69
+to 2.65 %) fall just short of the breakdown's 2.748 %. With eight intervals that is not rare at
+40 samples, and the 200-sample intervals all hold it. The
 sample-by-sample check is the one that CI gates: the slope must lie within 0.1 of one and the residual
 must stay under 0.2 for every output.
 
@@ -136,17 +141,17 @@ shares are:
 The main trim ``xcore.xrt`` moves every output by 0.67 % for each percent of its own value. That is the
 largest of the trims and is the share of the common error that no simulation here can see.
 
-Sign-off runs the match bench over its own 40 mismatch samples and gives a sigma of 1.41 % for
+Sign-off runs the match bench over its own 40 mismatch samples and gives a sigma of 1.26 % for
 ``branch_mismatch`` (limit 2 %) on the schematic. The project's row ``output_window_mismatch`` holds
 every output of the dc bench inside 0.6 to 1.6 uA over 40 samples at -40 C and 85 C at tt. On the
-schematic the outputs stay between 0.794 uA (-40 C) and 1.103 uA. Both rows stay on the pending list
+schematic the outputs stay between 0.839 uA (-40 C) and 1.106 uA. Both rows stay on the pending list
 until the block has a layout.
 
 Run time
 --------
 
 ``make benchmark`` prints the CPU time of each part, ngspice runs included. One run on this machine
-(8 cores, eight runs at once) gave:
+(8 cores, eight runs at once, 2026-12-25, the block with the start-up of step 4) gave:
 
 .. list-table::
    :header-rows: 1
@@ -155,26 +160,26 @@ Run time
      - CPU s
      - Wall s
    * - breakdown (operating point, scale deck, eight ``.sens`` decks)
-     - 28.4
-     - 13.9
+     - 33.0
+     - 14.7
    * - Monte Carlo, 200 samples in chunks of 20
-     - 470.6
-     - 142.9
+     - 521.1
+     - 114.1
    * - 20 samples as one chunk of 20
-     - 52.3
-     - 53.1
+     - 47.9
+     - 48.2
    * - 20 samples as four chunks of 5
-     - 13.2
-     - 4.5
+     - 14.8
+     - 5.5
    * - 20 samples as 20 single runs
-     - 12.8
+     - 13.2
      - 2.8
 
-The 200-sample figure includes chunk 3's second run with node sets. The breakdown costs about one
-sixteenth of the 200-sample Monte Carlo. Every deck here reads only the continuous models of its
-library section, so a single run loads in well under a second, and for this block 20 single runs cost
-a quarter of one chunk of 20. This reverses the finding of the design review (case S2), which was
-measured on the mirror array with the full library. The chunks keep the project's size of 20.
+The breakdown costs about one sixteenth of the 200-sample Monte Carlo. Every deck here reads only the
+continuous models of its library section, so a single run loads in well under a second, and for this
+block 20 single runs cost about a quarter of one chunk of 20. This reverses the finding of the design
+review (case S2), which was measured on the mirror array with the full library. The chunks keep the
+project's size of 20.
 
 Limits
 ------
