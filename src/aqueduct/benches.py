@@ -83,6 +83,7 @@ RAMP_US = 10
 SETTLE_STOP_US = 40
 NEVER_US = 1000
 SLOW_RAMP_US = 1000
+SETTLE_POINTS = 1000
 
 
 def _opening(title: str, supply: str = "{vdd}") -> list[str]:
@@ -94,19 +95,17 @@ def _ramp(ramp_us: float) -> str:
     return f"dc {{vdd}} pwl(0 0 {ramp_us:g}u {{vdd}})"
 
 
-def settle_lines(outputs: int = OUTPUTS, stop_us: float = SETTLE_STOP_US, never_us: float = NEVER_US,
-                 currents: str = "i(vm{k})") -> list[str]:
+def settle_lines(outputs: int = OUTPUTS, stop_us: float = SETTLE_STOP_US, never_us: float = NEVER_US) -> list[str]:
     """Control lines: an operating point, then a transient from the all-zero state, then settle_us.
 
     settle_us is the latest time at which any output last rises through 90 %
     of its own operating-point current; an output that ends the run below
     that mark makes the run print never_us.
     """
-    most_step_ns = stop_us  # a thousand points over the run at the least
+    most_step_ns = stop_us * 1e3 / SETTLE_POINTS
     lines = ["op", "* 90 % of each output's current at the operating point"]
     for k in range(1, outputs + 1):
-        current = currents.format(k=k)
-        lines += [f"let mark{k} = 0.9 * {current}", f'set mark{k} = "$&mark{k}"']
+        lines += [f"let mark{k} = 0.9 * i(vm{k})", f'set mark{k} = "$&mark{k}"']
     lines += [
         f"tran {most_step_ns / 4:g}n {stop_us:g}u 0 {most_step_ns:g}n uic",
         "let last = length(time) - 1",
@@ -114,7 +113,7 @@ def settle_lines(outputs: int = OUTPUTS, stop_us: float = SETTLE_STOP_US, never_
         "let hung = 0",
     ]
     for k in range(1, outputs + 1):
-        current = currents.format(k=k)
+        current = f"i(vm{k})"
         lines += [
             f"if {current}[last] < $mark{k}",
             "  let hung = hung + 1",

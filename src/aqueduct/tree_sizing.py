@@ -57,9 +57,10 @@ PDIODE_RATIO = 4
 PBIAS_SCALE = 4
 
 # start-up leaker: the native device with its gate on VSS sinks its current
-# through about 1 Mohm, so VGS = -I R holds it near 20 nA at fs -40 C and
-# under 0.2 uA at sf 85 C. With its gate tied to its own source on the sense
-# node its body effect choked it off at 0.2 to 0.3 V at the cold slow corners.
+# through about 1 Mohm, so VGS = -I R keeps its mirrored current between about
+# 30 nA (fs, -40 C) and 0.23 uA (85 C). With its gate tied to its own source
+# on the sense node its body effect choked it off at 0.2 to 0.3 V at the cold
+# slow corners.
 LEAKER = (4.2, 0.9)
 LEAK_OHMS = 1.0e6
 LEAK_SEGMENTS = 4
