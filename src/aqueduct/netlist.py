@@ -32,13 +32,20 @@ def mirror_array(block: MirrorArray, name: str = "mirror_array") -> str:
     return "\n".join(lines) + "\n"
 
 
+def _series(tag: str, device: Resistor, top: str, count: int, scale: float, bottom: str = "") -> tuple[list[str], str]:
+    """Equal segments in series from top; the last ends on bottom if given, else on a node of its own."""
+    lines, node = [], top
+    for index in range(1, count + 1):
+        following = bottom if bottom and index == count else f"{tag.lower()}{index}"
+        lines.append(resistor(f"{tag}_{index}", device, node, following, scale=scale))
+        node = following
+    return lines, node
+
+
 def _chain(core: BiasCore, tag: str, top: str, scale: float) -> list[str]:
     lines = [resistor(f"{tag}_d1", core.segment, "VSS", "VSS", scale=scale)]
-    node = top
-    for index in range(1, core.segments + 1):
-        following = f"{tag.lower()}{index}"
-        lines.append(resistor(f"{tag}_{index}", core.segment, node, following, scale=scale))
-        node = following
+    segments, node = _series(tag, core.segment, top, core.segments, scale)
+    lines += segments
     lines.append(resistor(f"{tag}_d2", core.segment, "VSS", "VSS", scale=scale))
     lines.append(resistor(f"{tag}t", core.trim, node, "VSS", scale=scale))
     return lines
@@ -61,11 +68,7 @@ def _fed_diode(core: BiasCore, tag: str, node: str, diode: Mosfet, count: int,
 def leaker(device: Mosfet, res: Resistor, segments: int, mirror: Mosfet, scale: float = 1.0) -> list[str]:
     """The native leaker over its resistor chain, mirrored from VDD onto the sense node sn."""
     lines = [instance("lk", device, "lp", "VSS", "ls", "VSS")]
-    node = "ls"
-    for index in range(1, segments + 1):
-        following = "VSS" if index == segments else f"rl{index}"
-        lines.append(resistor(f"RL_{index}", res, node, following, scale=scale))
-        node = following
+    lines += _series("RL", res, "ls", segments, scale, bottom="VSS")[0]
     lines.append(instance("lkp", mirror, "lp", "lp", "VDD", "VDD"))
     lines.append(instance("lko", mirror, "sn", "lp", "VDD", "VDD"))
     return lines
