@@ -62,7 +62,7 @@ Findings
        architecture, section Start-up).
      - The gate-on-source leaker failed in step 4. Its body effect on the rising sense node cut its
        current from 0.28 nA to 9 pA by 0.3 V at fs, -40 C, and the start-up bench never settled at
-       ss, fs and tt, -40 C. The leaker now has its gate on VSS, 1 Mohm under its source and a PMOS
+       ss and fs, -40 C, and took up to 21.7 us at tt, -40 C. The leaker now has its gate on VSS, 1 Mohm under its source and a PMOS
        mirror onto the sense node, which gives 29.0 nA to 231 nA over the tabled conditions. The sizer
        simulates that current at every condition (``aqueduct.tree_sizing.leaker_currents``, checked
        against a second simulation of the native and the mirror apart in

@@ -46,20 +46,21 @@ Circuit
 
 The leaker is a native device with its gate on VSS and about 1 Mohm between its source and VSS. It is a
 self-biased current source: the current settles where VGS = -I R, so the resistor compresses the
-native's spread. Over the nine tabled conditions the pull-up into the sense node spans 29.0 nA (fs,
--40 C, 1.08 V) to 231 nA (ff and sf, 85 C, 1.32 V), against 0.28 nA to 1.34 uA for a bare 0.42/0.9
-device at VGS = 0. The sizer simulates this current at every condition and sizes the sense copy to sink twice
-the largest (2.53 um at ff, 85 C). With the core running the sense node stays under 36.5 mV at every
+native's spread. Over the nine tabled conditions the pull-up into the sense node spans 29.0 nA (fs, -40
+C, 1.08 V) to 231 nA (ff and sf, 85 C, 1.32 V), against 0.28 nA to 1.34 uA for a bare 0.42/0.9 device at
+VGS = 0. The sizer simulates this current at every condition and sizes the sense copy to sink twice the
+largest (2.53 um at ff, 85 C). With the core running the sense node stays under 36.5 mV at every
 headroom case of the sizer.
 
 The architecture's leaker had its gate tied to its source on the sense node. That node rises, so the
 device's source rises above its body, and the body effect chokes it off. In single-device runs at fs,
--40 C (W/L 0.42/0.9, drain at 1.2 V) its current fell from 0.28 nA with the source at 0 V to 9 pA at
-0.3 V, where the injectors conduct only picoamperes. With that leaker the start-up bench printed the
-failing value at ss, fs and tt at -40 C for every supply, and the slow ramp left 1.9 nA per output at
-fs, -40 C, 1.08 V (``signoff sim`` of both benches on the netlists of commit fd93e1e). Moving the
-native's source to a resistor on VSS and mirroring its drain current onto the sense node removes the
-body effect from the sense node, and lets the node rise to within a PMOS saturation voltage of VDD.
+-40 C (W/L 0.42/0.9, drain at 1.2 V, one-off decks that are not committed) its current fell from 0.28 nA
+with the source at 0 V to 9 pA at 0.3 V, where the injectors conduct only picoamperes. With that leaker
+the start-up bench printed the failing value at ss and fs at -40 C for every supply, it took 17.8 to
+21.7 us at tt, -40 C, and the slow ramp left 1.9 nA per output at fs, -40 C, 1.08 V (``signoff sim`` of
+both benches on the netlists of commit fd93e1e). Moving the native's source to a resistor on VSS and
+mirroring its drain current onto the sense node removes the body effect from the sense node, and lets
+the node rise to within a PMOS saturation voltage of VDD.
 
 Benches
 -------
