@@ -64,7 +64,7 @@ Findings
        current from 0.28 nA to 9 pA by 0.3 V at fs, -40 C, and the start-up bench never settled at
        ss and fs, -40 C, and took up to 21.7 us at tt, -40 C. The leaker now has its gate on VSS, 1 Mohm under its source and a PMOS
        mirror onto the sense node, which gives 29.0 nA to 231 nA over the tabled conditions. The sizer
-       simulates that current at every condition (``aqueduct.tree_sizing.leaker_currents``, checked
+       simulates that current at every condition (``aqueduct.sizing.startup.leaker_currents``, checked
        against a second simulation of the native and the mirror apart in
        ``tests/test_tree_sizing.py::test_leaker_current_against_the_native_alone``) and sizes the sense
        copy to sink twice the largest
@@ -98,7 +98,7 @@ Findings
      - The M2-side cascode bias carries a copy of the resistor chain. The sizer judges every main
        device's drain-source voltage less vdsat at the four process corners at -40 C and 85 C and
        1.08 V, with the simulator's resistor TC, with the card's, and with the array fed 3 sigma
-       high, and refuses a margin under 50 mV (``aqueduct.tree_sizing.headroom_met``,
+       high, and refuses a margin under 50 mV (``aqueduct.sizing.headroom.headroom_met``,
        ``tests/test_tree_sizing.py::test_headroom_rule_around_50_mv`` and
        ``::test_least_margin_both_orders``). ``benches/dc.sp`` prints the margin of every main device
        at every corner that sign-off runs.
@@ -181,7 +181,7 @@ Findings
        at least 3 % above 1.6 uA. If no count meets this together with the TC trim, the window part of
        the fault stays a listed miss and LVS still catches it (AqueductBias architecture, section Window
        over temperature).
-     - ``aqueduct.tree_sizing.segment_cap``, with
+     - ``aqueduct.sizing.resistor.segment_cap``, with
        ``tests/test_tree_sizing.py::test_segment_cap_at_the_review_point`` (the review's own numbers,
        where 1.414 uA gives a cap of 7 with the 3 % margin and 8 without it) and
        ``::test_segment_cap_with_trim_by_hand``. The shorted-segment fault itself is not yet built.
@@ -259,10 +259,10 @@ changed the plan.
        both temperatures checks the bound (AqueductBias architecture, section Matching).
      - The sizer estimates the common-current sigma from the NMOS pair, the PMOS mirror, the PMOS
        copy into the array, the resistor and the array's reference unit
-       (``aqueduct.tree_sizing.sigma_parts``, with a hand calculation in
+       (``aqueduct.sizing.matching.sigma_parts``, with a hand calculation in
        ``tests/test_tree_sizing.py::test_sigma_parts_by_hand``). It bounds that sigma so that
        3 sigma keeps the simulated window inside 0.6 to 1.6 uA at -40 C and 85 C, with and without
-       the card's TC (``aqueduct.tree_sizing.sigma_bound_pct``,
+       the card's TC (``aqueduct.sizing.matching.sigma_bound_pct``,
        ``::test_sigma_bound_picks_tighter_temperature``), and records both in
        ``build/bias_tree.json``. The project's row ``output_window_mismatch`` in
        ``signoff/bias_tree.toml`` has sign-off run the dc bench over 40 mismatch samples at -40 C and
@@ -292,7 +292,7 @@ changed the plan.
        card's TC applied through each res_xhigh_po body's length (AqueductBias architecture, section
        Window over temperature).
      - The sizer chooses the res_generic_nd trim fraction for the least window spread under the
-       card's TC (``aqueduct.tree_sizing.card_spread`` and ``choose_trim_fraction``).
+       card's TC (``aqueduct.sizing.resistor.card_spread`` and ``choose_trim_fraction``).
        ``tests/test_tree_sizing.py::test_card_spread_of_plain_xhigh_by_hand`` reproduces the review's
        2.09 and 2.83. Every headroom and window run of the sizer is made with the simulator's TC and
        again with the card's TC, which is applied through the length of each res_xhigh_po body

@@ -1,7 +1,7 @@
 import pytest
 
 from aqueduct.pdk import Kit
-from aqueduct.sizing import size_mirror_array
+from aqueduct.sizing.output_unit import size_mirror_array
 
 
 @pytest.fixture(scope="session")

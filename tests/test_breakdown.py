@@ -6,7 +6,7 @@ import pytest
 
 from aqueduct import spice
 from aqueduct.analysis import breakdown as bd
-from aqueduct.analysis.benches import mirror_circuit, tree_circuit
+from aqueduct.analysis.bench_circuits import mirror_circuit, tree_circuit
 from aqueduct.analysis.circuit import CircuitError, Device, inventory
 from aqueduct.blocks import BiasTree
 from aqueduct.netlist import sensitivity_view

@@ -3,7 +3,7 @@ import pytest
 
 from aqueduct import spice
 from aqueduct.analysis import montecarlo as mc
-from aqueduct.analysis.benches import mirror_circuit
+from aqueduct.analysis.bench_circuits import mirror_circuit
 from aqueduct.analysis.breakdown import run_breakdown
 
 

@@ -3,17 +3,15 @@ import math
 
 import pytest
 
-from aqueduct.sizing import (
+from aqueduct.sizing.common import HEADROOM_V, SizingError, worst
+from aqueduct.sizing.output_unit import (
     DEVICE,
-    HEADROOM_V,
     MIN_SEGMENT_W,
-    SizingError,
     compliance_margins,
     meets_headroom,
     pelgrom_pair_sigma_pct,
     pick_smallest,
     size_mirror_array,
-    worst,
 )
 
 

@@ -3,19 +3,13 @@ import math
 import numpy as np
 import pytest
 
-from aqueduct.tree_sizing import (
-    card_spread,
-    choose_trim_fraction,
-    headroom_met,
-    implausible,
-    least_margin,
-    most_least_margin,
-    rss,
-    segment_cap,
-    sense_width,
-    sigma_bound_pct,
-    sigma_parts,
-)
+from aqueduct.sizing import startup
+from aqueduct.sizing.common import SizingError, resistor_line
+from aqueduct.sizing.headroom import headroom_met, least_margin, most_least_margin
+from aqueduct.sizing.matching import rss, sigma_bound_pct, sigma_parts
+from aqueduct.sizing.resistor import card_spread, choose_trim_fraction, segment_cap
+from aqueduct.sizing.runner import implausible
+from aqueduct.sizing.startup import leaker_currents, sense_width
 
 
 # shorted-segment cap
@@ -203,23 +197,21 @@ def test_implausible_operating_points(result, flagged):
 # start-up leaker
 
 def leak_parts(kit):
-    from aqueduct import tree_sizing
     from aqueduct.devices import Mosfet, Resistor
 
-    line = tree_sizing._resistor_line(kit, "res_xhigh_po", tree_sizing.LEAK_RES_W, (20.0, 60.0))
-    length = round(line.length(tree_sizing.LEAK_OHMS / tree_sizing.LEAK_SEGMENTS), 2)
+    line = resistor_line(kit, "res_xhigh_po", startup.LEAK_RES_W, (20.0, 60.0))
+    length = round(line.length(startup.LEAK_OHMS / startup.LEAK_SEGMENTS), 2)
     return {
-        "leaker": Mosfet("leaker", "nfet_03v3_nvt", *tree_sizing.LEAKER),
-        "leak_mirror": Mosfet("leak_mirror", "pfet_01v8_lvt", *tree_sizing.LEAK_MIRROR),
-        "leak_res": Resistor("leak_res", "res_xhigh_po", tree_sizing.LEAK_RES_W, length),
-        "leak_segments": tree_sizing.LEAK_SEGMENTS,
+        "leaker": Mosfet("leaker", "nfet_03v3_nvt", *startup.LEAKER),
+        "leak_mirror": Mosfet("leak_mirror", "pfet_01v8_lvt", *startup.LEAK_MIRROR),
+        "leak_res": Resistor("leak_res", "res_xhigh_po", startup.LEAK_RES_W, length),
+        "leak_segments": startup.LEAK_SEGMENTS,
     }
 
 
 def test_leaker_current_against_the_native_alone(kit, tmp_path):
     from aqueduct import spice
     from aqueduct.pdk import resistor_ohms
-    from aqueduct.tree_sizing import leaker_currents
 
     parts = leak_parts(kit)
     found = leaker_currents(kit, parts, 4, tmp_path / "leak")
@@ -273,11 +265,9 @@ def test_leaker_current_against_the_native_alone(kit, tmp_path):
 
 @pytest.mark.parametrize("low, high", [(-1e-12, 1e-7), (1e-8, 1.01e-5), (0.0, 1e-7), (1e-8, float("nan"))])
 def test_leaker_current_out_of_range_fails(kit, tmp_path, monkeypatch, low, high):
-    from aqueduct import spice, tree_sizing
-
     def fake(decks, **_):
-        return [spice.Run(tmp_path, {"leak_low": [low], "leak_high": [high]}, None) for _ in decks]
+        return [startup.spice.Run(tmp_path, {"leak_low": [low], "leak_high": [high]}, None) for _ in decks]
 
-    monkeypatch.setattr(tree_sizing.spice, "run_many", fake)
-    with pytest.raises(tree_sizing.SizingError, match="leaker current"):
-        tree_sizing.leaker_currents(kit, leak_parts(kit), 1, tmp_path)
+    monkeypatch.setattr(startup.spice, "run_many", fake)
+    with pytest.raises(SizingError, match="leaker current"):
+        leaker_currents(kit, leak_parts(kit), 1, tmp_path)

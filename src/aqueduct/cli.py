@@ -10,8 +10,7 @@ from .blocks import BiasTree
 
 def size(args: argparse.Namespace) -> int:
     from .pdk import Kit
-    from .sizing import size_mirror_array
-    from .tree_sizing import size_bias_tree
+    from .sizing import size_bias_tree, size_mirror_array
 
     kit = Kit.load()
     array = size_mirror_array(kit, target_pct=args.target)
@@ -50,7 +49,7 @@ def build(args: argparse.Namespace) -> int:
 
 
 def mismatch(args: argparse.Namespace) -> int:
-    from .analysis.benches import tree_circuit
+    from .analysis.bench_circuits import tree_circuit
     from .analysis.breakdown import run_breakdown
     from .analysis.montecarlo import run_monte_carlo
     from .analysis.report import build_report, write_report
@@ -145,7 +144,7 @@ def main(argv: list[str] | None = None) -> int:
         command.add_argument("--out", type=Path, required=True)
         command.add_argument("--jobs", type=int, default=None, help="ngspice runs at once, one thread each")
         command.add_argument("--netlists", type=Path, default=Path("build/netlist"))
-        command.add_argument("--bench", type=Path, default=Path("benches/dc.sp"))
+        command.add_argument("--bench", type=Path, default=Path("benches/schematic/headroom.sp"))
         command.set_defaults(run=passives)
 
     args = parser.parse_args(argv)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from ..blocks import BiasTree
 from ..pdk import Kit
-from .benches import tree_circuit
+from .bench_circuits import tree_circuit
 from .breakdown import run_breakdown
 from .montecarlo import run_monte_carlo
 

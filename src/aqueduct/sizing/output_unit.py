@@ -6,13 +6,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import spice
-from .blocks import MirrorArray
-from .devices import Mosfet
-from .pdk import KitError
+from .. import spice
+from ..blocks import MirrorArray
+from ..devices import Mosfet
+from ..pdk import KitError
+from .common import HEADROOM_V, NOMINAL, SizingError, worst
 
 DEVICE = "nfet_01v8_lvt"
-NOMINAL = ("tt", 27.0)
 COLD = ("sf", -40.0)
 COMPLIANCE_CORNER = "sf, -40 C, 1.08 V, load node 0.32 V"
 
@@ -20,7 +20,6 @@ COMPLIANCE_CORNER = "sf, -40 C, 1.08 V, load node 0.32 V"
 # holds the unit's drain near 0.2 V
 UNIT_DRAIN_V = 0.2
 LOAD_NODE_V = 0.32
-HEADROOM_V = 0.05
 
 # at tt, 27 C, 1.2 V the load node sits near 0.7 V, so gm/ID for the sigma is
 # taken with the unit well in saturation; at 0.2 V it would read 5 % low
@@ -39,24 +38,10 @@ AREA_TIE = 0.02
 SERVO_TOLERANCE = 1e-3
 
 
-class SizingError(RuntimeError):
-    pass
-
-
 def pelgrom_pair_sigma_pct(gm_id: float, a_vt: float, w: float, l: float) -> float:
     if w <= 0 or l <= 0:
         raise ValueError(f"device area must be positive, got W {w} L {l}")
     return math.sqrt(2.0) * gm_id * a_vt / math.sqrt(w * l) * 100.0
-
-
-def worst(values: dict[str, float], key: str = "min") -> tuple[str, float]:
-    if not values:
-        raise ValueError("no values to pick from")
-    if key not in ("min", "max"):
-        raise ValueError(f"key must be 'min' or 'max', got {key!r}")
-    pick = min if key == "min" else max
-    name = pick(values, key=values.__getitem__)
-    return name, values[name]
 
 
 def compliance_margins(
