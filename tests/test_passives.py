@@ -9,7 +9,7 @@ from aqueduct.analysis.passives import PassivesError, Point
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLISTS = ROOT / "build" / "netlist"
-BENCH = ROOT / "benches" / "dc.sp"
+BENCH = ROOT / "benches" / "schematic" / "headroom.sp"
 SEGMENT = "XR_1 s2 r1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=10"
 TRIM = "XRt r1 VSS VSS sky130_fd_pr__res_generic_nd w=1 l=259.72"
 MIRROR = "Xm3 p3 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=41.24 l=8"

@@ -90,6 +90,14 @@ def _opening(title: str, supply: str = "{vdd}") -> list[str]:
     return [f"* bias_tree {title}", GENERATED, "", f"Vdd vdd 0 {supply}", *tree_instance("", "vdd"), "", ".control"]
 
 
+def _current_lines() -> list[str]:
+    lines = []
+    for k in range(1, OUTPUTS + 1):
+        lines += [f"let iout_ua = i(vm{k}) * 1e6", "print iout_ua"]
+    outputs = " + ".join(f"i(vm{k})" for k in range(1, OUTPUTS + 1))
+    return lines + ["", f"let iq_ua = (-i(vdd) - ({outputs})) * 1e6", "print iq_ua", ""]
+
+
 def _ramp(ramp_us: float) -> str:
     """VDD at {vdd} for an operating point, and a ramp from 0 V over ramp_us in a transient."""
     return f"dc {{vdd}} pwl(0 0 {ramp_us:g}u {{vdd}})"
@@ -157,12 +165,17 @@ def slowramp_deck() -> str:
 
 
 def dc_deck() -> str:
-    lines = _opening("dc: output currents into their pfet loads, quiescent current, headroom of the main devices")
+    lines = _opening("dc: output currents into their pfet loads and quiescent current")
     lines += ["op", ""]
-    for k in range(1, OUTPUTS + 1):
-        lines += [f"let iout_ua = i(vm{k}) * 1e6", "print iout_ua"]
-    outputs = " + ".join(f"i(vm{k})" for k in range(1, OUTPUTS + 1))
-    lines += ["", f"let iq_ua = (-i(vdd) - ({outputs})) * 1e6", "print iq_ua", ""]
+    lines += _current_lines()
+    lines += [".endc", "", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def headroom_deck() -> str:
+    lines = _opening("headroom: the dc bench with the drain-source margin of every main device, schematic only")
+    lines += ["op", ""]
+    lines += _current_lines()
     lines.append("* drain-source voltage less vdsat of each main device, the array's worst unit and cascode")
     lines += margin_lines("", "vdd")
     lines += ["print " + " ".join(MARGINS), ".endc", "", ".end"]
@@ -194,17 +207,23 @@ def match_deck() -> str:
     return "\n".join(lines) + "\n"
 
 
-DECKS = {"dc.sp": dc_deck, "line.sp": line_deck, "match.sp": match_deck,
-         "startup.sp": startup_deck, "slowramp.sp": slowramp_deck}
+# sign-off runs every deck at the top, on the schematic and after extraction,
+# so they read the block at its ports only; the decks under schematic/ probe
+# inner devices by path and run on the schematic alone
+SIGNOFF_DECKS = {"dc.sp": dc_deck, "line.sp": line_deck, "match.sp": match_deck,
+                 "startup.sp": startup_deck, "slowramp.sp": slowramp_deck}
+SCHEMATIC_DECKS = {"schematic/headroom.sp": headroom_deck}
+DECKS = SIGNOFF_DECKS | SCHEMATIC_DECKS
 
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m aqueduct.benches", description="write the bench decks")
     parser.add_argument("--out", type=Path, default=Path("benches"))
     args = parser.parse_args(argv)
-    args.out.mkdir(parents=True, exist_ok=True)
     for name, deck in DECKS.items():
-        (args.out / name).write_text(deck())
+        path = args.out / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(deck())
         print(f"wrote {args.out / name}")
     return 0
 
