@@ -4,6 +4,8 @@ BIN := $(VENV)/bin
 STAMP := $(VENV)/.installed
 # the package runs from this tree's src, so that a patched copy runs its own sources
 AQUEDUCT := PYTHONPATH=src $(BIN)/python -m aqueduct.cli
+# test workers, one a core; each ngspice run is single threaded
+JOBS ?= $(shell nproc)
 
 .PHONY: all setup size views mismatch mismatch200 benchmark study crossings test signoff tables benches clean
 
@@ -16,7 +18,7 @@ $(STAMP): pyproject.toml
 	$(BIN)/pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
-build/bias_tree.json: $(STAMP) $(wildcard src/aqueduct/*.py) $(wildcard tables/*.csv)
+build/bias_tree.json: $(STAMP) $(wildcard src/aqueduct/*.py src/aqueduct/sizing/*.py) $(wildcard tables/*.csv)
 	$(AQUEDUCT) size --tables tables --out $@
 
 size: build/bias_tree.json
@@ -25,8 +27,8 @@ views: build/bias_tree.json
 	$(AQUEDUCT) build --sized build/bias_tree.json --out build
 
 # the 40-sample proof that the tests read; the 200-sample run decides the
-# 20 % agreement of sigmas
-build/mismatch/report.json: build/bias_tree.json
+# 20 % agreement of sigmas; both run in the chunks that the benchmark chose
+build/mismatch/report.json: build/bias_tree.json tables/benchmark.json
 	$(AQUEDUCT) mismatch --sized build/bias_tree.json --samples 40 --seed 1 --out build/mismatch
 
 mismatch: build/mismatch/report.json
@@ -34,8 +36,9 @@ mismatch: build/mismatch/report.json
 mismatch200: views
 	$(AQUEDUCT) mismatch --sized build/bias_tree.json --samples 200 --seed 1 --out build/mismatch200 --decide
 
+# remakes the committed record that chooses the Monte Carlo's chunk
 benchmark: views
-	PYTHONPATH=src $(BIN)/python -m aqueduct.analysis.benchmark --sized build/bias_tree.json --out build/benchmark
+	PYTHONPATH=src $(BIN)/python -m aqueduct.analysis.benchmark --sized build/bias_tree.json --out build/benchmark --record tables/benchmark.json
 
 # runs outside CI: the window with the card's res_xhigh_po TC, and the dc
 # bench at the resistor corners against every process
@@ -45,8 +48,9 @@ study: views
 crossings: views
 	$(AQUEDUCT) crossings --out build/crossings
 
+# the extraction tests share sign-off's folders, so they run on one worker
 test: views mismatch
-	PYTHONPATH=src $(BIN)/python -m pytest -q
+	PYTHONPATH=src $(BIN)/python -m pytest -q -n $(JOBS) --dist loadgroup
 
 signoff: views
 	signoff run signoff/bias_tree.toml

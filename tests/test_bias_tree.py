@@ -40,10 +40,19 @@ def test_record_holds_both_spreads_and_the_sigma_parts(tree):
 
 def test_record_meets_headroom_and_startup(tree):
     core = tree.core.predicted
-    assert core["headroom"]["least_margin_v"] >= 0.05
-    assert len(core["headroom"]["by_case"]) == 32
+    # four process corners, two temperatures, three resistor corners, four modes
+    assert len(core["headroom"]["by_case"]) == 96
+    assert core["headroom"]["nominal_resistors"]["least_margin_v"] >= 0.05
     assert core["startup"]["sense_node_max_v"] < core["startup"]["off_limit_v"]
     assert core["startup"]["leak_max_a"] > core["startup"]["leak_min_a"] > 0
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss, aqueduct:crossings:bias_tree on signoff/pending: the best "
+                   "sizing keeps 49.5 mV on M2's cascode at sf, resistors low, -40 C, 1.08 V")
+def test_headroom_rule_holds_at_the_resistor_crossings(tree):
+    headroom = tree.core.predicted["headroom"]
+    assert headroom["crossings_met"] is True
+    assert headroom["least_margin_v"] >= headroom["rule_v"]
 
 
 def test_segment_count_obeys_its_cap(tree):

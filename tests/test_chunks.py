@@ -60,7 +60,7 @@ def test_one_chunk_repeats_and_two_share_no_draw(kit, mirror, tmp_path):
 
 def test_draws_read_back_as_pelgrom_spread(kit, mirror, tmp_path):
     circuit, nominal = mirror
-    result = mc.run_monte_carlo(kit, circuit, samples=40, seed=5, temp=27.0, folder=tmp_path, jobs=2,
+    result = mc.run_monte_carlo(kit, circuit, samples=40, seed=5, temp=27.0, folder=tmp_path, jobs=2, chunk=20,
                                 nominal=nominal)
     sigma = kit.pelgrom_sigma_v("nfet_01v8_lvt", 5.0, 1.0)
     # 80 draws know their sigma to about 8 %, so 25 % is three of those
@@ -70,7 +70,7 @@ def test_draws_read_back_as_pelgrom_spread(kit, mirror, tmp_path):
 def test_temperature_of_the_nominal_must_match(kit, mirror, tmp_path):
     circuit, nominal = mirror
     with pytest.raises(mc.MonteCarloError, match="27 C"):
-        mc.run_monte_carlo(kit, circuit, samples=2, seed=1, temp=85.0, folder=tmp_path, nominal=nominal)
+        mc.run_monte_carlo(kit, circuit, samples=2, seed=1, temp=85.0, folder=tmp_path, chunk=2, nominal=nominal)
 
 
 def test_a_failing_chunk_fails_the_run(kit, tmp_path):

@@ -33,6 +33,7 @@ def extract(cell: str) -> subprocess.CompletedProcess:
     return subprocess.run(["signoff", "extract", CONFIG, cell], cwd=ROOT, capture_output=True, text=True)
 
 
+@pytest.mark.xdist_group("signoff_extract")
 @pytest.mark.parametrize("cell", ["nfet_two_fingers", "nfet_three_fingers", "mirror_stack"])
 def test_generator_matches_its_netlist(cell):
     result = extract(cell)
@@ -40,6 +41,7 @@ def test_generator_matches_its_netlist(cell):
     assert f"wrote build/extracted/{cell}.spice" in result.stdout
 
 
+@pytest.mark.xdist_group("signoff_extract")
 def test_wrong_width_does_not_match():
     result = extract("nfet_wrong_width")
     assert result.returncode != 0

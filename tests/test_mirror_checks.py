@@ -87,6 +87,7 @@ def test_load_node_is_inside_compliance(kit, sized_array):
     assert table[2] / table[0] < 0.5
 
 
+@pytest.mark.xdist_group("signoff_extract")
 def test_extracted_array_carries_the_schematic_currents(kit):
     # the drawn array from `make views`, extracted by the sign-off command's
     # Magic run, at the compliance corner with every output at another voltage

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from aqueduct.sizing import size_bias_tree, size_mirror_array
-from aqueduct.sizing.runner import PROCESS_CORNERS
+from aqueduct.sizing.headroom import BEFORE_CROSSINGS
 
 from spice_replay import Replayer, ReplayError
 
@@ -14,12 +14,13 @@ CASES = ROOT / "tests" / "cases" / "sizer"
 
 def test_split_sizer_gives_the_record_of_the_sizer_before_the_split(kit, monkeypatch):
     # the recording holds every run of the sizer before the split, which
-    # judged headroom at the process corners with nominal resistors only
+    # judged headroom at the process corners with nominal resistors only and
+    # kept the array cascode at 0.5 um or longer
     replay = Replayer(CASES / "replay.json.gz")
     replay.install(monkeypatch)
     array = size_mirror_array(kit)
     tree = size_bias_tree(kit, ROOT / "tables", array=array, jobs=1, log=lambda _: None,
-                          headroom_corners=PROCESS_CORNERS)
+                          plan=BEFORE_CROSSINGS)
     text = json.dumps(tree.to_dict(), indent=2) + "\n"
     assert text == (CASES / "bias_tree_before_split.json").read_text()
     assert set(replay.asked) == set(replay.runs)

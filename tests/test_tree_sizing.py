@@ -271,3 +271,42 @@ def test_leaker_current_out_of_range_fails(kit, tmp_path, monkeypatch, low, high
     monkeypatch.setattr(startup.spice, "run_many", fake)
     with pytest.raises(SizingError, match="leaker current"):
         leaker_currents(kit, leak_parts(kit), 1, tmp_path)
+
+
+# corners that join the headroom search
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_close_corners_least_first_in_both_orders(reverse):
+    from aqueduct.sizing.headroom import close_corners
+    from aqueduct.sizing.runner import Corner
+
+    margins = {Corner("sf", -40.0, "low"): 0.0456, Corner("fs", 85.0, "high"): 0.0521, Corner("ss", 85.0, "low"): 0.07}
+    if reverse:
+        margins = dict(reversed(list(margins.items())))
+    assert close_corners(margins, []) == [Corner("sf", -40.0, "low"), Corner("fs", 85.0, "high")]
+
+
+@pytest.mark.parametrize("value, joins", [(0.05499, True), (0.055, False)])
+def test_close_corners_just_around_the_spare(value, joins):
+    from aqueduct.sizing.headroom import close_corners
+    from aqueduct.sizing.runner import Corner
+
+    corner = Corner("sf", -40.0, "low")
+    assert (close_corners({corner: value}, []) == [corner]) is joins
+
+
+def test_close_corners_skip_those_already_searched():
+    from aqueduct.sizing.headroom import close_corners
+    from aqueduct.sizing.runner import Corner
+
+    corner = Corner("sf", -40.0, "low")
+    assert close_corners({corner: 0.03}, [corner]) == []
+
+
+def test_corner_labels_keep_the_nominal_form():
+    from aqueduct.sizing.runner import CROSSED_CORNERS, PROCESS_CORNERS, Corner
+
+    assert Corner("ss", -40.0).label == "ss -40"
+    assert Corner("ss", -40.0, "high").label == "ss res high -40"
+    assert CROSSED_CORNERS[:len(PROCESS_CORNERS)] == PROCESS_CORNERS
+    assert len(set(CROSSED_CORNERS)) == 24

@@ -50,11 +50,20 @@ def build(args: argparse.Namespace) -> int:
 
 def mismatch(args: argparse.Namespace) -> int:
     from .analysis.bench_circuits import tree_circuit
+    from .analysis.benchmark import BenchmarkError, recorded_chunk
     from .analysis.breakdown import run_breakdown
     from .analysis.montecarlo import run_monte_carlo
     from .analysis.report import build_report, write_report
     from .pdk import Kit
 
+    chunk_from = "--chunk"
+    if args.chunk is None:
+        chunk_from = str(args.benchmark)
+        try:
+            args.chunk = recorded_chunk(args.benchmark)
+        except BenchmarkError as error:
+            print(f"mismatch: {error}", file=sys.stderr)
+            return 1
     kit = Kit.load()
     tree = BiasTree.load(args.sized)
     circuit = tree_circuit(tree)
@@ -64,7 +73,7 @@ def mismatch(args: argparse.Namespace) -> int:
     samples = run_monte_carlo(kit, circuit, samples=args.samples, seed=args.seed, temp=args.temp,
                               folder=work / "montecarlo", jobs=jobs, chunk=args.chunk, nominal=breakdown)
     command = f"aqueduct mismatch --samples {args.samples} --seed {args.seed} --chunk {args.chunk} --temp {args.temp:g}"
-    report = build_report(breakdown, samples, {"command": command, "sized": str(args.sized)})
+    report = build_report(breakdown, samples, {"command": command, "sized": str(args.sized), "chunk_from": chunk_from})
     for name, path in write_report(report, breakdown, samples, args.out).items():
         print(f"wrote {path}")
     for row in report["outputs"]:
@@ -124,7 +133,10 @@ def main(argv: list[str] | None = None) -> int:
     matcher.add_argument("--sized", type=Path, default=Path("build/bias_tree.json"))
     matcher.add_argument("--samples", type=int, default=40)
     matcher.add_argument("--seed", type=int, default=1)
-    matcher.add_argument("--chunk", type=int, default=20, help="copies of the block in one deck")
+    matcher.add_argument("--chunk", type=int, default=None,
+                         help="copies of the block in one deck; by default the benchmark record's choice")
+    matcher.add_argument("--benchmark", type=Path, default=Path("tables/benchmark.json"),
+                         help="the benchmark record that chooses the chunk")
     matcher.add_argument("--temp", type=float, default=27.0)
     matcher.add_argument("--jobs", type=int, default=None, help="ngspice runs at once, one thread each")
     matcher.add_argument("--out", type=Path, default=Path("build/mismatch"))

@@ -10,7 +10,6 @@ from .breakdown import IDLE_A, Breakdown, header, implausible, read_value, read_
 from .circuit import Circuit, Device, inventory
 
 MISMATCH_SECTION = "tt_mm"
-CHUNK = 20
 SEED_LIMIT = 1_000_000
 CHUNK_LIMIT = 1000
 
@@ -28,7 +27,7 @@ def chunk_seed(seed: int, index: int) -> int:
     return seed * CHUNK_LIMIT + index + 1
 
 
-def chunk_sizes(samples: int, chunk: int = CHUNK) -> list[int]:
+def chunk_sizes(samples: int, chunk: int) -> list[int]:
     if samples < 1 or chunk < 1:
         raise MonteCarloError(f"{samples} samples in chunks of {chunk} is no run")
     sizes = [chunk] * (samples // chunk)
@@ -149,7 +148,7 @@ def read_chunk(raw, circuit: Circuit, chunk: Chunk, nominal: Breakdown | None) -
 
 
 def run_monte_carlo(kit: Kit, circuit: Circuit, *, samples: int, seed: int, temp: float, folder: Path,
-                    jobs: int = 1, chunk: int = CHUNK, nominal: Breakdown | None = None) -> MonteCarlo:
+                    chunk: int, jobs: int = 1, nominal: Breakdown | None = None) -> MonteCarlo:
     """Samples in chunks of copies, one deck, one seed and one operating point a chunk.
 
     With a nominal breakdown at the same temperature, each sample's delvto of

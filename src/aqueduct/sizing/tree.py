@@ -7,11 +7,11 @@ from .common import NOMINAL, NMOS, PMOS, PROCESSES, RESISTOR_SECTIONS, TEMPS, TR
 from .common import SizingError, check_bins, core_devices
 from .current import choose_loop
 from .draft import DROP_KNOBS, Draft
-from .headroom import size_headroom
+from .headroom import PLAN, Plan, size_headroom
 from .matching import SIGMA_TARGET_PCT, Budget, resistor_sigma_pct, sigma_bound_pct
 from .output_unit import size_mirror_array
 from .resistor import choose_trim, size_resistance
-from .runner import PROCESS_CORNERS, Case, Corner, TreeRunner
+from .runner import Case, Corner, TreeRunner
 from .startup import size_startup
 
 WINDOW_SECTIONS = ("tt",) + PROCESSES + RESISTOR_SECTIONS
@@ -54,7 +54,7 @@ def size_bias_tree(
     array: MirrorArray | None = None,
     jobs: int | None = None,
     log=print,
-    headroom_corners: tuple[Corner, ...] = PROCESS_CORNERS,
+    plan: Plan = PLAN,
 ) -> BiasTree:
     """Size the block stage by stage; the mirror array's unit comes first, because its sigma sets K's share."""
     device_tables = tables.load_all(table_folder)
@@ -79,7 +79,7 @@ def size_bias_tree(
         resistor_pct=resistor_sigma_pct(kit, resistance.core, draft.lines["segment"], resistance.ohms),
         unit_pct=loop.unit_pct,
     )
-    headroom = size_headroom(kit, runner, draft, resistance.core, budget, headroom_corners, log)
+    headroom = size_headroom(kit, runner, draft, resistance.core, budget, plan, log)
     tree, core = headroom.tree, headroom.core
 
     window = window_runs(runner, tree, data)

@@ -4,8 +4,8 @@ replay.json.gz and bias_tree_before_split.json were written by this script
 run on an export of commit 2bc5b56, the last commit before the sizer became
 a package:
 
-    git archive 2bc5b56 --prefix=old/ | tar -x -C /tmp
-    PDK_ROOT=/opt/pdk build/venv/bin/python tests/cases/sizer/record.py /tmp/old
+    git archive 2bc5b56 --prefix=before-split/ | tar -x -C ..
+    build/venv/bin/python tests/cases/sizer/record.py ../before-split
 """
 import sys
 from pathlib import Path
