@@ -51,6 +51,8 @@ LVT_ENCLOSE_GATE = 0.18
 SOURCE_DRAIN = 0.36
 STACK_GAP = 0.30
 WIRE = 0.26
+GATE_LINE = 0.29
+MET1_SPACE = 0.14
 
 
 def snap(value: float) -> float:
@@ -350,7 +352,7 @@ class Stack:
 
     @property
     def height(self) -> float:
-        return snap(self.cascode_y[1] + SOURCE_DRAIN)
+        return snap(max(self.cascode_y[1] + SOURCE_DRAIN, self.drain_contact_y + CONTACT + DIFF_ENCLOSE_CONTACT))
 
     @property
     def pad_x(self) -> float:
@@ -374,7 +376,11 @@ class Stack:
 
     @property
     def drain_contact_y(self) -> float:
-        return snap(self.cascode_y[1] + CONTACT_TO_GATE)
+        # a cascode shorter than about 0.49 um would bring its met1 gate line
+        # within met1 spacing of the drain's stub, so the drain contact moves out
+        stub_below_contact = MCON / 2 + MET1_ENCLOSE_MCON - CONTACT / 2
+        clear = GATE_LINE / 2 + MET1_SPACE + stub_below_contact - self.cascode_l / 2
+        return snap(self.cascode_y[1] + max(CONTACT_TO_GATE, clear))
 
     def draw(self, dummy: bool = False) -> Drawing:
         drawing = Drawing("stack")
@@ -466,7 +472,7 @@ def draw_mirror_array(block: MirrorArray) -> Drawing:
     # 15 um of the ring's sides (latch-up rule LU.2) without a tap inside the array
     spine_ncas = snap(column_x(0) + 0.2)
     spine_vg = snap(spine_ncas + 0.9)
-    gate_line = 0.29
+    gate_line = GATE_LINE
     lines = {}
     for row in ("bottom", "top"):
         for net, local in (("IREF", stack.unit_pad_y), ("NCAS", stack.cascode_pad_y)):
