@@ -18,9 +18,9 @@ SAMPLES = 200
 SEED = 1
 SMALL = 20
 CANDIDATES = (1, 2, 5, 10, 20)
-# repeated runs of the same chunk differ by a few percent of CPU time, so
-# chunks within this fraction of the least are taken as equal, and the larger
-# one wins because it writes fewer run folders and reads the kit fewer times
+# chunks within this fraction of the least CPU time are taken as equal, and
+# the larger one wins because it writes fewer run folders and reads the kit
+# fewer times
 TIE = 0.05
 
 

@@ -332,7 +332,7 @@ def run_record(command: str, runs: int) -> dict:
 def _made_by(record: dict, rows: list[dict]) -> str:
     guided = [row["point"] for row in rows if row["guided"]]
     text = (f"Made by `{record['command']}` at commit {record['commit']} with {record['ngspice']} on "
-            f"{record['date']}, {record['runs']} runs of the dc bench. The run column names each run's folder "
+            f"{record['date']}, {record['runs']} runs of the headroom bench. The run column names each run's folder "
             "under this one.")
     if guided:
         verb = "was" if len(guided) == 1 else "were"
