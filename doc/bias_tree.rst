@@ -85,7 +85,9 @@ Sizing
 ------
 
 ``aqueduct size`` sizes the mirror array's output unit, then the core, and writes ``build/bias_tree.json``.
-The core is sized in this order:
+The sizer is the package ``aqueduct.sizing``, with a module for each stage (``output_unit``, ``current``,
+``resistor``, ``startup``, ``headroom``) and ``tree`` to run them in turn. The output unit comes first,
+because its sigma sets the share left for K. The core is sized in this order:
 
 #. The core current is the window's geometric centre, 0.98 uA at tt, 27 C.
 #. The trim fraction gives the least window spread of a PTAT current over -40 C to 85 C and the resistor
@@ -99,13 +101,17 @@ The core is sized in this order:
 #. R is scaled until the simulated current at tt, 27 C is 0.98 uA (51.1 kohm).
 #. The segment count is capped so that one shorted segment lifts the largest 85 C current at least 3 %
    over 1.6 uA. At 1.08 uA the cap is one segment, so the window row can catch the fault.
-#. The three bias drops, the PMOS width, the two cascode widths and the array cascode's length are set
-   by a linear program that maximises the least headroom margin, linearised by finite differences in
-   ngspice and checked by simulation after each step.
-#. The final judgement simulates the tree at ss, ff, sf and fs at -40 C and 85 C, 1.08 V, four ways: with
-   the simulator's resistor TC, with the card's TC applied through each res_xhigh_po body's length, and
-   each of those with the array fed 3 sigma of common current high. Every main device must keep its
-   saturation voltage plus 50 mV, and the sense node must stay under 0.1 V.
+#. The three bias drops, the PMOS width, the two cascode widths and the array cascode's length (0.35 to
+   0.6 um) are set by a linear program that maximises the least headroom margin, linearised by finite
+   differences in ngspice and checked by simulation after each step. The search starts on ss, ff, sf and
+   fs at -40 C and 85 C with nominal resistors.
+#. The judgement simulates the tree at every process corner crossed with nominal, high and low
+   resistors, at -40 C and 85 C, 1.08 V, four ways: with the simulator's resistor TC, with the card's TC
+   applied through each res_xhigh_po body's length, and each of those with the array fed 3 sigma of
+   common current high. Every main device must keep its saturation voltage plus 50 mV, and the sense
+   node must stay under 0.1 V. A crossing that comes within 5 mV of the rule joins the search, which
+   runs again from where it stopped, up to three times. The rule is enforced with nominal resistors. At
+   the crossings the least margin is recorded, and a miss is listed on ``signoff/pending``.
 
 The sizer's decks load only the continuous models of each library section, which takes about 4 s less
 a run than the whole section. Sign-off's benches load the whole library.
@@ -113,8 +119,9 @@ a run than the whole section. Sign-off's benches load the whole library.
 Figures
 -------
 
-The figures below come from the sizing run of ``make`` on 2026-12-25, recorded in
-``build/bias_tree.json``, and from ``signoff run signoff/bias_tree.toml`` on the same build.
+The figures below come from the sizing run of ``make`` on 2026-12-25 at the sizer of commit 7268634,
+recorded in ``build/bias_tree.json``, and from ``signoff run signoff/bias_tree.toml -v`` on the same
+sizing at commit 93487ab.
 
 .. list-table:: Sized devices
    :header-rows: 1
@@ -127,13 +134,16 @@ The figures below come from the sizing run of ``make`` on 2026-12-25, recorded i
      - 10.81/4
    * - M1c, M2c
      - nfet_01v8_lvt
-     - 31.68/1
+     - 41.16/1
    * - M3, M4, the tree's copy
      - pfet_01v8_lvt
-     - 41.24/8
-   * - M3c, M4c
+     - 34.76/8
+   * - M3c, M4c, and the copy's cascode
      - pfet_01v8_lvt
-     - 123.72/1
+     - 104.28/1, and 208.56/1
+   * - the array's unit segments and cascodes
+     - nfet_01v8_lvt
+     - 1.24/12 and 1.24/0.35
    * - resistor segment
      - res_xhigh_po
      - 1.41/13.798 (20.4 kohm)
@@ -153,34 +163,37 @@ The figures below come from the sizing run of ``make`` on 2026-12-25, recorded i
    * - Figure
      - Value
      - Source
-   * - least headroom margin
-     - 57.1 mV (array unit, ss, -40 C, 1.08 V, array fed 3 sigma high)
+   * - least headroom margin, nominal resistors
+     - 57.4 mV (array unit, ss, -40 C, 1.08 V, array fed 3 sigma high)
      - sizer, 32 operating points
+   * - least headroom margin, resistor crossings
+     - 49.5 mV (M2c, sf, resistors low, -40 C, 1.08 V), under the rule (``doc/crossings.rst``)
+     - sizer, 64 more operating points
    * - window spread, simulator's TC
      - 1.53 (0.79 to 1.21 uA)
      - sizer, every process and resistor section, three temperatures, both supplies
    * - window spread, card's TC
-     - 1.76 (0.73 to 1.29 uA)
+     - 1.76 (0.73 to 1.28 uA)
      - as above
    * - common-current sigma
-     - 3.06 % (bound 6.0 %)
+     - 3.14 % (bound 6.0 %)
      - sizer, from the tables and Pelgrom's constants, worst at sf, -40 C
    * - output current at tt, 27 C, 1.2 V
-     - 0.981 uA, against 0.854 uA from n UT ln(K) / R with n 1.22
+     - 0.979 uA, against 0.854 uA from n UT ln(K) / R with n 1.22
      - dc bench, ``tests/test_bias_tree.py``
    * - output window, schematic
-     - 0.772 to 1.250 uA
+     - 0.771 to 1.248 uA
      - sign-off, five process corners and four resistor crossings, three supplies, three temperatures
    * - line regulation, schematic
-     - 2.04 %/V worst (ss with resistors low, -40 C)
+     - 1.99 %/V worst (ss with resistors low, -40 C)
      - sign-off
    * - quiescent current (stretch row)
-     - 5.56 to 9.16 uA, against 4 uA
+     - 5.57 to 9.17 uA, against 4 uA
      - sign-off
 
 The common-current sigma is above the sizer's 3 % target, because the headroom search narrowed the PMOS
 mirror, but inside the bound that keeps 3 sigma within the window at -40 C and 85 C with the card's TC
-(6.0 %). Its parts are the NMOS pair (2.01 %), the PMOS mirror (1.36 %), the PMOS copy (1.57 %), the
+(6.0 %). Its parts are the NMOS pair (2.01 %), the PMOS mirror (1.44 %), the PMOS copy (1.66 %), the
 res_xhigh_po segment (0.42 %) and the array's reference unit (0.90 %). The trim's share is unknown, since
 the kit models no mismatch for res_generic_nd.
 

@@ -48,7 +48,7 @@ Findings
        current drives pull-downs on the PMOS gate and cascode lines and a pull-up on the NMOS cascode
        line (AqueductBias architecture, section Start-up).
      - ``benches/startup.sp`` under sign-off at every process corner and the four resistor
-       crossings, every supply and temperature: 5.42 to 8.31 us on the schematic against 20 us. The
+       crossings, every supply and temperature: 5.43 to 8.35 us on the schematic against 20 us. The
        ``open_leaker`` [[fault]] fails ``startup_settle`` (``doc/startup.rst``). The bypass capacitors
        are not in yet (step 5).
    * - R2
@@ -81,7 +81,7 @@ Findings
        referred to 90 % of a separate DC operating point, and a run that never crosses it prints a
        failing value. The opened-leaker fault targets ``startup_settle`` (AqueductBias architecture,
        section Verification).
-     - ``benches/slowramp.sp`` (a 1 ms ramp from all-zero, judged at its end) gives at least 0.771 uA
+     - ``benches/slowramp.sp`` (a 1 ms ramp from all-zero, judged at its end) gives at least 0.772 uA
        at every corner, supply and temperature on the schematic. ``benches/startup.sp`` refers each
        output to its own operating point and prints 1000 us when an output ends below 90 % of it
        (``tests/test_startup.py``, with stand-in outputs of known ramps). The ``open_leaker``
@@ -96,12 +96,14 @@ Findings
        any main device with less than its saturation voltage plus 50 mV at any corner (AqueductBias
        architecture, sections Reference core and Headroom at 1.08 V).
      - The M2-side cascode bias carries a copy of the resistor chain. The sizer judges every main
-       device's drain-source voltage less vdsat at the four process corners at -40 C and 85 C and
-       1.08 V, with the simulator's resistor TC, with the card's, and with the array fed 3 sigma
-       high, and refuses a margin under 50 mV (``aqueduct.sizing.headroom.headroom_met``,
+       device's drain-source voltage less vdsat at the four process corners crossed with nominal, high
+       and low resistors, at -40 C and 85 C and 1.08 V, with the simulator's resistor TC, with the
+       card's, and with the array fed 3 sigma high, and refuses a margin under 50 mV with nominal
+       resistors (``aqueduct.sizing.headroom.headroom_met``,
        ``tests/test_tree_sizing.py::test_headroom_rule_around_50_mv`` and
-       ``::test_least_margin_both_orders``). ``benches/dc.sp`` prints the margin of every main device
-       at every corner that sign-off runs.
+       ``::test_least_margin_both_orders``). At the resistor crossings the best sizing keeps 49.5 mV,
+       a listed miss (``doc/crossings.rst``). ``benches/schematic/headroom.sp`` prints the margin of
+       every main device, and ``aqueduct crossings`` runs it at every process and resistor corner.
    * - R5
      - Each output node follows VDD through the consumer's diode, so any capacitance from the output
        line to VSS converts supply ripple into current, 0.92 %/V per fF at 1 MHz and 0.68 uA. With VSS
@@ -266,7 +268,7 @@ changed the plan.
        ``::test_sigma_bound_picks_tighter_temperature``), and records both in
        ``build/bias_tree.json``. The project's row ``output_window_mismatch`` in
        ``signoff/bias_tree.toml`` has sign-off run the dc bench over 40 mismatch samples at -40 C and
-       85 C at tt. On the schematic every output stays between 0.794 and 1.103 uA. The row stays
+       85 C at tt. On the schematic every output stays between 0.838 and 1.106 uA. The row stays
        pending until the block has a layout.
    * - C2
      - The 100:1 bypass rule of R6 spends the whole 1 MHz limit on the core instead of its 12 %/V
@@ -310,11 +312,12 @@ changed the plan.
      - Samples run in chunks of about 20 copies, each chunk with its own fixed seed, in parallel at
        one thread each. 200 samples took 14 s on 8 cores (AqueductBias architecture, section CI
        time).
-     - ``aqueduct.analysis.montecarlo`` runs chunks of 20 copies through spicelib's ``SimRunner``,
-       and ``make mismatch200`` runs 200 samples. ``make benchmark`` times the breakdown (33.0 s CPU)
-       against 200 samples (521.1 s CPU), and one chunk of 20 (47.9 s CPU) against 20 single runs
-       (13.2 s CPU). With decks that read only the continuous models, single runs cost less than
-       chunks for this block, the reverse of this finding (``doc/mismatch.rst``).
+     - ``aqueduct.analysis.montecarlo`` runs chunks of copies through spicelib's ``SimRunner``, in the
+       chunk size that the committed record ``tables/benchmark.json`` chose, and ``make mismatch200``
+       runs 200 samples. ``make benchmark`` times 20 samples in chunks of 1, 2, 5, 10 and 20 and
+       chose 2 (11.3 s CPU, against 34.2 s for one chunk of 20). With decks that read only the
+       continuous models, small chunks cost less than large ones for this block, the reverse of this
+       finding (``doc/mismatch.rst``, ``tests/test_benchmark.py``).
    * - S3
      - Output compliance was judged at sf, -40 C alone, with the unit drain held at 0.2 V. The unit
        needs 0.184 V at tt, 27 C, so a fixed bias leaves it near triode there, and the other corners
@@ -325,7 +328,7 @@ changed the plan.
      - The array's cascode gate (NCAS) is made in the core by a diode of the array's cascode over a
        resistor of the same res_xhigh_po and res_generic_nd mix as the core's, so the unit drain sits
        at a fixed multiple of the core's PTAT voltage. The sizer judges the unit and cascode margins
-       at each of the eight corners, as in R4, and ``benches/dc.sp`` prints the array's worst unit
+       at each corner, as in R4, and ``benches/schematic/headroom.sp`` prints the array's worst unit
        and cascode margins.
    * - S4
      - The kit models no mismatch for res_generic_nd. Two 1/20 um trims under ``tt_mm`` at 1 uA both
@@ -374,3 +377,71 @@ changed the plan.
      - The sizer's headroom runs feed the array 3 sigma of common current above what the netlist
        carries at each corner, with both TCs, and the array cascode's length is one of their knobs.
        The unit's compliance is judged again in those runs, not at a fixed drain voltage.
+
+Release 2 round
+---------------
+
+Before the layout of release 2, the plan was read once more with the requirements and the landed
+schematic, and four findings (L1 to L4) were worked on the landed netlists with single-thread ngspice
+45 runs on the combined sky130 library. They are given in the Design review of the architecture, section
+Release 2 round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 14 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - L1
+     - The schematic's transistors carry no drain or source areas, so the kit gives them no junctions.
+       With the areas of a folded layout written in, the 1 MHz supply sensitivity at tt, 27 C, 1.2 V
+       rose from 28.9 to 46.4 %/V without bypass. The drains of the wide PMOS cascodes put 77 fF from
+       VDD on IREF, 34 fF on M1's gate line and 9 fF on PG. A 170:1 bypass rule then needs about
+       40 pF, and at capacitors high the start-up took 18.9 us at ss, resistors high, -40 C, 1.08 V.
+     - Blocks ``supply_sensitivity_1mhz`` after extraction, or the area row.
+     - Every transistor in the netlist carries the areas and perimeters of its drawn fingering. The
+       bypass is sized by the supply bench on that netlist at the worst corners and bounded by the
+       start-up bench at the capacitor-high corners. Only the lines that need it are bypassed, and the
+       copy's cascode is narrowed to cut IREF's junction (AqueductBias architecture, section
+       Decoupling).
+     - Not yet covered. Step 5 (junctions in the netlist, supply and drift benches, the bypass stage
+       of the sizer). Release 2 (supply bench after extraction).
+   * - L2
+     - ``benches/dc.sp`` read its headroom margins through device paths
+       (``@m.xdut.xcore.xm1...[vdsat]``) and inner nets. Extraction renames both, and on the extracted
+       array the deck printed 34 "no such device or model name" lines and exited 0, which voids the
+       run in sign-off.
+     - Blocks ``output_window`` and the half-width fault after extraction.
+     - Every bench that sign-off runs prints only figures read at the block's ports. The margins move
+       to a bench of the project's own, run on the schematic (AqueductBias architecture, section
+       Verification).
+     - ``benches/dc.sp``, ``line.sp``, ``match.sp``, ``startup.sp`` and ``slowramp.sp`` read load
+       currents and the supply current only. The margins are printed by
+       ``benches/schematic/headroom.sp``, which ``aqueduct crossings`` and ``aqueduct study
+       resistor-tc`` run, and the sizer prints the same margin lines in its own decks.
+       ``tests/test_port_benches.py::test_every_signoff_deck_reads_the_same_figures_after_renaming``
+       runs each sign-off deck on the bias_tree netlist and on a flat copy with every device numbered
+       afresh and every inner net renamed (``xcore/ng`` becoming ``xcore_ng``), and requires the same
+       figures and no error line. ``::test_schematic_headroom_deck_fails_after_renaming`` shows that
+       the margin deck voids its run on such a copy. Release 2 (every bench after extraction).
+   * - L3
+     - The half-width and opened-leaker faults patch only the netlist writer. The layout writer draws
+       from the sized object, so the GDS stays whole, and once the rows run on the extracted netlist
+       OUT1 reads 0.981 uA against 0.447 uA on the patched schematic. Only LVS would see the fault.
+     - Blocks release 2, because no fault would make its row fail.
+     - Both faults are planted in the sized object, so that schematic, GDS and extraction agree and
+       LVS passes. Only the shorted segment is planted in the layout writer alone, because it must
+       fail LVS (AqueductBias architecture, section Releases).
+     - Not yet covered. Step 7 (faults in the sized object, each row after extraction).
+   * - L4
+     - The plan interleaves the tree's PMOS copy with M3 and M4 inside the core and lets IREF leave
+       the core, but bias_core's netlist has the ports VDD, VSS, PG, PC and NCAS and no copy. Drawn
+       as planned, the core would hold devices and a pin that its schematic lacks.
+     - Blocks LVS of ``bias_core``.
+     - The copy and its cascode move into ``bias_core``, with IREF as a port, and PG and PC become
+       inner nets (AqueductBias architecture, section Layout).
+     - Not yet covered. Step 5 (the copy inside the core). Step 6 (``bias_core`` drawn and checked
+       in LVS).

@@ -42,8 +42,10 @@ breakdown's prediction of the match bench's ``branch_dev_pct``.
 Monte Carlo
 -----------
 
-Copies of the block, each with its own loads, run under the kit's ``tt_mm`` section in chunks of 20
-copies a deck and one operating point a chunk. Chunk n of a run with seed S carries
+Copies of the block, each with its own loads, run under the kit's ``tt_mm`` section, a chunk of copies
+a deck and one operating point a chunk. The chunk size is the one that the committed benchmark record
+``tables/benchmark.json`` chose (see Run time), and ``aqueduct mismatch`` reads it from there unless
+``--chunk`` is given. Chunk n of a run with seed S carries
 ``.option seed=`` 1000 S + n + 1, because ``set rndseed`` does not fix the kit's draws (case S5). The
 chunks share the cores at one thread each through spicelib's ``SimRunner``.
 
@@ -66,10 +68,11 @@ Results
 -------
 
 The figures below come from ``make mismatch`` (``aqueduct mismatch --samples 40 --seed 1``) and
-``make mismatch200`` (200 samples, seed 1), both rerun on 2026-12-25 on the block with the start-up of
-step 4, whose leaker, resistor chain and mirror add devices and so change every chunk's draws. No chunk
-of either run settled on a false operating point. The false point described above was found in the
-200-sample run of the block before that change.
+``make mismatch200`` (200 samples, seed 1), both run on 2026-12-25 on the block sized with the headroom
+judged at the resistor crossings, in chunks of 2 as the benchmark record chose. The chunk size and the
+resized PMOS devices change every chunk's draws, so these runs replace the earlier ones. No chunk of
+the 40-sample run settled on a false operating point. In the 200-sample run chunk 79 did, and its
+second run with node sets settled.
 
 .. list-table::
    :header-rows: 1
@@ -79,35 +82,33 @@ of either run settled on a false operating point. The false point described abov
      - 40 samples
      - 200 samples
    * - sigma of each output, %
-     - 2.748
-     - 2.07 to 2.74
-     - 2.55 to 2.68
+     - 2.805
+     - 2.64 to 3.10
+     - 2.82 to 2.92
    * - ratio of Monte Carlo to breakdown sigma
      -
-     - 0.75 to 1.00
-     - 0.93 to 0.98
+     - 0.94 to 1.10
+     - 1.01 to 1.04
    * - slope of simulated on predicted deviation
      -
-     - 0.997 to 1.001
+     - 0.999 to 1.004
      - 0.997 to 1.000
    * - residual, rms of the misfit over rms of the deviation
      -
-     - 0.015 to 0.018
-     - 0.015 to 0.017
+     - 0.014 to 0.017
+     - 0.018 to 0.019
    * - sigma of ``branch_dev_pct``, %
-     - 1.299
-     - 1.350
-     - 1.373
+     - 1.301
+     - 1.312
+     - 1.297
 
-Every output agrees within 20 % at 200 samples, where this comparison decides. At 40 samples the
-ratios run low, and the 95 % chi-square intervals of two outputs (out2, 1.73 to 2.71 %, and out8, 1.69
-to 2.65 %) fall just short of the breakdown's 2.748 %. With eight intervals that is not rare at
-40 samples, and the 200-sample intervals all hold it. The
-sample-by-sample check is the one that CI gates: the slope must lie within 0.1 of one and the residual
-must stay under 0.2 for every output.
+Every output agrees within 20 % at 200 samples, where this comparison decides, and every 95 %
+chi-square interval holds the breakdown's 2.805 % at both sample counts. The sample-by-sample check is
+the one that CI gates: the slope must lie within 0.1 of one and the residual must stay under 0.2 for
+every output.
 
-The common part is 2.61 % of every output and the branch part 0.86 %. The sizer's estimate of the
-common-current sigma, 3.06 %, is taken at its worst corner (sf, -40 C), not at tt, 27 C. The largest
+The common part is 2.67 % of every output and the branch part 0.86 %. The sizer's estimate of the
+common-current sigma, 3.14 %, is taken at its worst corner (sf, -40 C), not at tt, 27 C. The largest
 shares are:
 
 .. list-table::
@@ -118,40 +119,40 @@ shares are:
      - Share of each output, %
    * - M1 (``xcore.xm1``)
      - 10.81/4
-     - 1.49
+     - 1.50
    * - M4 (``xcore.xm4``)
-     - 41.24/8
-     - 1.37
+     - 34.76/8
+     - 1.43
    * - PMOS copy into the array (``xcp``)
-     - 41.24/8
-     - 0.74
+     - 34.76/8
+     - 0.77
+   * - M3 (``xcore.xm3``)
+     - 34.76/8
+     - 0.66
    * - each array reference segment (``xarray.xur_1``, ``xur_2``)
      - 1.24/12
      - 0.65
-   * - M3 (``xcore.xm3``)
-     - 41.24/8
-     - 0.63
    * - the core resistor (``xcore.xr_1``)
      - 1.41/13.798
      - 0.47
-   * - each M2 device (``xcore.xm2_1`` to ``xm2_4``)
-     - 10.81/4
-     - 0.38
 
-The main trim ``xcore.xrt`` moves every output by 0.67 % for each percent of its own value. That is the
+The main trim ``xcore.xrt`` moves every output by 0.68 % for each percent of its own value. That is the
 largest of the trims and is the share of the common error that no simulation here can see.
 
-Sign-off runs the match bench over its own 40 mismatch samples and gives a sigma of 1.26 % for
-``branch_mismatch`` (limit 2 %) on the schematic. The project's row ``output_window_mismatch`` holds
-every output of the dc bench inside 0.6 to 1.6 uA over 40 samples at -40 C and 85 C at tt. On the
-schematic the outputs stay between 0.839 uA (-40 C) and 1.106 uA. Both rows stay on the pending list
-until the block has a layout.
+Sign-off runs the match bench over its own 40 mismatch samples for ``branch_mismatch`` (limit 2 %), and
+the project's row ``output_window_mismatch`` holds every output of the dc bench inside 0.6 to 1.6 uA
+over 40 samples at -40 C and 85 C at tt. On the schematic (``signoff run signoff/bias_tree.toml -v`` at
+commit 93487ab) ``branch_dev_pct`` has a sigma of 1.26 %, and the outputs stay between 0.838 uA
+(-40 C) and 1.106 uA. Both rows stay on the pending list until the block has a layout.
 
 Run time
 --------
 
-``make benchmark`` prints the CPU time of each part, ngspice runs included. One run on this machine
-(8 cores, eight runs at once, 2026-12-25, the block with the start-up of step 4) gave:
+``make benchmark`` times the breakdown and 20 samples in chunks of 1, 2, 5, 10 and 20, in CPU seconds
+with the ngspice runs included, chooses the chunk, runs 200 samples in it and writes
+``tables/benchmark.json``. The chunk of least CPU time wins, except that a larger chunk within 5 % of the
+least is taken instead, since it writes fewer run folders and reads the kit fewer times. The record
+now committed was made on 2026-12-25 at commit 93487ab (8 cores, eight runs at once):
 
 .. list-table::
    :header-rows: 1
@@ -160,26 +161,35 @@ Run time
      - CPU s
      - Wall s
    * - breakdown (operating point, scale deck, eight ``.sens`` decks)
-     - 33.0
-     - 14.7
-   * - Monte Carlo, 200 samples in chunks of 20
-     - 521.1
-     - 114.1
-   * - 20 samples as one chunk of 20
-     - 47.9
-     - 48.2
-   * - 20 samples as four chunks of 5
-     - 14.8
-     - 5.5
-   * - 20 samples as 20 single runs
-     - 13.2
-     - 2.8
+     - 37.0
+     - 16.3
+   * - 20 samples in chunks of 1
+     - 12.5
+     - 2.7
+   * - 20 samples in chunks of 2
+     - 11.3
+     - 2.3
+   * - 20 samples in chunks of 5
+     - 12.4
+     - 4.3
+   * - 20 samples in chunks of 10
+     - 14.5
+     - 8.5
+   * - 20 samples in chunks of 20
+     - 34.2
+     - 34.8
+   * - 200 samples in chunks of 2
+     - 96.0
+     - 17.5
 
-The breakdown costs about one sixteenth of the 200-sample Monte Carlo. Every deck here reads only the
-continuous models of its library section, so a single run loads in well under a second, and for this
-block 20 single runs cost about a quarter of one chunk of 20. This reverses the finding of the design
-review (case S2), which was measured on the mirror array with the full library. The chunks keep the
-project's size of 20.
+Chunks of 2 were chosen. An earlier run of the same benchmark on the same block, an hour before, gave
+10.5, 10.8, 11.7, 16.2 and 24.5 s for chunks of 1, 2, 5, 10 and 20, and also chose 2. Between the two
+runs single runs moved by 19 % and chunks of 20 by 39 %, so the order of chunks of 1, 2 and 5 lies within the noise of one
+timing, while chunks of 10 and 20 are clearly slower. Every deck here reads only the continuous models of
+its library section, so a single run loads in well under a second, and ngspice expands the kit's
+mismatch parameters ever slower as copies are added. This reverses the finding of the design review
+(case S2), which was measured on the mirror array with the full library. The breakdown costs about a
+third of the 200-sample Monte Carlo.
 
 Limits
 ------
@@ -188,7 +198,8 @@ Limits
   without it.
 - The runner lets the .sens "Fatal error" lines through by their text. A new wording in a later
   ngspice would fail every breakdown, not pass one.
-- Chunks of 20 follow the project's rule, though smaller chunks run faster for this block (see Run
-  time), because ngspice expands the kit's parameters ever slower as copies are added.
+- The benchmark record holds one timing of each chunk size, taken on one machine. A change of the
+  block that moves the timings needs ``make benchmark`` again, and nothing checks that the record
+  still fits the block.
 - Sign-off's own mismatch runs can meet the same false operating point, and nothing in this project
   screens them.

@@ -94,8 +94,9 @@ print 1000.
 Results
 -------
 
-``signoff run signoff/bias_tree.toml -v`` on the schematic, 2026-12-25, at the five process corners and
-the four resistor crossings, three supplies and three temperatures:
+``signoff run signoff/bias_tree.toml -v`` on the schematic at commit 93487ab, 2026-12-25, with the
+block sized with its headroom judged at the resistor crossings, at the five process corners and the
+four resistor crossings, three supplies and three temperatures:
 
 .. list-table::
    :header-rows: 1
@@ -105,10 +106,10 @@ the four resistor crossings, three supplies and three temperatures:
      - Result
    * - ``startup_settle``
      - 20 us at most
-     - 5.42 to 8.31 us over 81 runs, worst at sf, -40 C, 1.08 V
+     - 5.43 to 8.35 us over 81 runs, worst at sf, -40 C, 1.08 V
    * - ``startup_no_zero_state``
      - 0.6 uA at least
-     - 0.771 uA least, at ff with resistors high, -40 C, 1.08 V
+     - 0.772 uA least, at ff with resistors high, -40 C, 1.08 V
    * - ``open_leaker`` fault
      - must fail ``startup_settle``
      - caught: 54 of 81 runs print 1000 us
