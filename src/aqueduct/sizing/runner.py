@@ -56,7 +56,7 @@ class TreeRunner:
 
     def __init__(self, kit: Kit, jobs: int | None = None):
         self.kit = kit
-        self.jobs = jobs or os.cpu_count() or 1
+        self.jobs = jobs or len(os.sched_getaffinity(0))
         self.runs = 0
 
     def deck(self, corner: Corner, cases: list[Case], hint: bool = False) -> tuple[str, list[str]]:
