@@ -90,8 +90,9 @@ def _opening(title: str, supply: str = "{vdd}") -> list[str]:
     return [f"* bias_tree {title}", GENERATED, "", f"Vdd vdd 0 {supply}", *tree_instance("", "vdd"), "", ".control"]
 
 
-def _current_lines() -> list[str]:
-    lines = []
+def _dc_lines(title: str) -> list[str]:
+    """An operating point, then every output current and the quiescent current."""
+    lines = _opening(title) + ["op", ""]
     for k in range(1, OUTPUTS + 1):
         lines += [f"let iout_ua = i(vm{k}) * 1e6", "print iout_ua"]
     outputs = " + ".join(f"i(vm{k})" for k in range(1, OUTPUTS + 1))
@@ -165,17 +166,13 @@ def slowramp_deck() -> str:
 
 
 def dc_deck() -> str:
-    lines = _opening("dc: output currents into their pfet loads and quiescent current")
-    lines += ["op", ""]
-    lines += _current_lines()
+    lines = _dc_lines("dc: output currents into their pfet loads and quiescent current")
     lines += [".endc", "", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def headroom_deck() -> str:
-    lines = _opening("headroom: the dc bench with the drain-source margin of every main device, schematic only")
-    lines += ["op", ""]
-    lines += _current_lines()
+    lines = _dc_lines("headroom: the dc bench with the drain-source margin of every main device, schematic only")
     lines.append("* drain-source voltage less vdsat of each main device, the array's worst unit and cascode")
     lines += margin_lines("", "vdd")
     lines += ["print " + " ".join(MARGINS), ".endc", "", ".end"]
