@@ -159,16 +159,19 @@ def search(runner: TreeRunner, draft: Draft, core: BiasCore, sigma_scale: float,
 
 
 def judge(runner: TreeRunner, tree: BiasTree, sigma_scale: float, corners: list[Corner]) -> tuple[dict, dict, dict]:
-    """Margins and sense node of every case, simulated and with the card's TC, nominal and +3 sigma."""
+    """Margins and sense node of every case, simulated and with the card's TC, nominal and +3 sigma.
+
+    Returns the margins and the sense node by case name, and the cases' names by corner.
+    """
     found = headroom_runs(runner, [("f", tree)], sigma_scale, corners)
-    margins, sense, by_corner = {}, {}, {}
+    margins, sense, names = {}, {}, {}
     for corner, by_case in found.items():
         for tag, result in by_case.items():
             name = f"{corner.label} {case_words(tag)}"
             margins[name] = result["margins"]
             sense[name] = result["vsn_v"]
-        by_corner[corner] = min(value for result in by_case.values() for value in result["margins"].values())
-    return margins, sense, by_corner
+            names.setdefault(corner, []).append(name)
+    return margins, sense, names
 
 
 def size_headroom(kit: Kit, runner: TreeRunner, draft: Draft, core: BiasCore, budget: Budget,
@@ -199,9 +202,10 @@ def size_headroom(kit: Kit, runner: TreeRunner, draft: Draft, core: BiasCore, bu
 
         tree = draft.tree_of(sized)
         check_bins(kit, [*core_devices(sized), tree.copy, tree.copy_cascode, tree.array.cascode])
-        margins, sense, by_corner = judge(runner, tree, sigma_scale, list(corners))
+        margins, sense, names = judge(runner, tree, sigma_scale, list(corners))
+        by_corner = {corner: least_margin({name: margins[name] for name in cases})[2] for corner, cases in names.items()}
         added = close_corners(by_corner, searched)
-        if headroom_met(margins) or not added:
+        if headroom_met(margins) or not added or attempt == SEARCH_PASSES - 1:
             break
         log(f"headroom: {', '.join(corner.label for corner in added)} join the search")
         searched += added
@@ -214,7 +218,7 @@ def size_headroom(kit: Kit, runner: TreeRunner, draft: Draft, core: BiasCore, bu
 
     # the rule binds at the process corners with nominal resistors; where the
     # resistor crossings miss it, the record says so and the sizing stands
-    nominal = {name: m for name, m in margins.items() if " res " not in name}
+    nominal = {name: margins[name] for corner, cases in names.items() if corner.res == "nom" for name in cases}
     if len(nominal) < len(margins):
         held = headroom_met(margins)
         nominal_case, nominal_device, nominal_value = least_margin(nominal)
