@@ -310,3 +310,17 @@ def test_corner_labels_keep_the_nominal_form():
     assert Corner("ss", -40.0, "high").label == "ss res high -40"
     assert CROSSED_CORNERS[:len(PROCESS_CORNERS)] == PROCESS_CORNERS
     assert len(set(CROSSED_CORNERS)) == 24
+
+
+def test_card_scale_takes_the_corner_sheet(kit):
+    from aqueduct.sizing.runner import Corner, card_scale
+
+    data = kit.resistors()
+    sheets = data.sheets["res_xhigh_po"]
+    assert card_scale(data, Corner("ss", -40.0)) == data.card_tc("res_xhigh_po", -40.0)
+    assert card_scale(data, Corner("ss", -40.0, "high")) == data.card_tc("res_xhigh_po", -40.0, sheets.high)
+    assert card_scale(data, Corner("ff", 85.0, "low")) == data.card_tc("res_xhigh_po", 85.0, sheets.low)
+    # tc1 grows in size with the sheet resistance, so the high sheet rises more when cold
+    assert card_scale(data, Corner("ss", -40.0, "high")) > card_scale(data, Corner("ss", -40.0))
+    with pytest.raises(KeyError):
+        card_scale(data, Corner("ss", -40.0, "mid"))

@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from ..blocks import BiasCore, BiasTree
 from ..pdk import Kit
@@ -56,7 +56,6 @@ class Headroom:
     searches: list[dict]
     judgement: dict
     sense: dict
-    corners: list[Corner] = field(default_factory=list)
 
 
 def least_margin(margins_by_case: dict[str, dict[str, float]]) -> tuple[str, str, float]:
@@ -228,8 +227,7 @@ def size_headroom(kit: Kit, runner: TreeRunner, draft: Draft, core: BiasCore, bu
         if not held:
             log(f"headroom: the rule is missed at the resistor crossings, {value * 1e3:.1f} mV ({device}, {case})")
     result = Headroom(sized, tree, values, sigma_pct, sigma_corner, parts, searches, judgement,
-                      {"sense_node_max_v": sense_v, "sense_node_max_at": sense_case, "off_limit_v": SENSE_OFF_V},
-                      searched)
+                      {"sense_node_max_v": sense_v, "sense_node_max_at": sense_case, "off_limit_v": SENSE_OFF_V})
     if not headroom_met(nominal):
         least = judgement.get("nominal_resistors", {"least_margin_v": value, "device": device, "case": case})
         raise failed(f"least margin {least['least_margin_v'] * 1e3:.1f} mV ({least['device']}, {least['case']}) "
