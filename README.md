@@ -48,13 +48,13 @@ committed benchmark record `tables/benchmark.json` chose. `make benchmark` times
 20 samples in chunks of 1 to 20, chooses the chunk of least CPU time and writes that record again.
 `doc/mismatch.rst` describes the method and its figures.
 
-Two runs stay outside CI. `make study` (`aqueduct study resistor-tc`) reruns the dc bench at -40 C and
+Two runs stay outside CI. `make study` (`aqueduct study resistor-tc`) runs the dc bench at -40 C and
 85 C at every process and resistor corner with each res_xhigh_po body stretched by the model card's TC,
 which ngspice drops, and reports the window with and without it. `make crossings` (`aqueduct crossings`)
 runs the dc bench at both resistor corners against every process corner, and at slow and cold and fast
 and hot at 1.08 V. Both use `benches/schematic/headroom.sp`, the dc bench with the margin of every main
-device, which probes inner devices and so runs on the schematic only. Each writes `report.md` and `report.json` into `build/`, and every figure names its
-run folder.
+device, which probes inner devices and so runs on the schematic only. Each writes `report.md` and
+`report.json` into `build/`, and every figure names its run folder.
 
 ## Tools
 
