@@ -36,7 +36,7 @@ class Recorder:
         self.runs[key] = figures
         self.order.append(key)
 
-    def install(self, monkeypatch=None) -> None:
+    def install(self) -> None:
         real_many, real_deck = spice.run_many, spice.run_deck
 
         def run_many(decks, **options):
@@ -50,11 +50,7 @@ class Recorder:
             self.keep(deck, result.figures)
             return result
 
-        for name, function in (("run_many", run_many), ("run_deck", run_deck)):
-            if monkeypatch is None:
-                setattr(spice, name, function)
-            else:
-                monkeypatch.setattr(spice, name, function)
+        spice.run_many, spice.run_deck = run_many, run_deck
 
     def save(self, path: Path) -> None:
         with gzip.open(path, "wt") as handle:
