@@ -6,7 +6,7 @@ from ..pdk import Kit
 from .common import HEADROOM_V, SizingError, check_bins, core_devices, failed, worst
 from .draft import DROP_KNOBS, START_DROPS_V, Draft
 from .matching import Budget, common_sigma
-from .runner import CROSSED_CORNERS, MODES, PROCESS_CORNERS, SENSE_OFF_V, Corner, TreeRunner, case_words, headroom_runs
+from .runner import CROSSED_CORNERS, PROCESS_CORNERS, SENSE_OFF_V, Corner, TreeRunner, case_words, headroom_runs
 
 # knobs of the headroom search and their finite-difference steps: the three
 # bias drops (V at the nominal current), the widths of the PMOS mirror and of
@@ -187,9 +187,10 @@ def size_headroom(kit: Kit, runner: TreeRunner, draft: Draft, core: BiasCore, bu
     corners = plan.corners
     searched = [corner for corner in PROCESS_CORNERS if corner in corners]
     searches: list[dict] = []
+    added: list[Corner] = []
     for attempt in range(SEARCH_PASSES):
         values, rounds = search(runner, draft, core, sigma_scale, searched, values, plan.bounds, log)
-        if attempt:
+        if added:
             rounds[0]["corners_added"] = [corner.label for corner in added]
         searches += rounds
         sized = draft.with_knobs(core, values)
