@@ -258,3 +258,12 @@ def test_unusable_reading_fails(kit, monkeypatch, figures):
     monkeypatch.setattr(spice, "run", lambda deck, **options: figures)
     with pytest.raises(SpiceError):
         resistor_ohms(kit, ND, [(1, 20)])
+
+
+def test_sheet_at_each_corner_and_an_unknown_one():
+    from aqueduct.pdk import KitError, Sheet
+
+    sheet = Sheet(2000.0, 2300.0, 1700.0)
+    assert [sheet.at(corner) for corner in ("nom", "high", "low")] == [2000.0, 2300.0, 1700.0]
+    with pytest.raises(KitError, match="typical"):
+        sheet.at("typical")

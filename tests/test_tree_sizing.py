@@ -313,6 +313,7 @@ def test_corner_labels_keep_the_nominal_form():
 
 
 def test_card_scale_takes_the_corner_sheet(kit):
+    from aqueduct.pdk import KitError
     from aqueduct.sizing.runner import Corner, card_scale
 
     data = kit.resistors()
@@ -322,5 +323,5 @@ def test_card_scale_takes_the_corner_sheet(kit):
     assert card_scale(data, Corner("ff", 85.0, "low")) == data.card_tc("res_xhigh_po", 85.0, sheets.low)
     # tc1 grows in size with the sheet resistance, so the high sheet rises more when cold
     assert card_scale(data, Corner("ss", -40.0, "high")) > card_scale(data, Corner("ss", -40.0))
-    with pytest.raises(KeyError):
+    with pytest.raises(KitError, match="mid"):
         card_scale(data, Corner("ss", -40.0, "mid"))

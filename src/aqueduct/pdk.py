@@ -245,6 +245,13 @@ class Sheet:
     def spread_low(self) -> float:
         return self.low / self.nominal - 1
 
+    def at(self, corner: str) -> float:
+        """Sheet resistance at a resistor corner: nom, high or low."""
+        values = {"nom": self.nominal, "high": self.high, "low": self.low}
+        if corner not in values:
+            raise KitError(f"resistor corner {corner!r} is not one of {', '.join(values)}")
+        return values[corner]
+
 
 @dataclass(frozen=True)
 class Card:

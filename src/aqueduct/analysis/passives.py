@@ -360,11 +360,10 @@ def write_report(report: dict, text: str, folder: Path) -> None:
 # resistor TC study
 
 def xhigh_sheet(data: ResistorData, res: str) -> float:
-    sheet = data.sheets[XHIGH]
-    corners = {"nom": sheet.nominal, "high": sheet.high, "low": sheet.low}
-    if res not in corners:
-        raise PassivesError(f"resistor corner {res!r} is not one of {', '.join(corners)}")
-    return corners[res]
+    try:
+        return data.sheets[XHIGH].at(res)
+    except KitError as error:
+        raise PassivesError(str(error)) from None
 
 
 def card_scale(data: ResistorData, res: str, temp: float) -> float:

@@ -174,8 +174,7 @@ def card_scale(data: ResistorData, corner: Corner) -> float:
     """res_xhigh_po's card TC at the corner's temperature and sheet resistance."""
     if corner.res == "nom":
         return data.card_tc(XHIGH, corner.temp)
-    sheets = data.sheets[XHIGH]
-    return data.card_tc(XHIGH, corner.temp, {"high": sheets.high, "low": sheets.low}[corner.res])
+    return data.card_tc(XHIGH, corner.temp, data.sheets[XHIGH].at(corner.res))
 
 
 def headroom_runs(runner: TreeRunner, variants: list[tuple[str, BiasTree]], sigma_scale: float,
