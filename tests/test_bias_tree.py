@@ -47,8 +47,6 @@ def test_record_meets_headroom_and_startup(tree):
     assert core["startup"]["leak_max_a"] > core["startup"]["leak_min_a"] > 0
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss, aqueduct:crossings:bias_tree on signoff/pending: the best "
-                   "sizing keeps 49.5 mV on M2's cascode at sf, resistors low, -40 C, 1.08 V")
 def test_headroom_rule_holds_at_the_resistor_crossings(tree):
     headroom = tree.core.predicted["headroom"]
     assert headroom["crossings_met"] is True

@@ -357,7 +357,7 @@ def test_card_tc_raises_the_current_at_85_c(kit, bench, cells, tmp_path):
 
 
 def test_a_failed_run_fails_the_lot(kit, bench, tmp_path):
-    cells = "\n".join([".subckt bias_tree VDD VSS OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8", "Xcore VDD VSS PG PC NCAS bias_core",
+    cells = "\n".join([".subckt bias_tree VDD VSS OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8", "Xcore VDD VSS IREF NCAS bias_core",
                        ".ends bias_tree"])
     with pytest.raises(spice.SpiceError):
         passives.run_points(kit, bench, cells, [Point("tt", "nom", 27.0, 1.2)], tmp_path / "runs", 1)

@@ -51,9 +51,7 @@ def margin_lines(tag: str, supply: str, outputs: int = OUTPUTS, suffix: str = ""
             return "0"
         if net == "VDD":
             return f"v({supply})"
-        if net == "PG":
-            return f"v({top}.pg)"
-        return f"v({scope}.{net})"
+        return f"v({scope}.{net.lower()})"
 
     lines = []
     for name, drain, source, model in CORE_DEVICES:
@@ -61,9 +59,9 @@ def margin_lines(tag: str, supply: str, outputs: int = OUTPUTS, suffix: str = ""
         lines.append(
             f"let margin_{name}_v{suffix} = {node(drain)} - {node(source)} - @m.{scope}.x{instance}.{model}[vdsat]"
         )
-    lines.append(f"let margin_copy_v{suffix} = v({supply}) - v({top}.pcp) - @m.{top}.xcp.{PFET}[vdsat]")
+    lines.append(f"let margin_copy_v{suffix} = v({supply}) - v({scope}.pcp) - @m.{scope}.xcp.{PFET}[vdsat]")
     lines.append(
-        f"let margin_copy_cascode_v{suffix} = v({top}.pcp) - v({top}.iref) - @m.{top}.xcpc.{PFET}[vdsat]"
+        f"let margin_copy_cascode_v{suffix} = v({scope}.pcp) - v({top}.iref) - @m.{scope}.xcpc.{PFET}[vdsat]"
     )
     for k in range(1, outputs + 1):
         middle = f"v({top}.xarray.m{k}_1)"
@@ -204,11 +202,64 @@ def match_deck() -> str:
     return "\n".join(lines) + "\n"
 
 
+# supply: the two frequencies are the points of one decade
+SUPPLY_SWEEP = "ac dec 1 1meg 10meg"
+SUPPLY_POINTS = ("1mhz", "10mhz")
+
+
+def supply_deck() -> str:
+    lines = _opening("supply: ripple of every output current per volt of VDD at 1 MHz and 10 MHz", "dc {vdd} ac 1")
+    lines += ["op", "* each output's current at the operating point, carried into the ac plot"]
+    for k in range(1, OUTPUTS + 1):
+        lines += [f"let idc{k} = i(vm{k})", f'set idc{k} = "$&idc{k}"']
+    lines += [SUPPLY_SWEEP, "", "* 100 |i_out(f)| / I_out per volt of VDD for each output, then the worst"]
+    for index, point in enumerate(SUPPLY_POINTS):
+        names = [f"sensitivity{k}_{point}" for k in range(1, OUTPUTS + 1)]
+        for k, name in enumerate(names, 1):
+            lines.append(f"let {name} = 100 * mag(i(vm{k})[{index}]) / ($idc{k})")
+        lines.append(f"let sens_{point}_pct_per_v = {_nested('max', names)}")
+    lines += ["print " + " ".join(f"sens_{point}_pct_per_v" for point in SUPPLY_POINTS), ".endc", "", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# drift: an operating point at each temperature; a dc sweep of temp is faster,
+# but under sign-off's compatibility mode every step of it restarts with gmin
+# stepping, which settled a false point of 12.6 uA at one step
+DRIFT_COLD = -40
+DRIFT_HOT = 125
+DRIFT_STEP = 5
+DRIFT_ROOM = 27
+
+
+def drift_temperatures() -> list[int]:
+    return sorted(set(range(DRIFT_COLD, DRIFT_HOT + 1, DRIFT_STEP)) | {DRIFT_ROOM})
+
+
+def drift_deck() -> str:
+    lines = _opening(f"drift: output currents from {DRIFT_COLD} C to {DRIFT_HOT} C at the corner's supply")
+    lines += [f"option temp={DRIFT_ROOM}", "op"]
+    for k in range(1, OUTPUTS + 1):
+        lines += [f"let room = i(vm{k})", f'set room{k} = "$&room"', f'set high{k} = "$&room"', f'set low{k} = "$&room"']
+    lines += ["", "* the greatest and least current of each output over temperature",
+              f"foreach temperature {' '.join(str(t) for t in drift_temperatures())}",
+              "  option temp=$temperature", "  op"]
+    for k in range(1, OUTPUTS + 1):
+        lines += [f"  let high = max(i(vm{k}), $high{k})", f'  set high{k} = "$&high"',
+                  f"  let low = min(i(vm{k}), $low{k})", f'  set low{k} = "$&low"']
+    lines += ["end", "", f"* 100 (I_max - I_min) / I({DRIFT_ROOM} C) for each output, then the worst"]
+    for k in range(1, OUTPUTS + 1):
+        lines.append(f"let drift{k} = 100 * ($high{k} - $low{k}) / $room{k}")
+    lines.append(f"let drift_pct = {_nested('max', [f'drift{k}' for k in range(1, OUTPUTS + 1)])}")
+    lines += ["print drift_pct", ".endc", "", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 # sign-off runs every deck at the top, on the schematic and after extraction,
 # so they read the block at its ports only; the decks under schematic/ probe
 # inner devices by path and run on the schematic alone
 SIGNOFF_DECKS = {"dc.sp": dc_deck, "line.sp": line_deck, "match.sp": match_deck,
-                 "startup.sp": startup_deck, "slowramp.sp": slowramp_deck}
+                 "startup.sp": startup_deck, "slowramp.sp": slowramp_deck,
+                 "supply.sp": supply_deck, "drift.sp": drift_deck}
 SCHEMATIC_DECKS = {"schematic/headroom.sp": headroom_deck}
 DECKS = SIGNOFF_DECKS | SCHEMATIC_DECKS
 

@@ -2,7 +2,7 @@ import json
 from dataclasses import dataclass, field, asdict
 from pathlib import Path
 
-from .devices import Mosfet, Resistor
+from .devices import MimCapacitor, MosCapacitor, Mosfet, Resistor
 
 
 @dataclass
@@ -56,9 +56,36 @@ class MirrorArray:
             predicted=dict(data.get("predicted", {})),
         )
 
+@dataclass
+class Bypass:
+    """Capacitors from one line of the core to its own rail, each a repeated instance.
+
+    An NMOS line holds MOS capacitors with MIM stacked over them, a PMOS line
+    MIM alone; a MIM's top plate is on the line and its bottom plate on the rail.
+    """
+
+    line: str
+    rail: str
+    mim: MimCapacitor
+    mim_count: int
+    mos: MosCapacitor | None = None
+    mos_count: int = 0
+
+    def to_dict(self) -> dict:
+        return {"line": self.line, "rail": self.rail, "mim": self.mim.to_dict(), "mim_count": self.mim_count,
+                "mos": self.mos.to_dict() if self.mos else None, "mos_count": self.mos_count}
+
+    @classmethod
+    def from_dict(cls, data: dict) -> "Bypass":
+        mos = data.get("mos")
+        return cls(line=data["line"], rail=data["rail"], mim=MimCapacitor(**data["mim"]),
+                   mim_count=int(data["mim_count"]), mos=MosCapacitor(**mos) if mos else None,
+                   mos_count=int(data.get("mos_count", 0)))
+
+
 MOSFET_FIELDS = (
     "nmos", "ncas", "nbias", "pmos", "pcas", "pbias", "pdiode",
-    "array_diode", "leaker", "leak_mirror", "sense", "sense_cascode", "injector",
+    "array_diode", "leaker", "leak_mirror", "sense", "sense_cascode", "injector", "copy", "copy_cascode",
 )
 RESISTOR_FIELDS = ("segment", "trim", "rb", "rb_trim", "rp", "rp_trim", "rn", "rn_trim", "leak_res")
 COUNT_FIELDS = ("k", "segments", "array_diodes", "leak_segments")
@@ -73,6 +100,7 @@ class BiasCore:
     cascode bias carries a copy of that chain, so it tracks the resistor drop.
     The start-up's native leaker sinks its current through `leak_segments`
     segments of `leak_res`, and `leak_mirror` copies it onto the sense node.
+    The cascoded PMOS `copy` beside M3 and M4 feeds the mirror array at IREF.
     """
 
     k: int
@@ -101,14 +129,18 @@ class BiasCore:
     rn_trim: Resistor
     leak_res: Resistor
     leak_segments: int
+    copy: Mosfet
+    copy_cascode: Mosfet
+    bypass: list[Bypass] = field(default_factory=list)
     predicted: dict = field(default_factory=dict)
 
-    ports = ("VDD", "VSS", "PG", "PC", "NCAS")
+    ports = ("VDD", "VSS", "IREF", "NCAS")
 
     def to_dict(self) -> dict:
         data = {"block": "bias_core"} | {name: getattr(self, name) for name in COUNT_FIELDS}
         for name in MOSFET_FIELDS + RESISTOR_FIELDS:
             data[name] = getattr(self, name).to_dict()
+        data["bypass"] = [part.to_dict() for part in self.bypass]
         data["predicted"] = self.predicted
         return data
 
@@ -119,17 +151,16 @@ class BiasCore:
         values = {name: Mosfet(**data[name]) for name in MOSFET_FIELDS}
         values.update({name: Resistor(**data[name]) for name in RESISTOR_FIELDS})
         values.update({name: int(data[name]) for name in COUNT_FIELDS})
-        return cls(predicted=dict(data.get("predicted", {})), **values)
+        bypass = [Bypass.from_dict(part) for part in data.get("bypass", [])]
+        return cls(bypass=bypass, predicted=dict(data.get("predicted", {})), **values)
 
 
 @dataclass
 class BiasTree:
-    """The core, its cascoded PMOS copy and the mirror array."""
+    """The core and the mirror array that its copy feeds."""
 
     core: BiasCore
     array: MirrorArray
-    copy: Mosfet
-    copy_cascode: Mosfet
     predicted: dict = field(default_factory=dict)
 
     @property
@@ -141,8 +172,6 @@ class BiasTree:
             "block": "bias_tree",
             "core": self.core.to_dict(),
             "array": self.array.to_dict(),
-            "copy": self.copy.to_dict(),
-            "copy_cascode": self.copy_cascode.to_dict(),
             "predicted": self.predicted,
         }
 
@@ -153,8 +182,6 @@ class BiasTree:
         return cls(
             core=BiasCore.from_dict(data["core"]),
             array=MirrorArray.from_dict(data["array"]),
-            copy=Mosfet(**data["copy"]),
-            copy_cascode=Mosfet(**data["copy_cascode"]),
             predicted=dict(data.get("predicted", {})),
         )
 

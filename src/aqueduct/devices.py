@@ -1,5 +1,7 @@
 from dataclasses import dataclass, asdict
 
+from .diffusion import Junctions, fingered
+
 MODEL_PREFIX = "sky130_fd_pr__"
 
 
@@ -10,6 +12,7 @@ class Mosfet:
     w: float
     l: float
     fingers: int = 1
+    drain_inner: bool = False
 
     @property
     def model(self) -> str:
@@ -22,6 +25,9 @@ class Mosfet:
     @property
     def finger_w(self) -> float:
         return self.w / self.fingers
+
+    def junctions(self) -> Junctions:
+        return fingered(self.w, self.fingers, self.drain_inner)
 
     def to_dict(self) -> dict:
         return asdict(self)
@@ -53,3 +59,29 @@ class MosCapacitor:
     def model(self) -> str:
         return MODEL_PREFIX + self.kind
 
+    @property
+    def area(self) -> float:
+        return self.w * self.l
+
+    def to_dict(self) -> dict:
+        return asdict(self)
+
+
+# c0 is the top plate (capm, up to met4 through mimcc) and c1 the bottom plate (met3)
+@dataclass
+class MimCapacitor:
+    name: str
+    w: float
+    l: float
+    kind: str = "cap_mim_m3_1"
+
+    @property
+    def model(self) -> str:
+        return MODEL_PREFIX + self.kind
+
+    @property
+    def area(self) -> float:
+        return self.w * self.l
+
+    def to_dict(self) -> dict:
+        return asdict(self)

@@ -5,6 +5,7 @@ from pathlib import Path
 import gdstk
 
 from .blocks import MirrorArray
+from .diffusion import CONTACT, CONTACT_TO_GATE, DIFF_ENCLOSE_CONTACT, END, INNER, Junctions, stacked
 
 GRID = 0.005
 
@@ -30,10 +31,7 @@ PIN = {"li1": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16)}
 LABEL = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 
 # drawing rules used by the generators (um)
-CONTACT = 0.17
 CONTACT_SPACE = 0.17
-CONTACT_TO_GATE = 0.10
-DIFF_ENCLOSE_CONTACT = 0.06
 TAP_ENCLOSE_CONTACT = 0.12
 POLY_ENDCAP = 0.13
 POLY_CONTACT_TO_DIFF = 0.22
@@ -192,8 +190,7 @@ class Nfet:
         drain, gate, source = nets
         finger_w = snap(self.w / self.fingers)
         drawing = Drawing(self.name)
-        strip = snap(CONTACT_TO_GATE + CONTACT + DIFF_ENCLOSE_CONTACT)
-        inner = snap(2 * CONTACT_TO_GATE + CONTACT)
+        strip, inner = END, INNER
         x = strip
         gates = []
         for _ in range(self.fingers):
@@ -381,6 +378,10 @@ class Stack:
         stub_below_contact = MCON / 2 + MET1_ENCLOSE_MCON - CONTACT / 2
         clear = GATE_LINE / 2 + MET1_SPACE + stub_below_contact - self.cascode_l / 2
         return snap(self.cascode_y[1] + max(CONTACT_TO_GATE, clear))
+
+    def junctions(self) -> tuple[Junctions, Junctions]:
+        """The segment's and the cascode's junctions, as drawn."""
+        return stacked(self.w, self.unit_y[0], STACK_GAP, self.height - self.cascode_y[1])
 
     def draw(self, dummy: bool = False) -> Drawing:
         drawing = Drawing("stack")

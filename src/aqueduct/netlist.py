@@ -1,12 +1,17 @@
 from .blocks import BiasCore, BiasTree, MirrorArray
-from .devices import Mosfet, Resistor
+from .devices import MimCapacitor, MosCapacitor, Mosfet, Resistor
+from .diffusion import Junctions
+from .layout import Stack
 
 # the res_xhigh_po card takes its body length as l - 0.0592 um
 XHIGH_LENGTH_OFFSET = 0.0592
 
 
-def instance(name: str, device: Mosfet, drain: str, gate: str, source: str, bulk: str) -> str:
-    return f"X{name} {drain} {gate} {source} {bulk} {device.model} w={device.w:g} l={device.l:g}"
+def instance(name: str, device: Mosfet, drain: str, gate: str, source: str, bulk: str,
+             junctions: Junctions | None = None) -> str:
+    """One transistor with the drain and source junctions of its drawn fingering."""
+    junctions = junctions or device.junctions()
+    return f"X{name} {drain} {gate} {source} {bulk} {device.model} w={device.w:g} l={device.l:g} {junctions.words()}"
 
 
 def resistor(name: str, device: Resistor, top: str, bottom: str, body: str = "VSS", scale: float = 1.0) -> str:
@@ -16,18 +21,28 @@ def resistor(name: str, device: Resistor, top: str, bottom: str, body: str = "VS
     return f"X{name} {top} {bottom} {body} {device.model} w={device.w:g} l={length:.6g}"
 
 
+def mos_capacitor(name: str, device: MosCapacitor, gate: str, rail: str) -> str:
+    """A transistor with its drain, source and bulk on the rail."""
+    return instance(name, Mosfet(device.name, device.kind, device.w, device.l), rail, gate, rail, rail)
+
+
+def mim(name: str, device: MimCapacitor, top: str, bottom: str) -> str:
+    return f"X{name} {top} {bottom} {device.model} w={device.w:g} l={device.l:g}"
+
+
 def mirror_array(block: MirrorArray, name: str = "mirror_array") -> str:
     """Subcircuit of the mirror array, one line a drawn segment."""
     lines = [f".subckt {name} {' '.join(block.ports)}"]
     units = ["R"] + [str(k) for k in range(1, block.outputs + 1)]
+    lower, upper = Stack(block.segment.w, block.segment.l, block.cascode.l).junctions()
     for unit in units:
         drain = "IREF" if unit == "R" else f"OUT{unit}"
         for segment in range(1, block.segments + 1):
             middle = f"m{unit.lower()}_{segment}"
             tag = f"{unit.lower()}_{segment}"
-            lines.append(instance(f"u{tag}", block.segment, middle, "IREF", "VSS", "VSS"))
+            lines.append(instance(f"u{tag}", block.segment, middle, "IREF", "VSS", "VSS", lower))
             cascode = Mosfet(block.cascode.name, block.cascode.kind, block.segment.w, block.cascode.l)
-            lines.append(instance(f"c{tag}", cascode, drain, "NCAS", middle, "VSS"))
+            lines.append(instance(f"c{tag}", cascode, drain, "NCAS", middle, "VSS", upper))
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
@@ -74,8 +89,15 @@ def leaker(device: Mosfet, res: Resistor, segments: int, mirror: Mosfet, scale: 
     return lines
 
 
-def bias_core(core: BiasCore, res_scale: float = 1.0, name: str = "bias_core") -> str:
-    """Subcircuit of the reference core; res_scale stretches every res_xhigh_po body (study decks only)."""
+def bias_core(core: BiasCore, res_scale: float = 1.0, copy_scale: float = 1.0, name: str = "bias_core") -> str:
+    """Subcircuit of the reference core.
+
+    res_scale stretches every res_xhigh_po body and copy_scale widens the
+    array's feed; both are for study decks only.
+    """
+    copy = core.copy
+    if copy_scale != 1.0:
+        copy = Mosfet(copy.name, copy.kind, copy.w * copy_scale, copy.l, copy.fingers, copy.drain_inner)
     lines = [f".subckt {name} {' '.join(core.ports)}"]
     add = lines.append
 
@@ -90,6 +112,10 @@ def bias_core(core: BiasCore, res_scale: float = 1.0, name: str = "bias_core") -
     for index in range(1, core.k + 1):
         add(instance(f"m2_{index}", core.nmos, "d2", "ng", "s2", "VSS"))
     lines += _chain(core, "R", "s2", res_scale)
+
+    # the array's feed
+    add(instance("cp", copy, "pcp", "PG", "VDD", "VDD"))
+    add(instance("cpc", core.copy_cascode, "IREF", "PC", "pcp", "VDD"))
 
     # cascode gates: M1's, M2's lifted by a copy of the resistor chain, the array's
     lines += _fed_diode(core, "b1", "nc1", core.nbias, 1, core.rb, core.rb_trim, "VSS", res_scale)
@@ -113,26 +139,23 @@ def bias_core(core: BiasCore, res_scale: float = 1.0, name: str = "bias_core") -
     add(instance("i3", core.injector, "VDD", "sn", "nc1", "VSS"))
     add(instance("i4", core.injector, "VDD", "sn", "nc2", "VSS"))
 
+    # bypass
+    for part in core.bypass:
+        tag = part.line.lower()
+        for index in range(1, part.mos_count + 1):
+            add(mos_capacitor(f"bm{tag}_{index}", part.mos, part.line, part.rail))
+        for index in range(1, part.mim_count + 1):
+            add(mim(f"bc{tag}_{index}", part.mim, part.line, part.rail))
+
     add(f".ends {name}")
     return "\n".join(lines) + "\n"
 
 
-def bias_tree(
-    tree: BiasTree,
-    copy_scale: float = 1.0,
-    name: str = "bias_tree",
-    core: str = "bias_core",
-    array: str = "mirror_array",
-) -> str:
-    """Subcircuit of the whole block; copy_scale widens the array's feed (study decks only)."""
-    copy = tree.copy
-    if copy_scale != 1.0:
-        copy = Mosfet(copy.name, copy.kind, copy.w * copy_scale, copy.l)
+def bias_tree(tree: BiasTree, name: str = "bias_tree", core: str = "bias_core", array: str = "mirror_array") -> str:
+    """Subcircuit of the whole block."""
     lines = [
         f".subckt {name} {' '.join(tree.ports)}",
-        f"Xcore VDD VSS PG PC NCAS {core}",
-        instance("cp", copy, "pcp", "PG", "VDD", "VDD"),
-        instance("cpc", tree.copy_cascode, "IREF", "PC", "pcp", "VDD"),
+        f"Xcore VDD VSS IREF NCAS {core}",
         "Xarray IREF NCAS " + " ".join(f"OUT{k}" for k in range(1, tree.array.outputs + 1)) + f" VSS {array}",
         f".ends {name}",
     ]
@@ -143,9 +166,9 @@ def bias_tree_netlist(tree: BiasTree, res_scale: float = 1.0, copy_scale: float 
     """The block with every subcircuit it needs; a tag renames them so that variants share a deck."""
     names = {"core": f"bias_core{tag}", "array": f"mirror_array{tag}"}
     return "\n".join([
-        bias_core(tree.core, res_scale, names["core"]),
+        bias_core(tree.core, res_scale, copy_scale, names["core"]),
         mirror_array(tree.array, names["array"]),
-        bias_tree(tree, copy_scale, f"bias_tree{tag}", **names),
+        bias_tree(tree, f"bias_tree{tag}", **names),
     ])
 
 
@@ -173,8 +196,24 @@ def _is_resistor(kind: str) -> bool:
     return kind.startswith("res_")
 
 
+def is_capacitor(line: str) -> bool:
+    """A MIM, or a transistor whose drain, source and bulk share one net: neither carries DC current."""
+    kind = kit_kind(line)
+    if kind is None:
+        return False
+    if kind.startswith("cap_"):
+        return True
+    if _is_resistor(kind):
+        return False
+    nets = [word for word in line.split()[1:] if "=" not in word][:4]
+    return len(nets) == 4 and nets[0] == nets[2] == nets[3]
+
+
 def sensitivity_view(text: str) -> str:
     """The same netlist with a zero-volt source in series with every gate and every resistor segment.
+
+    Capacitors carry no DC current, so mismatch in them moves no output and
+    they get no source.
 
     A gate source Vg_<name> lifts the device's gate above its net, and a
     segment source Vr_<name> sits between the segment's first terminal and
@@ -183,7 +222,7 @@ def sensitivity_view(text: str) -> str:
     lines = []
     for line in text.splitlines():
         kind = kit_kind(line)
-        if kind is None:
+        if kind is None or is_capacitor(line):
             lines.append(line)
             continue
         words = line.split()

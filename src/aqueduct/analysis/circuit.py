@@ -1,7 +1,7 @@
 from collections.abc import Callable
 from dataclasses import dataclass
 
-from ..netlist import GATE_SOURCE, SEGMENT_SOURCE, KIT_PREFIX, kit_kind
+from ..netlist import GATE_SOURCE, SEGMENT_SOURCE, KIT_PREFIX, is_capacitor, kit_kind
 
 RESISTOR_TERMINALS = 3
 MOSFET_TERMINALS = 4
@@ -95,7 +95,7 @@ def _global(net: str, scope: str, ports: dict[str, str]) -> str:
 
 
 def inventory(cells: str, top: list[str]) -> list[Device]:
-    """Every kit device under the top-level lines, with its path and nets as ngspice names them."""
+    """Every kit device under the top-level lines but the capacitors, with its path and nets as ngspice names them."""
     subcircuits = _subcircuits(cells)
     devices: list[Device] = []
 
@@ -110,6 +110,8 @@ def inventory(cells: str, top: list[str]) -> list[Device]:
             path = f"{scope}.{name}" if scope else name
             positional = [word for word in words[1:] if "=" not in word]
             kind = kit_kind(line)
+            if kind is not None and is_capacitor(line):
+                continue
             if kind is not None:
                 count = RESISTOR_TERMINALS if kind.startswith("res_") else MOSFET_TERMINALS
                 if len(positional) != count + 1:

@@ -1,8 +1,9 @@
 import math
 from dataclasses import dataclass, replace
 
-from ..blocks import BiasCore, BiasTree, MirrorArray
+from ..blocks import MOSFET_FIELDS, BiasCore, BiasTree, MirrorArray
 from ..devices import Mosfet, Resistor
+from ..diffusion import finger_count
 from ..pdk import Kit
 from .common import CASCODE_L, NMOS, NMOS_L, PMOS, TRIM, XHIGH, ResistorLine, resistor_line, snap
 from .current import Loop
@@ -20,21 +21,38 @@ NBIAS_RATIO = 5
 PDIODE_RATIO = 4
 PBIAS_SCALE = 4
 
-# the PMOS copy's cascode is twice as wide as the core's, which gives the copy
-# more of the drop below VDD where 3 sigma more current squeezes it
+# the PMOS copy's cascode starts twice as wide as the core's, which gives the
+# copy more of the drop below VDD where 3 sigma more current squeezes it; the
+# headroom stage narrows it again, because its drain junction loads IREF
 COPY_CASCODE_RATIO = 2
 DROP_KNOBS = ("rb", "rp", "rn")
 START_DROPS_V = {"rb": 0.12, "rp": 0.12, "rn": 0.28}
 
+# devices whose drain lands on a line of the other rail: their drains take the
+# inner strips of an even finger count, which halves the junction on the line
+DRAIN_INNER = ("pcas", "ncas", "copy_cascode")
 
-def pmos_family(wp: float, lp: float, cascode_scale: float = 1.0) -> dict[str, Mosfet]:
-    """The PMOS mirror device and the devices sized from it."""
+
+def drawn(device: Mosfet, drain_inner: bool = False) -> Mosfet:
+    """The device with the finger count that the generators draw."""
+    return replace(device, fingers=finger_count(device.w, drain_inner), drain_inner=drain_inner)
+
+
+def refingered(core: BiasCore) -> BiasCore:
+    return replace(core, **{name: drawn(getattr(core, name), name in DRAIN_INNER) for name in MOSFET_FIELDS})
+
+
+def pmos_family(wp: float, lp: float, cascode_scale: float = 1.0,
+                copy_ratio: float = COPY_CASCODE_RATIO) -> dict[str, Mosfet]:
+    """The PMOS mirror device and the devices sized from it, the array's feed included."""
     pcas = snap(wp / 2 * cascode_scale)
     return {
         "pmos": Mosfet("pmos", PMOS, wp, lp),
         "pcas": Mosfet("pcas", PMOS, pcas, CASCODE_L),
         "pbias": Mosfet("pbias", PMOS, snap(wp / PBIAS_SCALE), max(lp / PBIAS_SCALE, 0.35)),
         "pdiode": Mosfet("pdiode", PMOS, max(snap(pcas / PDIODE_RATIO), 0.42), CASCODE_L),
+        "copy": Mosfet("copy", PMOS, wp, lp),
+        "copy_cascode": Mosfet("copy_cascode", PMOS, snap(pcas * copy_ratio), CASCODE_L),
     }
 
 
@@ -61,7 +79,7 @@ class Draft:
     def core(self, startup: StartUp) -> BiasCore:
         """The core at its first sizes, its resistors at placeholder lengths."""
         loop, array = self.loop, self.array
-        return BiasCore(
+        return refingered(BiasCore(
             k=loop.k,
             nmos=Mosfet("nmos", NMOS, loop.w1, NMOS_L),
             ncas=Mosfet("ncas", NMOS, loop.w1, CASCODE_L),
@@ -79,7 +97,7 @@ class Draft:
             rp_trim=Resistor("rp_trim", TRIM, BIAS_TRIM_W, 100.0),
             rn=Resistor("rn", XHIGH, BIAS_RES_W, 40.0),
             rn_trim=Resistor("rn_trim", TRIM, BIAS_TRIM_W, 100.0),
-        )
+        ))
 
     def with_resistance(self, core: BiasCore, ohms: float, segments: int) -> BiasCore:
         x = self.trim_fraction
@@ -105,17 +123,22 @@ class Draft:
         """The core at the headroom search's knob values: bias drops, widths and the array cascode's length."""
         loop = self.loop
         ncas = snap(loop.w1 * math.exp(values["ncas"]))
-        scaled = replace(
+        scaled = refingered(replace(
             core,
             array_diode=replace(core.array_diode, l=snap(values["casc"])),
             ncas=replace(core.ncas, w=ncas),
             nbias=replace(core.nbias, w=max(snap(ncas / NBIAS_RATIO), 0.42)),
             **pmos_family(snap(loop.wp * math.exp(values["pmos"])), loop.lp, math.exp(values["pcas"])),
-        )
+        ))
         return self.with_drops(scaled, {knob: values[knob] for knob in DROP_KNOBS})
+
+    @staticmethod
+    def with_copy_ratio(core: BiasCore, ratio: float) -> BiasCore:
+        """The core with its copy's cascode at `ratio` times the core's cascodes."""
+        cascode = replace(core.copy_cascode, w=snap(core.pcas.w * ratio))
+        return replace(core, copy_cascode=drawn(cascode, drain_inner=True))
 
     def tree_of(self, core: BiasCore) -> BiasTree:
         """The block around a core; the array's cascode follows the core's copy of it."""
         fed = replace(self.array, cascode=replace(self.array.cascode, l=core.array_diode.l))
-        cascode = replace(core.pcas, name="copy_cascode", w=snap(core.pcas.w * COPY_CASCODE_RATIO))
-        return BiasTree(core=core, array=fed, copy=replace(core.pmos, name="copy"), copy_cascode=cascode)
+        return BiasTree(core=core, array=fed)

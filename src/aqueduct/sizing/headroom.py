@@ -21,9 +21,9 @@ KNOB_BOUNDS = {
     "pmos": (math.log(0.4), math.log(1.4)), "pcas": (0.0, math.log(6.0)), "ncas": (0.0, math.log(4.0)),
     "casc": (0.35, 0.6),
 }
-# the judged corners and the knobs' bounds; before the resistor crossings were
-# judged, the array cascode stayed at 0.5 um or longer, and that plan is kept
-# so that a test can replay the sizer of that time
+
+
+# the judged corners and the knobs' bounds
 @dataclass(frozen=True)
 class Plan:
     corners: tuple[Corner, ...]
@@ -31,7 +31,6 @@ class Plan:
 
 
 PLAN = Plan(CROSSED_CORNERS, KNOB_BOUNDS)
-BEFORE_CROSSINGS = Plan(PROCESS_CORNERS, {**KNOB_BOUNDS, "casc": (0.5, 0.6)})
 
 SEARCH_MODES = ("s", "sx", "kx")
 SEARCH_ROUNDS = 6
@@ -41,6 +40,9 @@ BINDING_SHOWN = 8
 # searches over a growing set of corners: each adds the judged corners that
 # came within the spare of the rule
 SEARCH_PASSES = 3
+# widths of the copy's cascode tried after the search, as ratios to the core's
+# cascodes, widest first
+COPY_RATIOS = (1.5, 1.0, 0.75, 0.5)
 
 
 @dataclass
@@ -173,6 +175,35 @@ def judge(runner: TreeRunner, tree: BiasTree, sigma_scale: float, corners: list[
     return margins, sense, names
 
 
+def nominal_cases(margins: dict, names: dict) -> dict:
+    return {name: margins[name] for corner, cases in names.items() if corner.res == "nom" for name in cases}
+
+
+def narrow_copy(runner: TreeRunner, draft: Draft, core: BiasCore, sigma_scale: float, corners: list[Corner],
+                judged: tuple[dict, dict, dict], log=print) -> tuple[BiasCore, tuple[dict, dict, dict], list[dict]]:
+    """The copy's cascode narrowed while no margin falls below the least one already held.
+
+    Its drain junction is most of IREF's capacitance to VDD. A narrower
+    cascode takes more of the copy's drop, so the copy's margins bind in the end.
+    """
+    floor = min(HEADROOM_V, least_margin(judged[0])[2])
+    tried = []
+    for ratio in COPY_RATIOS:
+        trial = draft.with_copy_ratio(core, ratio)
+        if trial.copy_cascode.w >= core.copy_cascode.w:
+            continue
+        margins, sense, names = judge(runner, draft.tree_of(trial), sigma_scale, corners)
+        case, device, value = least_margin(margins)
+        held = round(value, 9) >= round(floor, 9) and headroom_met(nominal_cases(margins, names))
+        tried.append({"ratio": ratio, "width_um": trial.copy_cascode.w, "least_margin_v": value,
+                      "device": device, "case": case, "held": held})
+        log(f"copy cascode {trial.copy_cascode.w:g} um: least margin {value * 1e3:.1f} mV ({device}, {case})")
+        if not held:
+            break
+        core, judged = trial, (margins, sense, names)
+    return core, judged, tried
+
+
 def size_headroom(kit: Kit, runner: TreeRunner, draft: Draft, core: BiasCore, budget: Budget,
                   plan: Plan = PLAN, log=print) -> Headroom:
     """Search the knobs until every main device keeps its saturation voltage and the rule at every corner.
@@ -201,7 +232,7 @@ def size_headroom(kit: Kit, runner: TreeRunner, draft: Draft, core: BiasCore, bu
         log(f"common-current sigma {sigma_pct:.2f} % at {sigma_corner}")
 
         tree = draft.tree_of(sized)
-        check_bins(kit, [*core_devices(sized), tree.copy, tree.copy_cascode, tree.array.cascode])
+        check_bins(kit, [*core_devices(sized), tree.array.cascode])
         margins, sense, names = judge(runner, tree, sigma_scale, list(corners))
         by_corner = {corner: least_margin({name: margins[name] for name in cases})[2] for corner, cases in names.items()}
         added = close_corners(by_corner, searched)
@@ -210,15 +241,19 @@ def size_headroom(kit: Kit, runner: TreeRunner, draft: Draft, core: BiasCore, bu
         log(f"headroom: {', '.join(corner.label for corner in added)} join the search")
         searched += added
 
+    sized, (margins, sense, names), narrowing = narrow_copy(runner, draft, sized, sigma_scale, list(corners),
+                                                            (margins, sense, names), log)
+    tree = draft.tree_of(sized)
+
     case, device, value = least_margin(margins)
     judgement = {"least_margin_v": value, "device": device, "case": case, "rule_v": HEADROOM_V,
-                 "by_case": {name: worst(m, "min") for name, m in margins.items()}}
+                 "by_case": {name: worst(m, "min") for name, m in margins.items()}, "copy_cascode": narrowing}
     sense_case, sense_v = worst(sense, "max")
     log(f"least headroom margin {value * 1e3:.1f} mV ({device}, {case}); sense node at most {sense_v * 1e3:.1f} mV")
 
     # the rule binds at the process corners with nominal resistors; where the
     # resistor crossings miss it, the record says so and the sizing stands
-    nominal = {name: margins[name] for corner, cases in names.items() if corner.res == "nom" for name in cases}
+    nominal = nominal_cases(margins, names)
     if len(nominal) < len(margins):
         held = headroom_met(margins)
         nominal_case, nominal_device, nominal_value = least_margin(nominal)

@@ -72,7 +72,7 @@ class TreeRunner:
             lines += benches.tree_instance(f"{case.tag}", f"s{case.tag}", cell=f"bias_tree_{case.tag}")
             if hint:
                 top = f"x{case.tag}dut"
-                sets = {f"{top}.pg": case.vdd - 0.55, f"{top}.pc": case.vdd - 0.8, f"{top}.ncas": 0.65}
+                sets = {f"{top}.xcore.pg": case.vdd - 0.55, f"{top}.xcore.pc": case.vdd - 0.8, f"{top}.ncas": 0.65}
                 sets.update({f"{top}.xcore.{net}": volts for net, volts in RUNNING_NODES_V.items()})
                 lines.append(".nodeset " + " ".join(f"v({net})={volts:.3f}" for net, volts in sets.items()))
         lines += [".control", "op"]

@@ -4,6 +4,8 @@ from .. import tables
 from ..blocks import BiasTree, MirrorArray
 from ..pdk import Kit, ResistorData
 from .common import NOMINAL, NMOS, PMOS, PROCESSES, RESISTOR_SECTIONS, TEMPS, TRIM, VDD_HIGH, VDD_LOW, WINDOW_UA, XHIGH
+from .area import estimated_area
+from .bypass import SpiceBenches, size_bypass
 from .common import SizingError, check_bins, core_devices
 from .current import choose_loop
 from .draft import DROP_KNOBS, Draft
@@ -91,6 +93,13 @@ def size_bias_tree(
     if headroom.sigma_pct > bound:
         raise SizingError(f"common-current sigma {headroom.sigma_pct:.2f} % exceeds the window's bound {bound:.2f} %")
 
+    bench_runner = SpiceBenches(kit, runner.jobs)
+    bypass = size_bypass(bench_runner, tree, log)
+    tree, core = bypass.tree, bypass.tree.core
+    runner.runs += bench_runner.runs
+    area = estimated_area(tree)
+    log(f"estimated area {area['total_um2']:.0f} um2")
+
     core.predicted = {
         "trim_fraction": trim.fraction,
         "model_spread_card_by_x": {f"{key:.2f}": value for key, value in trim.card_spreads.items()},
@@ -113,6 +122,8 @@ def size_bias_tree(
         "bias_drops_v": {knob: headroom.knobs[knob] for knob in DROP_KNOBS},
         "headroom": headroom.judgement,
         "window": window,
+        "bypass": bypass.record,
+        "area": area,
         "spice_runs": runner.runs,
         "core_current_ua": loop.current_ua,
     }
@@ -124,5 +135,7 @@ def size_bias_tree(
         "common_sigma_pct": headroom.sigma_pct,
         "common_sigma_bound_pct": bound,
         "least_margin_v": headroom.judgement["least_margin_v"],
+        "sens_1mhz_pct_per_v": bypass.record["sens_1mhz_pct_per_v"]["value"],
+        "area_um2": area["total_um2"],
     }
     return tree

@@ -1,0 +1,280 @@
+import math
+import shutil
+import tempfile
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+from typing import NamedTuple, Protocol
+
+from .. import benches, netlist, spice
+from ..analysis import capacitance
+from ..blocks import BiasCore, BiasTree, Bypass
+from ..devices import MimCapacitor, MosCapacitor
+from ..pdk import Kit
+from .common import NMOS, PROCESSES, SizingError, worst
+from .runner import Corner
+
+# the 1 MHz row's limit and the schematic's share of it: the output lines and
+# the wiring that extraction adds take the rest
+SUPPLY_LIMIT = 20.0
+SUPPLY_TARGET = 12.0
+STARTUP_LIMIT_US = 20.0
+
+# lines that can take bypass, each to its own rail
+RAILS = {"IREF": "VSS", "ng": "VSS", "NCAS": "VSS", "nc1": "VSS", "nc2": "VSS", "PG": "VDD", "PC": "VDD"}
+
+# one capacitor unit: an nfet_01v8_lvt under a MIM of the same footprint on
+# NMOS lines, a MIM alone on PMOS lines
+UNIT_UM = 10.0
+TRIAL_F = 1e-12
+STEP_F = (0.5e-12, 4e-12)
+ROUNDS = 40
+KEPT = 3
+
+# the sign-off corners: every process with nominal passives, and the crossings
+SIGNOFF_CORNERS = (("tt", "nom"), *((process, "nom") for process in PROCESSES),
+                   ("ss", "high"), ("ff", "low"), ("ff", "high"), ("ss", "low"))
+TEMPS = (-40.0, 27.0, 85.0)
+SUPPLIES = (1.08, 1.2, 1.32)
+
+
+class Point(NamedTuple):
+    corner: Corner
+    vdd: float
+
+    @property
+    def label(self) -> str:
+        return f"{self.corner.label} C, {self.vdd:g} V"
+
+
+SUPPLY_POINTS = tuple(Point(Corner(process, temp, res), vdd) for process, res in SIGNOFF_CORNERS
+                      for temp in TEMPS for vdd in SUPPLIES)
+# capacitors high with the resistors, every process
+CAP_HIGH_POINTS = tuple(Point(Corner(process, temp, "high"), vdd) for process in ("tt",) + PROCESSES
+                        for temp in TEMPS for vdd in (SUPPLIES[0], SUPPLIES[-1]))
+
+
+def line_node(line: str, top: str = "xdut") -> str:
+    if line in BiasCore.ports:
+        return f"{top}.{line.lower()}"
+    return f"{top}.xcore.{line.lower()}"
+
+
+class Benches(Protocol):
+    def supply(self, tree: BiasTree, points: list[Point]) -> dict[Point, tuple[float, float]]: ...
+    def trials(self, tree: BiasTree, point: Point, farads: float) -> dict[str, float]: ...
+    def densities(self, tree: BiasTree, point: Point) -> dict[str, float]: ...
+    def startup(self, tree: BiasTree, points: list[Point]) -> dict[Point, float]: ...
+
+
+@dataclass
+class Plan:
+    """Capacitance added to each line, in farads, and the density each unit has there."""
+
+    farads: dict[str, float] = field(default_factory=dict)
+    densities: dict[str, float] = field(default_factory=dict)
+
+    def units(self, line: str) -> int:
+        if line not in self.farads:
+            return 0
+        return math.ceil(self.farads[line] / self.unit_farads(line) - 1e-9)
+
+    def unit_farads(self, line: str) -> float:
+        needed = ["mim"] + ([line] if RAILS[line] == "VSS" else [])
+        missing = [name for name in needed if name not in self.densities]
+        if missing:
+            raise SizingError(f"no measured capacitor density for {', '.join(missing)}")
+        mim = self.densities["mim"] * UNIT_UM ** 2
+        if RAILS[line] == "VDD":
+            return mim
+        return mim + self.densities[line] * UNIT_UM ** 2
+
+    def parts(self) -> list[Bypass]:
+        parts = []
+        for line in RAILS:
+            count = self.units(line)
+            if not count:
+                continue
+            mim = MimCapacitor("bypass_mim", UNIT_UM, UNIT_UM)
+            if RAILS[line] == "VDD":
+                parts.append(Bypass(line, "VDD", mim, count))
+            else:
+                mos = MosCapacitor("bypass_mos", NMOS, UNIT_UM, UNIT_UM)
+                parts.append(Bypass(line, "VSS", mim, count, mos, count))
+        return parts
+
+
+def holds(figures: dict[Point, tuple[float, float]], target: float = SUPPLY_TARGET) -> bool:
+    return all(round(first, 9) <= target for first, _ in figures.values())
+
+
+def largest_share(trials: dict[str, float], base: float) -> tuple[str, float]:
+    """The line whose trial capacitor lowers the figure most, and by how much."""
+    drops = {line: base - value for line, value in trials.items()}
+    line, drop = worst(drops, "max")
+    if drop <= 0:
+        raise SizingError(f"no line's bypass lowers the 1 MHz figure from {base:.2f} %/V")
+    return line, drop
+
+
+def step_farads(base: float, drop: float, target: float = SUPPLY_TARGET, trial: float = TRIAL_F) -> float:
+    """Capacitance that the trial's slope says brings the figure to the target, kept inside STEP_F."""
+    needed = (base - target) / (drop / trial)
+    return min(max(needed, STEP_F[0]), STEP_F[1])
+
+
+@dataclass
+class Result:
+    tree: BiasTree
+    plan: Plan
+    record: dict
+
+
+def size_bypass(benches_: Benches, tree: BiasTree, log=print, target: float = SUPPLY_TARGET,
+                rounds: int = ROUNDS) -> Result:
+    """Capacitance on the line with the largest share of the 1 MHz figure until every corner holds the target.
+
+    A figure taken before the last capacitance is taken again before it is
+    used, and the search ends when every point holds with the final
+    capacitors. The start-up bench at the capacitor-high corners then bounds
+    the total.
+    """
+    plan = Plan()
+
+    def built(current: Plan) -> BiasTree:
+        return replace(tree, core=replace(tree.core, bypass=current.parts()))
+
+    before = benches_.supply(built(plan), list(SUPPLY_POINTS))
+    screened = dict(before)
+    fresh = set(screened)
+    steps = []
+    while True:
+        kept = sorted(screened, key=lambda point: screened[point][0], reverse=True)[:KEPT]
+        stale = [point for point in kept if point not in fresh]
+        if not stale and holds({point: screened[point] for point in kept}, target):
+            stale = [point for point in screened if point not in fresh]
+            if not stale:
+                break
+        if stale:
+            # figures from before the last capacitance are taken again before any is used
+            screened.update(benches_.supply(built(plan), stale))
+            fresh.update(stale)
+            continue
+        point = kept[0]
+        base = screened[point][0]
+        if len(steps) == rounds:
+            raise SizingError(f"bypass: {base:.2f} %/V at {point.label} after {rounds} steps")
+        line, drop = largest_share(benches_.trials(built(plan), point, TRIAL_F), base)
+        if not plan.densities:
+            # the least density over the worst corners, each at its own line voltages
+            measured = [benches_.densities(built(plan), each) for each in kept]
+            plan.densities = {name: min(values[name] for values in measured) for name in measured[0]}
+        added = step_farads(base, drop, target)
+        plan.farads[line] = plan.farads.get(line, 0.0) + added
+        steps.append({"corner": point.label, "figure_pct_per_v": base, "line": line, "added_pf": added * 1e12})
+        log(f"bypass: {base:.2f} %/V at {point.label}, {added * 1e12:.2f} pF more on {line}")
+        fresh = set()
+
+    final = built(plan)
+    settles = benches_.startup(final, list(CAP_HIGH_POINTS))
+    slowest = max(settles, key=settles.get)
+    if settles[slowest] > STARTUP_LIMIT_US:
+        raise SizingError(f"bypass: start-up takes {settles[slowest]:.1f} us at {slowest.label} with capacitors high")
+    first = max(screened, key=lambda point: screened[point][0])
+    tenth = max(screened, key=lambda point: screened[point][1])
+    unbypassed = max(before, key=lambda point: before[point][0])
+    record = {
+        "target_pct_per_v": target,
+        "limit_pct_per_v": SUPPLY_LIMIT,
+        "before_pct_per_v": {"value": before[unbypassed][0], "at": unbypassed.label},
+        "sens_1mhz_pct_per_v": {"value": screened[first][0], "at": first.label},
+        "sens_10mhz_pct_per_v": {"value": screened[tenth][1], "at": tenth.label},
+        "lines": {
+            line: {
+                "rail": RAILS[line],
+                "capacitance_pf": plan.units(line) * plan.unit_farads(line) * 1e12,
+                "units": plan.units(line),
+                "mos_density_ff_per_um2": plan.densities[line] * 1e15 if RAILS[line] == "VSS" else None,
+                "area_um2": plan.units(line) * UNIT_UM ** 2,
+            }
+            for line in RAILS if plan.units(line)
+        },
+        "mim_density_ff_per_um2": plan.densities["mim"] * 1e15 if plan.densities else None,
+        "steps": steps,
+        "startup_cap_high_us": {"worst": settles[slowest], "at": slowest.label,
+                                "least": min(settles.values()), "points": len(settles)},
+        "supply_points": len(screened),
+    }
+    log(f"bypass: {screened[first][0]:.2f} %/V at {first.label}; start-up at most {settles[slowest]:.2f} us")
+    return Result(final, plan, record)
+
+
+def _with_corner(kit: Kit, deck: str, tree: BiasTree, point: Point, extra: list[str] = ()) -> str:
+    """A bench deck at a point: its title, the corner's models, the block, then the bench itself."""
+    lines = deck.replace("{vdd}", f"{point.vdd:g}").splitlines()
+    body = lines[1:]
+    if extra:
+        control = next(index for index, line in enumerate(body) if line.strip().lower() == ".control")
+        body = body[:control] + list(extra) + body[control:]
+    return "\n".join([lines[0], *spice.corner_lines(kit, point.corner.process, point.corner.res),
+                      f".temp {point.corner.temp:g}", netlist.bias_tree_netlist(tree), *body]) + "\n"
+
+
+class SpiceBenches:
+    """The sign-off benches run by the sizer on the schematic, one deck a point."""
+
+    def __init__(self, kit: Kit, jobs: int):
+        self.kit = kit
+        self.jobs = jobs
+        self.runs = 0
+
+    def _run(self, decks: list[str], names: list[list[str]]) -> list[dict[str, list[float]]]:
+        folder = Path(tempfile.mkdtemp(prefix="aqueduct-bypass-"))
+        runs = spice.run_many(decks, folder=folder, jobs=self.jobs, expect_each=names)
+        shutil.rmtree(folder, ignore_errors=True)
+        self.runs += len(decks)
+        found = []
+        for run, expected in zip(runs, names):
+            for name in expected:
+                if len(run.figures.get(name, [])) != 1:
+                    raise SizingError(f"{name} printed {len(run.figures.get(name, []))} times, not once")
+            found.append(run.figures)
+        return found
+
+    def supply(self, tree, points):
+        names = ["sens_1mhz_pct_per_v", "sens_10mhz_pct_per_v"]
+        decks = [_with_corner(self.kit, benches.supply_deck(), tree, point) for point in points]
+        runs = self._run(decks, [names] * len(decks))
+        return {point: (run[names[0]][0], run[names[1]][0]) for point, run in zip(points, runs)}
+
+    def trials(self, tree, point, farads):
+        lines = list(RAILS)
+        decks = []
+        for line in lines:
+            rail = "vdd" if RAILS[line] == "VDD" else "0"
+            decks.append(_with_corner(self.kit, benches.supply_deck(), tree, point,
+                                      [f"Ctrial {line_node(line)} {rail} {farads:g}"]))
+        runs = self._run(decks, [["sens_1mhz_pct_per_v"]] * len(decks))
+        return {line: run["sens_1mhz_pct_per_v"][0] for line, run in zip(lines, runs)}
+
+    def densities(self, tree, point):
+        lines = [line for line in RAILS if RAILS[line] == "VSS"]
+        deck = "\n".join([
+            "* bias_tree line voltages", f"Vdd vdd 0 {{vdd}}", *benches.tree_instance("", "vdd"), ".control", "op",
+            *[f"let v_{line.lower()} = v({line_node(line)})" for line in lines],
+            "print " + " ".join(f"v_{line.lower()}" for line in lines), ".endc", ".end",
+        ])
+        run = self._run([_with_corner(self.kit, deck, tree, point)], [[f"v_{line.lower()}" for line in lines]])[0]
+        volts = [run[f"v_{line.lower()}"][0] for line in lines]
+        corner = point.corner
+        mos = MosCapacitor("bypass_mos", NMOS, UNIT_UM, UNIT_UM)
+        mim = MimCapacitor("bypass_mim", UNIT_UM, UNIT_UM)
+        farads = capacitance.capacitance(self.kit, mos, volts, corner.process, corner.res, corner.temp)
+        plate = capacitance.capacitance(self.kit, mim, [0.0], corner.process, corner.res, corner.temp)[0]
+        self.runs += 2
+        found = {line: value / mos.area for line, value in zip(lines, farads)}
+        return found | {"mim": plate / mim.area}
+
+    def startup(self, tree, points):
+        decks = [_with_corner(self.kit, benches.startup_deck(), tree, point) for point in points]
+        runs = self._run(decks, [["settle_us"]] * len(decks))
+        return {point: run["settle_us"][0] for point, run in zip(points, runs)}
