@@ -4,9 +4,9 @@ Bias tree
 The bias tree makes a reference current in ``bias_core``, copies it with a cascoded PMOS device into the
 reference unit of ``mirror_array``, and sinks eight copies of it at its outputs. It runs from 1.08 V to
 1.32 V. Every output is loaded, in every bench, by a diode-connected pfet_01v8_lvt (W 5 um, L 1 um) from
-VDD. This document covers the block at DC on the schematic. The start-up, the mismatch proof and the
-runs at the resistor crossings have documents of their own, and layout and supply rejection are not
-built yet (``signoff/pending``).
+VDD. This document covers the block at DC on the schematic. The start-up, the mismatch proof, the
+runs at the resistor crossings and the supply rejection with its bypass have documents of their own,
+and the layout of the core and the tree is not built yet (``signoff/pending``).
 
 .. list-table:: Ports of bias_tree
    :header-rows: 1
@@ -22,7 +22,7 @@ built yet (``signoff/pending``).
      - ground and substrate
    * - OUT1 to OUT8
      - output
-     - current sinks, 0.98 uA nominal at tt, 27 C
+     - current sinks, 0.974 uA at tt, 27 C, 1.2 V
 
 .. list-table:: Ports of bias_core
    :header-rows: 1
@@ -33,12 +33,9 @@ built yet (``signoff/pending``).
    * - VDD, VSS
      - supply
      - as above
-   * - PG
+   * - IREF
      - output
-     - PMOS gate line, for copies of the core current
-   * - PC
-     - output
-     - PMOS cascode gate line
+     - the copy's drain, into the mirror array's reference unit
    * - NCAS
      - output
      - cascode gate of the mirror array
@@ -74,19 +71,22 @@ starved operating point that a sketch with equal diodes showed.
 The start-up is sensed. The current of a native nfet_03v3_nvt leaker, with its gate on VSS and
 about 1 Mohm of res_xhigh_po under its source, is mirrored onto a sense node, and a cascoded copy of
 M1's stack pulls that node down once the core runs. While the sense node is high, four nfet_01v8_lvt
-injectors pull PG and PC toward VSS and lift NC1 and NC2. The sense copy is sized to sink twice the
+injectors pull the PMOS gate line (PG) and the PMOS cascode line (PC) toward VSS and lift NC1 and NC2. The sense copy is sized to sink twice the
 leaker's largest simulated current (231 nA at 85 C, 1.32 V). The start-up and its benches are described
 in the Start-up document.
 
-The tree adds a PMOS copy equal to M3 and M4, with a cascode twice as wide as the core's. The wider
-cascode gives the copy more drain-source voltage, where a current 3 sigma above nominal squeezes it.
+A PMOS copy equal to M3 and M4, with its own cascode, sits in the core beside them and leaves it at
+IREF. Its cascode starts twice as wide as the core's, which gives the copy more drain-source voltage
+where a current 3 sigma above nominal squeezes it, and is then narrowed as far as the headroom allows,
+because its drain junction loads IREF. IREF carries the bypass that the supply bench asks for
+(``doc/supply.rst``).
 
 Sizing
 ------
 
 ``aqueduct size`` sizes the mirror array's output unit, then the core, and writes ``build/bias_tree.json``.
 The sizer is the package ``aqueduct.sizing``, with a module for each stage (``output_unit``, ``current``,
-``resistor``, ``startup``, ``headroom``) and ``tree`` to run them in turn. The output unit comes first,
+``resistor``, ``startup``, ``headroom``, ``bypass``) and ``tree`` to run them in turn. The output unit comes first,
 because its sigma sets the share left for K. The core is sized in this order:
 
 #. The core current is the window's geometric centre, 0.98 uA at tt, 27 C.
@@ -112,6 +112,11 @@ because its sigma sets the share left for K. The core is sized in this order:
    node must stay under 0.1 V. A crossing that comes within 5 mV of the rule joins the search, which
    runs again from where it stopped, up to three times. The rule is enforced with nominal resistors. At
    the crossings the least margin is recorded, and a miss is listed on ``signoff/pending``.
+#. The copy's cascode is narrowed in steps while no margin falls below the least one held
+   (``doc/crossings.rst``).
+#. The bypass stage adds capacitance to the line with the largest share of the 1 MHz supply
+   sensitivity until every point of the specification holds 12 %/V, and the start-up bench at the
+   capacitor-high corners bounds it (``doc/supply.rst``).
 
 The sizer's decks load only the continuous models of each library section, which takes about 4 s less
 a run than the whole section. Sign-off's benches load the whole library.
@@ -119,9 +124,9 @@ a run than the whole section. Sign-off's benches load the whole library.
 Figures
 -------
 
-The figures below come from the sizing run of ``make`` on 2026-12-25 at the sizer of commit 7268634,
-recorded in ``build/bias_tree.json``, and from ``signoff run signoff/bias_tree.toml -v`` on the same
-sizing at commit 93487ab.
+The figures below come from the sizing run of ``aqueduct size`` on 2026-12-25 at the sizer committed
+as 02c3fde, recorded in ``build/bias_tree.json``, and from ``signoff run signoff/bias_tree.toml -v`` on
+the same tree. Every transistor carries the junctions of its drawn fingering.
 
 .. list-table:: Sized devices
    :header-rows: 1
@@ -134,13 +139,13 @@ sizing at commit 93487ab.
      - 10.81/4
    * - M1c, M2c
      - nfet_01v8_lvt
-     - 41.16/1
-   * - M3, M4, the tree's copy
+     - 10.81/1
+   * - M3, M4, the copy
      - pfet_01v8_lvt
-     - 34.76/8
+     - 44.12/8
    * - M3c, M4c, and the copy's cascode
      - pfet_01v8_lvt
-     - 104.28/1, and 208.56/1
+     - 132.36/1
    * - the array's unit segments and cascodes
      - nfet_01v8_lvt
      - 1.24/12 and 1.24/0.35
@@ -164,42 +169,42 @@ sizing at commit 93487ab.
      - Value
      - Source
    * - least headroom margin, nominal resistors
-     - 57.4 mV (array unit, ss, -40 C, 1.08 V, array fed 3 sigma high)
+     - 57.3 mV (the copy, fs, -40 C, 1.08 V, array fed 3 sigma high)
      - sizer, 32 operating points
    * - least headroom margin, resistor crossings
-     - 49.5 mV (M2c, sf, resistors low, -40 C, 1.08 V), under the rule (``doc/crossings.rst``)
+     - 50.4 mV (M4c, fs, resistors high, 85 C, 1.08 V)
      - sizer, 64 more operating points
    * - window spread, simulator's TC
-     - 1.53 (0.79 to 1.21 uA)
+     - 1.53 (0.79 to 1.20 uA)
      - sizer, every process and resistor section, three temperatures, both supplies
    * - window spread, card's TC
      - 1.76 (0.73 to 1.28 uA)
      - as above
    * - common-current sigma
-     - 3.14 % (bound 6.0 %)
+     - 3.02 % (bound 5.8 %)
      - sizer, from the tables and Pelgrom's constants, worst at sf, -40 C
    * - output current at tt, 27 C, 1.2 V
-     - 0.979 uA, against 0.854 uA from n UT ln(K) / R with n 1.22
+     - 0.974 uA, against 0.854 uA from n UT ln(K) / R with n 1.22
      - dc bench, ``tests/test_bias_tree.py``
    * - output window, schematic
-     - 0.771 to 1.248 uA
+     - 0.766 to 1.241 uA
      - sign-off, five process corners and four resistor crossings, three supplies, three temperatures
    * - line regulation, schematic
-     - 1.99 %/V worst (ss with resistors low, -40 C)
+     - 2.68 %/V worst (ss with resistors low, -40 C)
      - sign-off
    * - quiescent current (stretch row)
-     - 5.57 to 9.17 uA, against 4 uA
+     - 5.55 to 9.15 uA, against 4 uA
      - sign-off
 
-The common-current sigma is above the sizer's 3 % target, because the headroom search narrowed the PMOS
-mirror, but inside the bound that keeps 3 sigma within the window at -40 C and 85 C with the card's TC
-(6.0 %). Its parts are the NMOS pair (2.01 %), the PMOS mirror (1.44 %), the PMOS copy (1.66 %), the
+The common-current sigma is just above the sizer's 3 % target, because the headroom search narrowed the
+PMOS mirror, but inside the bound that keeps 3 sigma within the window at -40 C and 85 C with the card's
+TC (5.8 %). Its parts are the NMOS pair (2.01 %), the PMOS mirror (1.33 %), the PMOS copy (1.53 %), the
 res_xhigh_po segment (0.42 %) and the array's reference unit (0.90 %). The trim's share is unknown, since
 the kit models no mismatch for res_generic_nd.
 
 The hand calculation takes n from the table's gm/ID in deep weak inversion. M1 runs in moderate
 inversion, so its gate-source difference to M2 is larger than n UT ln(K), and the simulated current is
-15 % above the hand value.
+14 % above the hand value.
 
 The quiescent stretch row is missed. The core's two branches, its four bias branches and the array's
 reference each draw about 1 uA, and the leaker and its mirror add up to 0.45 uA at 85 C.
@@ -207,5 +212,5 @@ reference each draw about 1 uA, and the leaker and its mirror add up to 0.45 uA 
 Not yet done
 ------------
 
-No layout exists for ``bias_core`` or ``bias_tree``, so every row is met only on the schematic. The
-bypass capacitors are not in the block yet, and both start-up rows will be run again once they are.
+No layout exists for ``bias_core`` or ``bias_tree``, so every row is met only on the schematic, with the
+junctions of the planned fingering and the sized bypass.

@@ -48,9 +48,9 @@ Findings
        current drives pull-downs on the PMOS gate and cascode lines and a pull-up on the NMOS cascode
        line (AqueductBias architecture, section Start-up).
      - ``benches/startup.sp`` under sign-off at every process corner and the four resistor
-       crossings, every supply and temperature: 5.43 to 8.35 us on the schematic against 20 us. The
-       ``open_leaker`` [[fault]] fails ``startup_settle`` (``doc/startup.rst``). The bypass capacitors
-       are not in yet (step 5).
+       crossings, every supply and temperature: 11.5 to 16.5 us on the schematic with junctions and
+       the sized bypass, against 20 us. The ``open_leaker`` [[fault]] fails ``startup_settle``
+       (``doc/startup.rst``).
    * - R2
      - The native leaker with its gate on VSS acts as a source follower. At fs, -40 C it gives
        10.6 nA/um with its source at 0 V and about 1 pA at 0.25 V, so it lifts the NMOS line only to
@@ -101,8 +101,9 @@ Findings
        card's, and with the array fed 3 sigma high, and refuses a margin under 50 mV with nominal
        resistors (``aqueduct.sizing.headroom.headroom_met``,
        ``tests/test_tree_sizing.py::test_headroom_rule_around_50_mv`` and
-       ``::test_least_margin_both_orders``). At the resistor crossings the best sizing keeps 49.5 mV,
-       a listed miss (``doc/crossings.rst``). ``benches/schematic/headroom.sp`` prints the margin of
+       ``::test_least_margin_both_orders``). At the resistor crossings the sizing keeps 50.4 mV
+       (``tests/test_bias_tree.py::test_headroom_rule_holds_at_the_resistor_crossings``,
+       ``doc/crossings.rst``). ``benches/schematic/headroom.sp`` prints the margin of
        every main device, and ``aqueduct crossings`` runs it at every process and resistor corner.
    * - R5
      - Each output node follows VDD through the consumer's diode, so any capacitance from the output
@@ -114,8 +115,13 @@ Findings
        core and 8 %/V for the output node, which keeps each output's capacitance to VSS under 8 fF. The
        10 MHz stretch row (about 2 fF allowed) is expected to stay unmet (AqueductBias architecture,
        sections Mirror tree and Supply rejection).
-     - Not yet covered. Step 5 (supply bench on the schematic). Release 2 (supply bench on the
-       extracted ``bias_tree``, shield and ring check of the shield net).
+     - ``benches/supply.sp`` under sign-off at every corner, supply and temperature, the four
+       resistor crossings included, on the schematic with the junctions of the array's drawn stacks on
+       every output: 3.70 to 10.92 %/V. The bypass stage holds the schematic to 12 %/V, which leaves the
+       output lines 8 %/V (``doc/supply.rst``). ``tests/test_supply_drift.py`` checks the bench against
+       2 pi f C / I on a stand-in with a known capacitor at each output. The 10 MHz stretch row stays
+       unmet (19.7 to 97.7 %/V, on ``signoff/pending``). Release 2 (supply bench on the extracted
+       ``bias_tree``, shield and ring check of the shield net).
    * - R6
      - With 20:1 own-rail to wrong-rail bypass, 1/21 (4.8 %) of the ripple reaches a gate line at high
        frequency, which is 95 %/V at gm/ID of 20. With gm of 13.6 uS and 10 fF on the wrong rail the
@@ -125,16 +131,23 @@ Findings
        start-up charge budget of about 7.5 pF across the PMOS gate and mirror lines (AqueductBias
        architecture, section Supply rejection). The 100:1 ratio is superseded by the 170:1 rule of case
        C2 below.
-     - Not yet covered. Step 5 (decoupling sizing with a test of the ratio just under and just over its
-       limit, supply bench).
+     - The ratio rule gave way to sizing by simulation (L1). The bypass stage
+       (``aqueduct.sizing.bypass``) adds capacitance to the line with the largest share of the 1 MHz
+       figure until all 81 points hold 12 %/V, and the start-up bench at the capacitor-high corners
+       bounds the total (13.3 to 16.5 us). ``tests/test_bypass.py`` runs the stage on figures just
+       under and just over the target and on start-up times just under and just over 20 us. The
+       supply bench under sign-off covers the result (``doc/supply.rst``).
    * - R7
      - A PMOS gate line sits 0.3 to 0.76 V below VDD, where a pfet MOS capacitor is in depletion. A
        20 x 20 um pfet_01v8_lvt capacitor gave 0.78 to 1.4 pF, 27 to 46 % of its 3.0 pF in inversion.
      - Erodes the 1 MHz margin and can block it at the cold corners.
      - PMOS lines use cap_mim_m3_1 capacitors to VDD placed over the devices, or MOS capacitors sized
        from the worst-corner C-V (AqueductBias architecture, section Decoupling).
-     - Not yet covered. Step 5 (C-V characterisation bench of the chosen capacitor at its operating
-       voltage).
+     - PMOS lines take cap_mim_m3_1 to VDD only. NMOS lines take nfet_01v8_lvt MOS capacitors under
+       MIM, sized from the C-V bench (``aqueduct.analysis.capacitance``) at the line's voltage at the
+       three worst points (7.15 fF/um2 on IREF, against 8.33 in strong inversion).
+       ``tests/test_capacitance.py`` checks the bench against W L Cox in strong inversion and the MIM
+       against the card's area capacitance, both by hand.
    * - R8
      - A gate source is not an exact threshold shift for pfet_01v8_lvt. A 1 mV delvto moves VSG by only
        0.86 to 0.89 mV (0.873 mV at W/L 5/1, 1 uA, tt). Uncorrected, the breakdown of a PMOS-dominated
@@ -206,7 +219,10 @@ Findings
      - Bounds the supply rows.
      - Included in the 8 %/V output budget of R5, with the cascode drain junction counted in the 8 fF
        (AqueductBias architecture, section Supply rejection).
-     - Not yet covered. Step 5 (supply bench).
+     - ``benches/supply.sp`` on the schematic, whose array segments carry the junctions of their drawn
+       stacks, including the cascode drain on each output. A trial deck with ideal 100 pF on every core
+       line left 23.1 %/V at 10 MHz (ss, resistors high, -40 C, 1.08 V), which is the output node's own
+       share (``doc/supply.rst``). Release 2 (supply bench after extraction).
    * - R14
      - The CI time estimate omitted the planted faults, about 130 bench runs on top of the 225 of the
        limits, with about 2.8 s per run to load the library.
@@ -227,7 +243,8 @@ Findings
        card's TC and is capped at 0.6 (S1). Sign-off judges every row at four resistor crossings
        (ss and ff, each with resistors and capacitors high and low), and ``aqueduct crossings`` runs
        the dc bench at both resistor corners against every process outside CI
-       (``doc/crossings.rst``). Step 5 (drift bench).
+       (``doc/crossings.rst``). ``benches/drift.sp`` under sign-off at the nine corners gives 19.7 to
+       21.7 % against the stretch row's 40 % (``doc/supply.rst``).
 
 Second round
 ------------
@@ -280,8 +297,10 @@ changed the plan.
        worst-corner gm/ID over 20 where that is higher, and is checked against the start-up charge
        budget of about 7.5 pF before layout. This rule replaces the 100:1 of R6 (AqueductBias
        architecture, section Supply rejection).
-     - Not yet covered. Step 5 (decoupling sizing with a test of the ratio just under and just over
-       its bound, supply bench). Release 2 (supply bench on the extracted ``bias_tree``).
+     - The ratio rule gave way to sizing by simulation (L1). The bypass stage holds the schematic to
+       12 %/V, 8 %/V under the limit, at all 81 points with the junctions of every device
+       (``tests/test_bypass.py``, ``doc/supply.rst``), and ``benches/supply.sp`` under sign-off gives
+       10.92 %/V at worst. Release 2 (supply bench on the extracted ``bias_tree``).
    * - S1
      - ngspice 45 drops the model card's tc1 and tc2 on res_xhigh_po, whose body is a resistor valued
        by an expression of its own voltage. A 1.41/20 um resistor read 29.587, 29.591 and
@@ -407,8 +426,13 @@ Release 2 round.
        start-up bench at the capacitor-high corners. Only the lines that need it are bypassed, and the
        copy's cascode is narrowed to cut IREF's junction (AqueductBias architecture, section
        Decoupling).
-     - Not yet covered. Step 5 (junctions in the netlist, supply and drift benches, the bypass stage
-       of the sizer). Release 2 (supply bench after extraction).
+     - Every transistor line carries ``ad``, ``as``, ``pd`` and ``ps`` from
+       ``aqueduct.diffusion.fingered``, the function the layout generators use
+       (``tests/test_junctions.py``: one, two and three fingers against the arithmetic by hand, and
+       every transistor of the block). The copy's cascode was narrowed from 208.56 to 132.36 um, and the
+       bypass stage put 11.05 pF on IREF, the only line that needed it. On the schematic the 1 MHz
+       figure is 3.70 to 10.92 %/V, start-up 11.5 to 16.5 us, and the estimated area 15,591 um2
+       (``doc/supply.rst``). Release 2 (supply bench after extraction).
    * - L2
      - ``benches/dc.sp`` read its headroom margins through device paths
        (``@m.xdut.xcore.xm1...[vdsat]``) and inner nets. Extraction renames both, and on the extracted
@@ -443,5 +467,6 @@ Release 2 round.
      - Blocks LVS of ``bias_core``.
      - The copy and its cascode move into ``bias_core``, with IREF as a port, and PG and PC become
        inner nets (AqueductBias architecture, section Layout).
-     - Not yet covered. Step 5 (the copy inside the core). Step 6 (``bias_core`` drawn and checked
-       in LVS).
+     - ``bias_core`` holds the copy and its cascode and has the ports VDD, VSS, IREF and NCAS
+       (``tests/test_junctions.py::test_the_core_holds_the_copy_and_feeds_iref``). Step 6
+       (``bias_core`` drawn and checked in LVS).

@@ -67,12 +67,13 @@ A chunk still outside the rails after its second run fails the run.
 Results
 -------
 
-The figures below come from ``make mismatch`` (``aqueduct mismatch --samples 40 --seed 1``) and
-``make mismatch200`` (200 samples, seed 1), both run on 2026-12-25 on the block sized with the headroom
-judged at the resistor crossings, in chunks of 2 as the benchmark record chose. The chunk size and the
-resized PMOS devices change every chunk's draws, so these runs replace the earlier ones. No chunk of
-the 40-sample run settled on a false operating point. In the 200-sample run chunk 79 did, and its
-second run with node sets settled.
+The figures below come from ``aqueduct mismatch --samples 40 --seed 1`` (the run of ``make mismatch``)
+and ``aqueduct mismatch --samples 200 --seed 1 --decide`` (the run of ``make mismatch200``), both run on
+2026-12-25 on the tree committed as 02c3fde, with the junctions of every transistor and the bypass
+capacitors, in chunks of 2 as the benchmark record chose. The capacitors take draws of their own, so
+every chunk's draws differ from the earlier runs, and these runs replace them. The capacitors carry no
+DC current and take no part in the breakdown. No chunk of the 40-sample run settled on a false
+operating point. In the 200-sample run chunk 57 did, and its second run with node sets settled.
 
 .. list-table::
    :header-rows: 1
@@ -82,33 +83,39 @@ second run with node sets settled.
      - 40 samples
      - 200 samples
    * - sigma of each output, %
-     - 2.805
-     - 2.64 to 3.10
-     - 2.82 to 2.92
+     - 2.777
+     - 1.99 to 2.62
+     - 2.45 to 2.65
    * - ratio of Monte Carlo to breakdown sigma
      -
-     - 0.94 to 1.10
-     - 1.01 to 1.04
+     - 0.72 to 0.94
+     - 0.88 to 0.95
    * - slope of simulated on predicted deviation
      -
-     - 0.999 to 1.004
-     - 0.997 to 1.000
+     - 1.003 to 1.008
+     - 1.001 to 1.003
    * - residual, rms of the misfit over rms of the deviation
      -
-     - 0.014 to 0.017
-     - 0.018 to 0.019
+     - 0.015 to 0.017
+     - 0.014 to 0.015
    * - sigma of ``branch_dev_pct``, %
-     - 1.301
-     - 1.312
-     - 1.297
+     - 1.305
+     - 1.274
+     - 1.337
 
-Every output agrees within 20 % at 200 samples, where this comparison decides, and every 95 %
-chi-square interval holds the breakdown's 2.805 % at both sample counts. The sample-by-sample check is
-the one that CI gates: the slope must lie within 0.1 of one and the residual must stay under 0.2 for
-every output.
+Every output agrees within 20 % at 200 samples, where this comparison decides. The Monte Carlo sigma
+now lies under the breakdown at every output. The 95 % chi-square interval of one output (out4, 2.23
+to 2.72 %) misses the breakdown's 2.777 % at 200 samples, and those of four outputs miss it at 40
+samples, which are the first 20 chunks of the 200. The sample-by-sample check places the cause in the
+draws, not in the breakdown. The prediction follows every sample with a slope of 1.00, and in a one-off
+reading of the 200 samples' delvto readback (a script not committed) each of the twelve largest
+contributors drew with 0.93 to 1.08 of its sigma, while the chance correlations between the draws
+brought the spread of their weighted sum to 2.51 % against 2.78 % without the cross terms. The
+sample-by-sample check is the one that CI gates: the slope must lie within 0.1 of one and the residual
+must stay under 0.2 for every output.
 
-The common part is 2.67 % of every output and the branch part 0.86 %. The sizer's estimate of the
-common-current sigma, 3.14 %, is taken at its worst corner (sf, -40 C), not at tt, 27 C. The largest
+The common part is 2.64 % of every output and the branch part 0.86 %. The sizer's estimate of the
+common-current sigma, 3.02 %, is taken at its worst corner (sf, -40 C), not at tt, 27 C. The largest
 shares are:
 
 .. list-table::
@@ -119,19 +126,19 @@ shares are:
      - Share of each output, %
    * - M1 (``xcore.xm1``)
      - 10.81/4
-     - 1.50
+     - 1.54
    * - M4 (``xcore.xm4``)
-     - 34.76/8
-     - 1.43
-   * - PMOS copy into the array (``xcp``)
-     - 34.76/8
-     - 0.77
-   * - M3 (``xcore.xm3``)
-     - 34.76/8
-     - 0.66
+     - 44.12/8
+     - 1.36
+   * - PMOS copy into the array (``xcore.xcp``)
+     - 44.12/8
+     - 0.72
    * - each array reference segment (``xarray.xur_1``, ``xur_2``)
      - 1.24/12
      - 0.65
+   * - M3 (``xcore.xm3``)
+     - 44.12/8
+     - 0.64
    * - the core resistor (``xcore.xr_1``)
      - 1.41/13.798
      - 0.47
@@ -141,9 +148,9 @@ largest of the trims and is the share of the common error that no simulation her
 
 Sign-off runs the match bench over its own 40 mismatch samples for ``branch_mismatch`` (limit 2 %), and
 the project's row ``output_window_mismatch`` holds every output of the dc bench inside 0.6 to 1.6 uA
-over 40 samples at -40 C and 85 C at tt. On the schematic (``signoff run signoff/bias_tree.toml -v`` at
-commit 93487ab) ``branch_dev_pct`` has a sigma of 1.26 %, and the outputs stay between 0.838 uA
-(-40 C) and 1.106 uA. Both rows stay on the pending list until the block has a layout.
+over 40 samples at -40 C and 85 C at tt. On the schematic (``signoff run signoff/bias_tree.toml -v`` on
+the tree committed as 02c3fde) ``branch_dev_pct`` has a sigma of 1.28 %, and the outputs stay between
+0.829 uA (-40 C) and 1.107 uA. Both rows stay on the pending list until the block has a layout.
 
 Run time
 --------

@@ -94,9 +94,10 @@ print 1000.
 Results
 -------
 
-``signoff run signoff/bias_tree.toml -v`` on the schematic at commit 93487ab, 2026-12-25, with the
-block sized with its headroom judged at the resistor crossings, at the five process corners and the
-four resistor crossings, three supplies and three temperatures:
+``signoff run signoff/bias_tree.toml -v`` on the schematic on 2026-12-25, on the tree committed as
+02c3fde, with the junctions of every transistor and the 11.05 pF of bypass on IREF
+(``doc/supply.rst``), at the five process corners and the four resistor crossings, three supplies and
+three temperatures:
 
 .. list-table::
    :header-rows: 1
@@ -106,18 +107,21 @@ four resistor crossings, three supplies and three temperatures:
      - Result
    * - ``startup_settle``
      - 20 us at most
-     - 5.43 to 8.35 us over 81 runs, worst at sf, -40 C, 1.08 V
+     - 11.5 to 16.5 us over 81 runs, worst at ss with resistors and capacitors high, -40 C, 1.08 V
    * - ``startup_no_zero_state``
      - 0.6 uA at least
-     - 0.772 uA least, at ff with resistors high, -40 C, 1.08 V
+     - 0.766 uA least, at ff with resistors high, -40 C, 1.08 V
    * - ``open_leaker`` fault
      - must fail ``startup_settle``
-     - caught: 54 of 81 runs print 1000 us
+     - caught: 62 of 81 runs over 20 us, 54 of them printing 1000 us (never settled)
+
+Before the bypass and the junctions the block settled in 5.43 to 8.35 us (sign-off at commit 93487ab).
+IREF's capacitor is charged by the copy, which conducts hard while the injectors pull PG down, and
+the sizer's bypass stage runs the start-up bench at every process with capacitors high and refuses a
+sizing that takes more than 20 us there (13.3 to 16.5 us for this one).
 
 The opened leaker (``tests/faults/open_leaker.patch``) cuts the native's drain from the mirror. The
-block then still settles within the limit at 27 of the 81 points. What starts it there has not been
+block then still settles within the limit at 19 of the 81 points. What starts it there has not been
 examined.
 
-The bypass capacitors are not in the block yet (supply rejection and decoupling are a later step). They
-add charge that the injectors must move, so both rows will be run again once they are in. Neither row
-has been judged after extraction, because ``bias_core`` has no layout.
+Neither row has been judged after extraction, because ``bias_core`` has no layout.

@@ -1,0 +1,155 @@
+Supply rejection and decoupling
+==============================
+
+Every output sinks its current from a consumer whose diode-connected pfet_01v8_lvt follows VDD, so a
+ripple on VDD reaches an output only through the tree's lines to VSS-referenced nets. The core runs at
+gm/ID near 20, where 1 % of the supply ripple on a gate-source voltage is 20 %/V of current. The 1 MHz
+row allows 20 %/V, and the sizer holds the schematic to 12 %/V, the core's share, so that the output
+lines and the wiring that extraction adds can take the rest (design review R5 and C2).
+
+Junctions
+---------
+
+The largest capacitances to the wrong rail are drain junctions, so the netlist writer gives every
+transistor the drain and source areas and perimeters of its drawn fingering. One function,
+``aqueduct.diffusion.fingered``, turns a width, a finger count and the side of the drain into ``ad``,
+``as``, ``pd`` and ``ps``, and the layout generators use the same strip lengths (0.33 um at an end,
+0.37 um between two gates). A perimeter is the whole edge of its strip, gate edges included, as the
+kit's models take it (``permod = 1``). Fingers are at most 10 um wide. The PMOS cascodes, the NMOS
+cascodes and the copy's cascode land their drains on lines of the other rail, so they take an even
+finger count with the drain on the inner strips, which halves the junction on the line. The mirror
+array's segments share one diffusion with their cascodes, and the writer splits the shared strip
+between the two (``aqueduct.layout.Stack.junctions``).
+
+.. list-table:: Drain junctions on the lines, sizing of commit 02c3fde
+   :header-rows: 1
+
+   * - Device
+     - W/L (um), fingers
+     - Drain
+     - ad (um2), pd (um)
+   * - the copy's cascode
+     - 132.36/1, 14
+     - IREF
+     - 24.49, 137.5
+   * - M3c, and each bias branch's PMOS cascode
+     - 132.36/1, 14
+     - M1's gate line, NC1, NC2, NCAS
+     - 24.49, 137.5
+   * - M1c, M2c
+     - 10.81/1, 2
+     - M1's gate line, PG
+     - 2.00, 11.6
+
+The PMOS copy that feeds the array and its cascode sit inside ``bias_core`` (design review L4), whose
+ports are VDD, VSS, IREF and NCAS. PG and PC are inner nets of the core.
+
+Benches
+-------
+
+Both benches load every output with the consumer's pfet and read the block at its ports only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Deck
+     - Figure
+   * - supply
+     - ``benches/supply.sp``
+     - ``sens_1mhz_pct_per_v`` and ``sens_10mhz_pct_per_v``: 100 |i_out| / I_out per volt of VDD, worst
+       output, from an AC analysis with VDD as the source and I_out from an operating point of the
+       same run
+   * - drift
+     - ``benches/drift.sp``
+     - ``drift_pct``: 100 (I_max - I_min) / I(27 C), worst output, from an operating point every 5 C
+       from -40 C to 125 C and at 27 C, at the corner's supply
+
+The drift bench runs an operating point at each temperature rather than a DC sweep of temperature.
+Under sign-off's ngspice compatibility mode every step of the sweep restarted with gmin stepping, and
+one step settled a false point of 12.6 uA at ff with resistors low, 12 C, where an operating point at
+12 C gives 1.074 uA.
+
+``tests/test_supply_drift.py`` checks the supply bench against 100 x 2 pi f C / I on a stand-in whose
+outputs are current sinks with a known capacitor to VSS (within 5 % at both frequencies), and the drift
+bench against separate operating points on stand-ins whose current rises with temperature and falls
+with it.
+
+Bypass
+------
+
+The bypass is sized by simulation (``aqueduct.sizing.bypass``), as the last stage of the sizer:
+
+#. The supply bench runs on the netlist with junctions at all 81 points of the specification (nine
+   corners, three temperatures, three supplies).
+#. At the worst point a trial deck adds an ideal 1 pF from each line to its rail (IREF, M1's gate line,
+   NCAS, NC1 and NC2 to VSS, PG and PC to VDD). The line whose trial lowers the figure most takes the
+   capacitance that the trial's slope says reaches 12 %/V, between 0.5 and 4 pF.
+#. An NMOS line's capacitance is built of units of a nfet_01v8_lvt MOS capacitor (W 10 um, L 10 um,
+   gate on the line) under a cap_mim_m3_1 of the same footprint to VSS. A PMOS line takes MIM alone, to
+   VDD, because a pfet at 0.3 to 0.76 V from VDD is in depletion (design review R7). A MIM's top plate
+   is on the line and its bottom plate on the rail.
+#. The unit's capacitance is measured, not taken from the oxide. The C-V bench
+   (``aqueduct.analysis.capacitance``) reads each NMOS line's voltage from an operating point at the
+   three worst points and measures the MOS capacitor there, and the MIM alone, by an AC analysis at
+   1 MHz. The least density is used.
+#. A figure taken before the last capacitance is taken again before it is used, and the stage ends
+   when every point holds 12 %/V with the final capacitors.
+#. The start-up bench then runs at every process with resistors and capacitors high, at -40 C, 27 C and
+   85 C and at 1.08 V and 1.32 V, and the sizing fails if any output takes more than 20 us.
+
+``tests/test_capacitance.py`` checks the C-V bench against W L Cox in strong inversion (8.325 fF/um2
+from the model's toxe of 4.148 nm; the bench reads 0.94 of it at 1.8 V) and the MIM against the card's
+area capacitance. ``tests/test_bypass.py`` runs the stage on bench figures just under and just over the
+target and on start-up times just under and just over 20 us.
+
+Figures
+-------
+
+The figures below come from the sizing run of ``aqueduct size`` on 2026-12-25, committed as 02c3fde
+(``build/bias_tree.json``, 4,008 ngspice runs), and from ``signoff run signoff/bias_tree.toml -v`` on
+the same tree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Source
+   * - 1 MHz sensitivity without bypass
+     - 45.1 %/V at worst (ss, resistors high, -40 C, 1.08 V)
+     - sizer
+   * - bypass on IREF
+     - 11.05 pF: 12 MOS capacitors of 10/10 um (7.15 fF/um2 at the line's voltage at the worst
+       points) under 12 MIM of 10 x 10 um (2.06 fF/um2)
+     - sizer; no other line needed any
+   * - 1 MHz sensitivity
+     - 3.70 to 10.92 %/V (worst at ``ss_res_low``, -40 C, 1.08 V), limit 20
+     - sign-off, 81 points
+   * - 10 MHz sensitivity (stretch row)
+     - 19.7 to 97.7 %/V (worst at ``ss_res_high``, -40 C, 1.08 V), against 20
+     - sign-off
+   * - start-up, capacitors high
+     - 13.3 to 16.5 us (slowest at ss, resistors high, -40 C, 1.08 V)
+     - sizer, 30 points
+   * - start-up settle
+     - 11.5 to 16.5 us, limit 20
+     - sign-off, 81 points
+   * - drift (stretch row)
+     - 19.7 to 21.7 % (worst at fs), limit 40
+     - sign-off, nine corners at 1.2 V
+   * - estimated area
+     - 15,591 um2, limit 20,000
+     - sizer (below)
+
+Narrowing the copy's cascode from 208.56 um to 132.36 um (``doc/crossings.rst``) took the unbypassed
+figure from 70.6 %/V (sf, -40 C, 1.08 V, on the step 4 sizing with junctions written in) to 45.1 %/V,
+and IREF alone then needed bypass. The 10 MHz stretch row is out of reach of the bypass. A trial deck
+with ideal 100 pF capacitors on every core line still gave 23.1 %/V at ss, resistors high, -40 C,
+1.08 V, so the output node's own capacitance to VSS-referenced nets, the array cascode's drain
+junction and overlap, misses the row by itself.
+
+The area is estimated from the parts, since the core is not drawn. The core's gate and resistor bodies
+(3,610 um2) are taken three times for wells, rings, contacts and spacing, the mirror array is its drawn
+cell (1,905 um2), the MOS capacitors are taken 1.2 times for their taps, MIM goes over them, and 10 % is
+added for the shielded lines, the pins and the outer ring.

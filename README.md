@@ -7,11 +7,12 @@ current feeds a common-centroid NMOS mirror array that sinks eight 1 uA outputs.
 Python object (package `aqueduct`). The sizer fills in its devices, and the writers turn the same object
 into an ngspice netlist, a GDS drawn with gdstk and a LEF.
 
-The block `bias_tree` contains the core `bias_core`, a cascoded PMOS copy of the core current and the
-mirror array `mirror_array`. On the schematic it meets the window, line regulation, branch mismatch and
-both start-up rows at every process corner and at four resistor crossings. The mirror array is also
-drawn, and passes DRC, LVS and extraction. The core and the tree have no layout yet, and the decoupling
-and supply rejection are not built.
+The block `bias_tree` contains the core `bias_core`, whose cascoded PMOS copy of the core current feeds
+the mirror array `mirror_array`. On the schematic, with the junctions of every transistor's drawn
+fingering and the bypass that the sizer sizes by simulation, it meets the window, line regulation,
+branch mismatch, 1 MHz supply rejection and both start-up rows at every process corner and at four
+resistor crossings. The mirror array is also drawn, and passes DRC, LVS and extraction. The core and
+the tree have no layout yet.
 
 | Port | Direction | Description |
 | --- | --- | --- |
@@ -19,10 +20,11 @@ and supply rejection are not built.
 | VSS | ground | ground and substrate |
 | OUT1 to OUT8 | output | current sinks, 1 uA nominal each, into the pin |
 
-The core's ports are VDD, VSS, the PMOS gate and cascode lines (PG, PC) and the array's cascode bias
-(NCAS). The mirror array's ports are IREF, NCAS, OUT1 to OUT8 and VSS. `doc/bias_tree.rst` describes the
-circuit and its sized figures, `doc/startup.rst` the start-up and its benches, `doc/crossings.rst` the
-runs at the resistor crossings and the resistor-TC study, and `doc/mirror_array.rst` the array.
+The core's ports are VDD, VSS, the copy's drain (IREF) and the array's cascode bias (NCAS). The mirror
+array's ports are IREF, NCAS, OUT1 to OUT8 and VSS. `doc/bias_tree.rst` describes the circuit and its
+sized figures, `doc/startup.rst` the start-up and its benches, `doc/supply.rst` the junctions, the
+supply and drift benches and the bypass, `doc/crossings.rst` the runs at the resistor crossings and the
+resistor-TC study, and `doc/mirror_array.rst` the array.
 
 ## Use
 
@@ -35,7 +37,8 @@ the tests.
 
 `make signoff` runs the sign-off of the whole configuration. `build/bias_tree.json` holds the sized block
 with its predicted figures: the headroom margins at every corner, both window spreads, the common-current
-sigma with its parts, and the shorted-segment cap. `make tables` sweeps the gm/ID tables under `tables/`
+sigma with its parts, the shorted-segment cap, each bypassed line's capacitance and area with the supply
+and start-up figures that sized it, and the block's estimated area. `make tables` sweeps the gm/ID tables under `tables/`
 again and `make benches` writes the bench decks under `benches/`. Both are committed with their generators
 and are remade only on purpose.
 
