@@ -1,14 +1,10 @@
 import math
 import os
-from pathlib import Path
 
 import pytest
 
 from aqueduct import benches, netlist, spice
-from aqueduct.blocks import BiasTree
 
-ROOT = Path(__file__).resolve().parents[1]
-SIZED = ROOT / "build" / "bias_tree.json"
 TOP = "bias_tree"
 # operating points agree to the solver's tolerance; a transient's time steps
 # follow the order of the devices in the matrix
@@ -81,10 +77,8 @@ def bench_run(kit, deck: str, cells: str) -> str:
 
 
 @pytest.fixture(scope="module")
-def schematic():
-    if not SIZED.is_file():
-        pytest.fail(f"{SIZED} is missing; run make views first")
-    return netlist.bias_tree_netlist(BiasTree.load(SIZED))
+def schematic(sized_tree):
+    return netlist.bias_tree_netlist(sized_tree)
 
 
 def test_flattening_renames_as_the_extractor_does():

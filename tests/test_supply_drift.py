@@ -5,11 +5,9 @@ from pathlib import Path
 import pytest
 
 from aqueduct import benches, netlist, spice
-from aqueduct.blocks import BiasTree
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-SIZED = ROOT / "build" / "bias_tree.json"
 SUPPLY_FIGURES = ("sens_1mhz_pct_per_v", "sens_10mhz_pct_per_v")
 SUPPLY_PRINT = "print " + " ".join(SUPPLY_FIGURES)
 JOBS = min(4, len(os.sched_getaffinity(0)))
@@ -34,10 +32,8 @@ def case(name: str) -> str:
 
 
 @pytest.fixture(scope="module")
-def schematic():
-    if not SIZED.is_file():
-        pytest.fail(f"{SIZED} is missing; run make views first")
-    return netlist.bias_tree_netlist(BiasTree.load(SIZED))
+def schematic(sized_tree):
+    return netlist.bias_tree_netlist(sized_tree)
 
 
 def test_decks_drive_the_supply_and_read_only_ports():
