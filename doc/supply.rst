@@ -16,8 +16,9 @@ transistor the drain and source areas and perimeters of its drawn fingering. One
 ``as``, ``pd`` and ``ps``, and the layout generators use the same strip lengths (0.33 um at an end,
 0.37 um between two gates). A perimeter is the whole edge of its strip, gate edges included, as the
 kit's models take it (``permod = 1``). Fingers are at most 10 um wide. The PMOS cascodes, the NMOS
-cascodes and the copy's cascode land their drains on lines of the other rail, so they take an even
-finger count with the drain on the inner strips, which halves the junction on the line. The mirror
+cascodes and the copy's cascode each land a drain on a line of the other rail (M3c on M1's gate line,
+M2c on PG, the copy's cascode on IREF), so every cascode takes an even finger count with its drain on
+the inner strips, which halves the junction on the line. The mirror
 array's segments share one diffusion with their cascodes, and the writer splits the shared strip
 between the two (``aqueduct.layout.Stack.junctions``).
 

@@ -129,7 +129,7 @@ class Result:
     record: dict
 
 
-def size_bypass(benches_: Benches, tree: BiasTree, log=print, target: float = SUPPLY_TARGET,
+def size_bypass(runner: Benches, tree: BiasTree, log=print, target: float = SUPPLY_TARGET,
                 rounds: int = ROUNDS) -> Result:
     """Capacitance on the line with the largest share of the 1 MHz figure until every corner holds the target.
 
@@ -143,7 +143,7 @@ def size_bypass(benches_: Benches, tree: BiasTree, log=print, target: float = SU
     def built(current: Plan) -> BiasTree:
         return replace(tree, core=replace(tree.core, bypass=current.parts()))
 
-    before = benches_.supply(built(plan), list(SUPPLY_POINTS))
+    before = runner.supply(built(plan), list(SUPPLY_POINTS))
     screened = dict(before)
     fresh = set(screened)
     steps = []
@@ -156,17 +156,17 @@ def size_bypass(benches_: Benches, tree: BiasTree, log=print, target: float = SU
                 break
         if stale:
             # figures from before the last capacitance are taken again before any is used
-            screened.update(benches_.supply(built(plan), stale))
+            screened.update(runner.supply(built(plan), stale))
             fresh.update(stale)
             continue
         point = kept[0]
         base = screened[point][0]
         if len(steps) == rounds:
             raise SizingError(f"bypass: {base:.2f} %/V at {point.label} after {rounds} steps")
-        line, drop = largest_share(benches_.trials(built(plan), point, TRIAL_F), base)
+        line, drop = largest_share(runner.trials(built(plan), point, TRIAL_F), base)
         if not plan.densities:
             # the least density over the worst corners, each at its own line voltages
-            measured = [benches_.densities(built(plan), each) for each in kept]
+            measured = [runner.densities(built(plan), each) for each in kept]
             plan.densities = {name: min(values[name] for values in measured) for name in measured[0]}
         added = step_farads(base, drop, target)
         plan.farads[line] = plan.farads.get(line, 0.0) + added
@@ -175,7 +175,7 @@ def size_bypass(benches_: Benches, tree: BiasTree, log=print, target: float = SU
         fresh = set()
 
     final = built(plan)
-    settles = benches_.startup(final, list(CAP_HIGH_POINTS))
+    settles = runner.startup(final, list(CAP_HIGH_POINTS))
     slowest = max(settles, key=settles.get)
     if settles[slowest] > STARTUP_LIMIT_US:
         raise SizingError(f"bypass: start-up takes {settles[slowest]:.1f} us at {slowest.label} with capacitors high")
