@@ -16,7 +16,6 @@ class FakeBenches:
         self.start = start
         self.weights = weights
         self.settle_us = settle_us
-        self.asked = []
 
     def figure(self, tree, point, extra=None) -> float:
         farads = {part.line: 0.0 for part in tree.core.bypass}
@@ -30,7 +29,6 @@ class FakeBenches:
         return scale * self.start / (1.0 + weighted)
 
     def supply(self, tree, points):
-        self.asked += list(points)
         return {point: (self.figure(tree, point), 2 * self.figure(tree, point)) for point in points}
 
     def trials(self, tree, point, farads):

@@ -72,8 +72,7 @@ def extracted_like(text: str, top: str = TOP) -> str:
 
 
 def bench_run(kit, deck: str, cells: str) -> str:
-    title, body = deck.split("\n", 1)
-    return "\n".join([title, *spice.continuous_lines(kit, "tt"), ".temp 27", ".param vdd=1.2", cells, body])
+    return spice.bench_at_corner(kit, deck, cells, "tt", 27, 1.2)
 
 
 @pytest.fixture(scope="module")

@@ -18,8 +18,7 @@ WORST_AMPS = 1.25e-6
 
 
 def tt_deck(kit, deck: str, cells: str, temp: float = 27) -> str:
-    title, body = deck.split("\n", 1)
-    return "\n".join([title, *spice.corner_lines(kit, "tt"), f".temp {temp:g}", ".param vdd=1.2", cells, body])
+    return spice.bench_at_corner(kit, deck, cells, "tt", temp, 1.2)
 
 
 def before_end(deck: str, lines: list[str]) -> str:

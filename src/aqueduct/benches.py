@@ -204,7 +204,7 @@ def match_deck() -> str:
 
 # supply: the two frequencies are the points of one decade
 SUPPLY_SWEEP = "ac dec 1 1meg 10meg"
-SUPPLY_POINTS = ("1mhz", "10mhz")
+SUPPLY_FREQUENCIES = ("1mhz", "10mhz")
 
 
 def supply_deck() -> str:
@@ -213,12 +213,12 @@ def supply_deck() -> str:
     for k in range(1, OUTPUTS + 1):
         lines += [f"let idc{k} = i(vm{k})", f'set idc{k} = "$&idc{k}"']
     lines += [SUPPLY_SWEEP, "", "* 100 |i_out(f)| / I_out per volt of VDD for each output, then the worst"]
-    for index, point in enumerate(SUPPLY_POINTS):
+    for index, point in enumerate(SUPPLY_FREQUENCIES):
         names = [f"sensitivity{k}_{point}" for k in range(1, OUTPUTS + 1)]
         for k, name in enumerate(names, 1):
             lines.append(f"let {name} = 100 * mag(i(vm{k})[{index}]) / ($idc{k})")
         lines.append(f"let sens_{point}_pct_per_v = {_nested('max', names)}")
-    lines += ["print " + " ".join(f"sens_{point}_pct_per_v" for point in SUPPLY_POINTS), ".endc", "", ".end"]
+    lines += ["print " + " ".join(f"sens_{point}_pct_per_v" for point in SUPPLY_FREQUENCIES), ".endc", "", ".end"]
     return "\n".join(lines) + "\n"
 
 

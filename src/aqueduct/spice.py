@@ -120,6 +120,14 @@ def corner_lines(kit, process: str, res: str = "nom") -> list[str]:
     return lines
 
 
+def bench_at_corner(kit, bench: str, cells: str, process: str, temp: float, vdd: float, res: str = "nom",
+                    extra: Iterable[str] = ()) -> str:
+    """A bench deck as sign-off runs it: its title, the corner's models, the temperature and supply, the cells."""
+    title, _, body = bench.partition("\n")
+    return "\n".join([title, *corner_lines(kit, process, res), f".temp {temp:g}", f".param vdd={vdd:g}",
+                      cells.rstrip("\n"), *extra, body])
+
+
 def parse_figures(text: str) -> dict[str, list[float]]:
     figures: dict[str, list[float]] = {}
     for line in text.splitlines():

@@ -131,8 +131,8 @@ def point_deck(kit: Kit, bench: str, cells: str, point: Point, nodesets: dict[st
     if not count:
         raise PassivesError("the bench runs no operating point")
     sets = [f".nodeset v({net})={volts:.6g}" for net, volts in (nodesets or {}).items()]
-    return "\n".join([f"{title} at {point.label}", *spice.corner_lines(kit, point.process, point.res),
-                      f".temp {point.temp:g}", f".param vdd={point.vdd:g}", cells.rstrip("\n"), *sets, body])
+    return spice.bench_at_corner(kit, f"{title} at {point.label}\n{body}", cells, point.process, point.temp,
+                                 point.vdd, point.res, sets)
 
 
 def node_voltages(raw) -> dict[str, float]:

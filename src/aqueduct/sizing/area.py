@@ -1,4 +1,5 @@
 from .. import layout, netlist
+from ..analysis.circuit import inventory
 from ..blocks import BiasTree
 from .bypass import RAILS
 
@@ -12,13 +13,8 @@ LINES_SHARE = 0.10
 
 def core_body_um2(tree: BiasTree) -> float:
     """Gate and resistor bodies of the core as its netlist instances them, the capacitors left out."""
-    total = 0.0
-    for line in netlist.bias_core(tree.core).splitlines():
-        if netlist.kit_kind(line) is None or netlist.is_capacitor(line):
-            continue
-        sizes = dict(word.lower().split("=", 1) for word in line.split() if "=" in word)
-        total += float(sizes["w"]) * float(sizes["l"])
-    return total
+    top = f"Xcore {' '.join(tree.core.ports)} bias_core"
+    return sum(device.w * device.l for device in inventory(netlist.bias_core(tree.core), [top]))
 
 
 def estimated_area(tree: BiasTree) -> dict:

@@ -10,7 +10,7 @@ from ..analysis import capacitance
 from ..blocks import BiasCore, BiasTree, Bypass
 from ..devices import MimCapacitor, MosCapacitor
 from ..pdk import Kit
-from .common import NMOS, PROCESSES, SizingError, worst
+from .common import NMOS, PROCESSES, SPEC_SUPPLIES, SPEC_TEMPS, SizingError, worst
 from .runner import Corner
 
 # the 1 MHz row's limit and the schematic's share of it: the output lines and
@@ -33,8 +33,6 @@ KEPT = 3
 # the sign-off corners: every process with nominal passives, and the crossings
 SIGNOFF_CORNERS = (("tt", "nom"), *((process, "nom") for process in PROCESSES),
                    ("ss", "high"), ("ff", "low"), ("ff", "high"), ("ss", "low"))
-TEMPS = (-40.0, 27.0, 85.0)
-SUPPLIES = (1.08, 1.2, 1.32)
 
 
 class Point(NamedTuple):
@@ -47,10 +45,10 @@ class Point(NamedTuple):
 
 
 SUPPLY_POINTS = tuple(Point(Corner(process, temp, res), vdd) for process, res in SIGNOFF_CORNERS
-                      for temp in TEMPS for vdd in SUPPLIES)
+                      for temp in SPEC_TEMPS for vdd in SPEC_SUPPLIES)
 # capacitors high with the resistors, every process
 CAP_HIGH_POINTS = tuple(Point(Corner(process, temp, "high"), vdd) for process in ("tt",) + PROCESSES
-                        for temp in TEMPS for vdd in (SUPPLIES[0], SUPPLIES[-1]))
+                        for temp in SPEC_TEMPS for vdd in (SPEC_SUPPLIES[0], SPEC_SUPPLIES[-1]))
 
 
 def line_node(line: str, top: str = "xdut") -> str:
@@ -209,14 +207,9 @@ def size_bypass(runner: Benches, tree: BiasTree, log=print, target: float = SUPP
 
 
 def _with_corner(kit: Kit, deck: str, tree: BiasTree, point: Point, extra: list[str] = ()) -> str:
-    """A bench deck at a point: its title, the corner's models, the block, then the bench itself."""
-    lines = deck.replace("{vdd}", f"{point.vdd:g}").splitlines()
-    body = lines[1:]
-    if extra:
-        control = next(index for index, line in enumerate(body) if line.strip().lower() == ".control")
-        body = body[:control] + list(extra) + body[control:]
-    return "\n".join([lines[0], *spice.corner_lines(kit, point.corner.process, point.corner.res),
-                      f".temp {point.corner.temp:g}", netlist.bias_tree_netlist(tree), *body]) + "\n"
+    corner = point.corner
+    return spice.bench_at_corner(kit, deck, netlist.bias_tree_netlist(tree), corner.process, corner.temp, point.vdd,
+                                 corner.res, extra)
 
 
 class SpiceBenches:

@@ -13,9 +13,13 @@ TRIM = "res_generic_nd"
 
 WINDOW_UA = (0.6, 1.6)
 VDD_LOW = 1.08
+VDD_NOMINAL = 1.2
 VDD_HIGH = 1.32
 NOMINAL = ("tt", 27.0)
 TEMPS = (-40.0, 85.0)
+# the specification's temperatures and supplies
+SPEC_TEMPS = (TEMPS[0], NOMINAL[1], TEMPS[1])
+SPEC_SUPPLIES = (VDD_LOW, VDD_NOMINAL, VDD_HIGH)
 PROCESSES = ("ss", "ff", "sf", "fs")
 RESISTOR_SECTIONS = ("hh", "ll")
 KELVIN = 273.15

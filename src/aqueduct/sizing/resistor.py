@@ -5,7 +5,7 @@ import numpy as np
 
 from ..blocks import BiasCore
 from ..pdk import ResistorData
-from .common import KELVIN, NOMINAL, TEMPS, TRIM, WINDOW_UA, XHIGH, SizingError, ir_eff
+from .common import KELVIN, NOMINAL, TEMPS, TRIM, VDD_NOMINAL, WINDOW_UA, XHIGH, SizingError, ir_eff
 from .draft import START_DROPS_V, Draft
 from .runner import PROCESS_CORNERS, Case, Corner, TreeRunner, headroom_runs
 
@@ -102,7 +102,7 @@ def size_resistance(runner: TreeRunner, draft: Draft, core: BiasCore, log=print)
     core = draft.with_drops(draft.with_resistance(core, ohms, 1), START_DROPS_V)
     nominal = Corner(*NOMINAL)
     for _ in range(CALIBRATION_ROUNDS):
-        cases = [Case(f"s{index}", draft.tree_of(draft.with_resistance(core, ohms * scale, 1)), 1.2)
+        cases = [Case(f"s{index}", draft.tree_of(draft.with_resistance(core, ohms * scale, 1)), VDD_NOMINAL)
                  for index, scale in enumerate(CALIBRATION_SCALES)]
         found = runner.run([(nominal, cases)])[nominal]
         currents = [np.mean(found[case.tag]["iout_ua"]) for case in cases]

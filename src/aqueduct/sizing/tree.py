@@ -3,7 +3,7 @@ from pathlib import Path
 from .. import tables
 from ..blocks import BiasTree, MirrorArray
 from ..pdk import Kit, ResistorData
-from .common import NOMINAL, NMOS, PMOS, PROCESSES, RESISTOR_SECTIONS, TEMPS, TRIM, VDD_HIGH, VDD_LOW, WINDOW_UA, XHIGH
+from .common import NMOS, PMOS, PROCESSES, RESISTOR_SECTIONS, SPEC_TEMPS, TEMPS, TRIM, VDD_HIGH, VDD_LOW, WINDOW_UA, XHIGH
 from .area import estimated_area
 from .bypass import SpiceBenches, size_bypass
 from .common import SizingError, check_bins, core_devices
@@ -17,14 +17,13 @@ from .runner import Case, Corner, TreeRunner
 from .startup import size_startup
 
 WINDOW_SECTIONS = ("tt",) + PROCESSES + RESISTOR_SECTIONS
-WINDOW_TEMPS = (TEMPS[0], NOMINAL[1], TEMPS[1])
 
 
 def window_runs(runner: TreeRunner, tree: BiasTree, data: ResistorData) -> dict:
     """Every process and resistor corner, three temperatures, both supplies, with both resistor TCs."""
     jobs = []
     for section in WINDOW_SECTIONS:
-        for temp in WINDOW_TEMPS:
+        for temp in SPEC_TEMPS:
             card = data.card_tc(XHIGH, temp)
             cases = [Case(f"w{mode}{index}", tree, vdd, res_scale=card if mode == "k" else 1.0)
                      for mode in ("s", "k") for index, vdd in enumerate((VDD_LOW, VDD_HIGH))]
