@@ -18,7 +18,7 @@ $(STAMP): pyproject.toml
 	$(BIN)/pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
-build/bias_tree.json: $(STAMP) $(wildcard src/aqueduct/*.py src/aqueduct/sizing/*.py) src/aqueduct/analysis/capacitance.py $(wildcard tables/*.csv)
+build/bias_tree.json: $(STAMP) $(wildcard src/aqueduct/*.py src/aqueduct/sizing/*.py src/aqueduct/layout/*.py) src/aqueduct/analysis/capacitance.py $(wildcard tables/*.csv)
 	$(AQUEDUCT) size --tables tables --out $@
 
 size: build/bias_tree.json

@@ -1,3 +1,5 @@
+import hashlib
+import json
 import shutil
 import subprocess
 from pathlib import Path
@@ -10,12 +12,11 @@ from aqueduct.devices import Mosfet
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "tests/cases/devices/devices.toml"
-CELLS = {
-    "nfet_two_fingers": lambda: layout.nfet_cell(layout.Nfet(w=2.0, l=0.5, fingers=2), "nfet_two_fingers"),
-    "nfet_three_fingers": lambda: layout.nfet_cell(layout.Nfet(w=4.5, l=2.0, fingers=3), "nfet_three_fingers"),
-    "mirror_stack": lambda: layout.stack_cell(layout.Stack(1.17, 4.0, 0.5), "mirror_stack"),
+CELLS = layout.DEVICE_CELLS | {
     "nfet_wrong_width": lambda: layout.nfet_cell(layout.Nfet(w=2.0, l=0.5, fingers=2), "nfet_wrong_width"),
 }
+# the mirror array of block() as drawn before the layout code was split into modules (at e734c74)
+MIRROR_DIGEST = "4dc681042de1824037c8c7aa02e3c7b5033c9261d99ba7ba4f1264698cf00e2e"
 
 
 def block() -> MirrorArray:
@@ -34,7 +35,8 @@ def extract(cell: str) -> subprocess.CompletedProcess:
 
 
 @pytest.mark.xdist_group("signoff_extract")
-@pytest.mark.parametrize("cell", ["nfet_two_fingers", "nfet_three_fingers", "mirror_stack"])
+@pytest.mark.parametrize("cell", ["nfet_two_fingers", "nfet_three_fingers", "mirror_stack", "nfet_tile_three",
+                                  "pfet_drain_inner", "pfet_interleaved", "nfet_moscap"])
 def test_generator_matches_its_netlist(cell):
     result = extract(cell)
     assert result.returncode == 0, result.stdout + result.stderr
@@ -72,3 +74,22 @@ def test_lef_has_every_port():
         assert f"PIN {port}\n" in text
     assert f"SIZE {drawing.width:.3f} BY {drawing.height:.3f} ;" in text
     assert "USE GROUND" in text
+
+
+def digest(drawing) -> str:
+    """A hash of every polygon and label of a drawing, independent of the GDS file's time stamp."""
+    cell = drawing.cell()
+    items = [("P", p.layer, p.datatype, sorted((round(x, 4), round(y, 4)) for x, y in p.points)) for p in cell.polygons]
+    items += [("L", label.layer, label.texttype, label.text, round(label.origin[0], 4), round(label.origin[1], 4))
+              for label in cell.labels]
+    return hashlib.sha256(json.dumps(sorted(items)).encode()).hexdigest()
+
+
+def test_mirror_array_is_drawn_as_before_the_split():
+    assert digest(layout.draw_mirror_array(block())) == MIRROR_DIGEST
+
+
+def test_digest_sees_a_moved_shape():
+    drawing = layout.draw_mirror_array(block())
+    drawing.rects[0] = drawing.rects[0].moved(0.005, 0.0)
+    assert digest(drawing) != MIRROR_DIGEST

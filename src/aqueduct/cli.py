@@ -2,6 +2,8 @@ import argparse
 import json
 import os
 import sys
+from collections.abc import Callable
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import layout, lef, netlist
@@ -23,27 +25,46 @@ def size(args: argparse.Namespace) -> int:
     return 0
 
 
+@dataclass(frozen=True)
+class Writers:
+    """How a block of the sized tree becomes its netlist and, once drawn, its GDS and LEF."""
+
+    netlist: Callable[[BiasTree], str]
+    draw: Callable[[BiasTree], layout.Drawing] | None = None
+    directions: Callable[[BiasTree], dict[str, str]] = dict
+
+
+BLOCKS = {
+    "mirror_array": Writers(lambda tree: netlist.mirror_array(tree.array),
+                            lambda tree: layout.draw_mirror_array(tree.array),
+                            lambda tree: {"IREF": "INPUT", "NCAS": "INPUT"}
+                            | {f"OUT{k}": "OUTPUT" for k in range(1, tree.array.outputs + 1)}),
+    "bias_core": Writers(lambda tree: netlist.bias_core(tree.core), lambda tree: layout.draw_bias_core(tree.core),
+                         lambda tree: {"IREF": "OUTPUT", "NCAS": "OUTPUT"}),
+    "bias_tree": Writers(netlist.bias_tree),
+}
+
+
 def build(args: argparse.Namespace) -> int:
     tree = BiasTree.load(args.sized)
-    block = tree.array
     out = Path(args.out)
-    drawing = layout.draw_mirror_array(block)
-    paths = {
-        "mirror_array": out / "netlist" / "mirror_array.spice",
-        "bias_core": out / "netlist" / "bias_core.spice",
-        "bias_tree": out / "netlist" / "bias_tree.spice",
-        "gds": out / "gds" / "mirror_array.gds",
-        "lef": out / "lef" / "mirror_array.lef",
-    }
-    for path in paths.values():
+    written = []
+    for name, writers in BLOCKS.items():
+        written.append((out / "netlist" / f"{name}.spice", writers.netlist(tree)))
+        if writers.draw is not None:
+            drawing = writers.draw(tree)
+            written.append((out / "gds" / f"{name}.gds", drawing))
+            written.append((out / "lef" / f"{name}.lef", lef.write(drawing, writers.directions(tree))))
+    for name, draw in layout.DEVICE_CELLS.items():
+        drawing = draw()
+        written.append((out / "gds" / f"{name}.gds", drawing))
+        written.append((out / "lef" / f"{name}.lef", lef.write(drawing)))
+    for path, content in written:
         path.parent.mkdir(parents=True, exist_ok=True)
-    paths["mirror_array"].write_text(netlist.mirror_array(block))
-    paths["bias_core"].write_text(netlist.bias_core(tree.core))
-    paths["bias_tree"].write_text(netlist.bias_tree(tree))
-    drawing.write_gds(paths["gds"])
-    directions = {name: "INPUT" for name in ("IREF", "NCAS")} | {f"OUT{k}": "OUTPUT" for k in range(1, block.outputs + 1)}
-    paths["lef"].write_text(lef.write(drawing, directions))
-    for path in paths.values():
+        if isinstance(content, str):
+            path.write_text(content)
+        else:
+            content.write_gds(path)
         print(f"wrote {path}")
     return 0
 
@@ -113,6 +134,14 @@ def passives(args: argparse.Namespace) -> int:
     return studies.command(name, args.out, args.jobs, args.netlists, args.bench, line)
 
 
+def wiring(args: argparse.Namespace) -> int:
+    from .analysis import wiring as study
+
+    words = sys.argv[1:] if args.words is None else args.words
+    return study.command(args.config, args.extracted, args.sized, args.out, args.markdown, args.jobs,
+                         not args.no_rerun, words)
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="aqueduct")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -124,7 +153,7 @@ def main(argv: list[str] | None = None) -> int:
     sizer.add_argument("--jobs", type=int, default=None, help="ngspice runs at once, one thread each")
     sizer.set_defaults(run=size)
 
-    builder = commands.add_parser("build", help="write the netlists, and the GDS and LEF of the mirror array")
+    builder = commands.add_parser("build", help="write every block's netlist, and the GDS and LEF of each drawn block and device cell")
     builder.add_argument("--sized", type=Path, default=Path("build/bias_tree.json"))
     builder.add_argument("--out", type=Path, default=Path("build"))
     builder.set_defaults(run=build)
@@ -158,6 +187,18 @@ def main(argv: list[str] | None = None) -> int:
         command.add_argument("--netlists", type=Path, default=Path("build/netlist"))
         command.add_argument("--bench", type=Path, default=Path("benches/schematic/headroom.sp"))
         command.set_defaults(run=passives)
+
+    wirer = commands.add_parser("wiring", help="the core's line capacitances after extraction, and the bypass against them")
+    source = wirer.add_mutually_exclusive_group(required=True)
+    source.add_argument("--config", type=Path, help="sign-off configuration whose bias_core is extracted, from the project's root")
+    source.add_argument("--extracted", type=Path, help="an extracted bias_core netlist, read in place of a fresh extraction")
+    wirer.add_argument("--sized", type=Path, default=Path("build/bias_tree.json"))
+    wirer.add_argument("--out", type=Path, default=Path("build/wiring"))
+    wirer.add_argument("--markdown", type=Path, required=True, help="where the report's tables are written")
+    wirer.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each, at most 4")
+    wirer.add_argument("--no-rerun", action="store_true",
+                       help="judge the extracted core, but leave the bypass stage alone when it misses the target")
+    wirer.set_defaults(run=wiring)
 
     args = parser.parse_args(argv)
     args.words = argv

@@ -12,6 +12,13 @@ INNER = round(2 * CONTACT_TO_GATE + CONTACT, 3)
 # widest finger the generators draw
 FINGER_W_MAX = 10.0
 
+# the drawing grid
+GRID = 0.005
+
+
+def grid(value: float) -> float:
+    return round(round(value / GRID) * GRID, 4)
+
 
 @dataclass(frozen=True)
 class Junctions:

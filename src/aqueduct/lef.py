@@ -1,6 +1,6 @@
-from .layout import IMPLANT_ENCLOSE, RING, Drawing
+from .layout.primitives import IMPLANT_ENCLOSE, RING, Drawing
 
-METALS = ("li1", "met1", "met2", "met3")
+METALS = ("li1", "met1", "met2", "met3", "met4")
 PIN_CLEARANCE = 0.2
 
 
@@ -17,17 +17,21 @@ def obstructions(drawing: Drawing) -> list[tuple[str, tuple[float, float, float,
             continue
         x0, y0 = min(r.x0 for r in shapes), min(r.y0 for r in shapes)
         x1, y1 = max(r.x1 for r in shapes), max(r.y1 for r in shapes)
-        if metal == "met1":
-            # inside the guard ring, whose met1 is the VSS pin
+        if any(pin.layer == metal and pin.use != "SIGNAL" for pin in drawing.pins):
+            # inside the guard ring, whose met1 is a supply pin
             inset = IMPLANT_ENCLOSE + RING
             x0, y0, x1, y1 = inset, inset, drawing.width - inset, drawing.height - inset
         for pin in drawing.pins:
-            if pin.layer != metal or pin.use != "SIGNAL":
+            if pin.layer != metal:
+                continue
+            if pin.use != "SIGNAL" and pin.y1 < drawing.height:
                 continue
             if pin.x0 <= 0:
                 x0 = max(x0, pin.x1 + PIN_CLEARANCE)
             if pin.x1 >= drawing.width:
                 x1 = min(x1, pin.x0 - PIN_CLEARANCE)
+            if pin.y1 >= drawing.height:
+                y1 = min(y1, pin.y0)
         found.append((metal, (x0, y0, x1, y1)))
     return found
 

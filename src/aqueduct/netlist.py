@@ -1,7 +1,9 @@
+from dataclasses import dataclass
+
 from .blocks import BiasCore, BiasTree, MirrorArray
 from .devices import MimCapacitor, MosCapacitor, Mosfet, Resistor
 from .diffusion import Junctions
-from .layout import Stack
+from .layout.mirror_array import Stack
 
 # the res_xhigh_po card takes its body length as l - 0.0592 um
 XHIGH_LENGTH_OFFSET = 0.0592
@@ -47,50 +49,82 @@ def mirror_array(block: MirrorArray, name: str = "mirror_array") -> str:
     return "\n".join(lines) + "\n"
 
 
-def _series(tag: str, device: Resistor, top: str, count: int, scale: float, bottom: str = "") -> tuple[list[str], str]:
+@dataclass
+class Instance:
+    """One kit device of a block and the nets it joins, in the kit's terminal order."""
+
+    name: str
+    device: Mosfet | Resistor | MosCapacitor | MimCapacitor
+    nets: tuple[str, ...]
+    scale: float = 1.0
+
+    def line(self) -> str:
+        device = self.device
+        if isinstance(device, Mosfet):
+            return instance(self.name, device, *self.nets)
+        if isinstance(device, Resistor):
+            return resistor(self.name, device, *self.nets, scale=self.scale)
+        if isinstance(device, MosCapacitor):
+            return mos_capacitor(self.name, device, *self.nets)
+        return mim(self.name, device, *self.nets)
+
+
+def _series(tag: str, device: Resistor, top: str, count: int, scale: float, bottom: str = "") -> tuple[list[Instance], str]:
     """Equal segments in series from top; the last ends on bottom if given, else on a node of its own."""
-    lines, node = [], top
+    parts, node = [], top
     for index in range(1, count + 1):
         following = bottom if bottom and index == count else f"{tag.lower()}{index}"
-        lines.append(resistor(f"{tag}_{index}", device, node, following, scale=scale))
+        parts.append(Instance(f"{tag}_{index}", device, (node, following, "VSS"), scale))
         node = following
-    return lines, node
+    return parts, node
 
 
-def _chain(core: BiasCore, tag: str, top: str, scale: float) -> list[str]:
-    lines = [resistor(f"{tag}_d1", core.segment, "VSS", "VSS", scale=scale)]
+def _trim(tag: str, device: Resistor, top: str, bottom: str) -> list[Instance]:
+    """A trim as the equal straight pieces it is drawn as, in series."""
+    count, piece = device.pieces()
+    piece_device = Resistor(device.name, device.kind, device.w, piece)
+    parts, node = [], top
+    for index in range(1, count + 1):
+        following = bottom if index == count else f"{tag.lower()}_{index}"
+        parts.append(Instance(f"{tag}_{index}", piece_device, (node, following, "VSS")))
+        node = following
+    return parts
+
+
+def _chain(core: BiasCore, tag: str, top: str, scale: float) -> list[Instance]:
+    parts = [Instance(f"{tag}_d1", core.segment, ("VSS", "VSS", "VSS"), scale)]
     segments, node = _series(tag, core.segment, top, core.segments, scale)
-    lines += segments
-    lines.append(resistor(f"{tag}_d2", core.segment, "VSS", "VSS", scale=scale))
-    lines.append(resistor(f"{tag}t", core.trim, node, "VSS", scale=scale))
-    return lines
+    parts += segments
+    parts.append(Instance(f"{tag}_d2", core.segment, ("VSS", "VSS", "VSS"), scale))
+    parts += _trim(f"{tag}t", core.trim, node, "VSS")
+    return parts
 
 
 def _fed_diode(core: BiasCore, tag: str, node: str, diode: Mosfet, count: int,
-               res: Resistor, trim: Resistor, bottom: str, scale: float) -> list[str]:
+               res: Resistor, trim: Resistor, bottom: str, scale: float) -> list[Instance]:
     """A PMOS copy of the core current into diode-connected NMOS over a resistor and its trim."""
-    lines = [
-        instance(f"{tag}p", core.pbias, f"{tag}p", "PG", "VDD", "VDD"),
-        instance(f"{tag}pc", core.pcas, node, "PC", f"{tag}p", "VDD"),
+    parts = [
+        Instance(f"{tag}p", core.pbias, (f"{tag}p", "PG", "VDD", "VDD")),
+        Instance(f"{tag}pc", core.pcas, (node, "PC", f"{tag}p", "VDD")),
     ]
     names = [tag] if count == 1 else [f"{tag}_{index}" for index in range(1, count + 1)]
-    lines += [instance(name, diode, node, node, f"{tag}x", "VSS") for name in names]
-    lines.append(resistor(f"r{tag}", res, f"{tag}x", f"{tag}t", scale=scale))
-    lines.append(resistor(f"r{tag}t", trim, f"{tag}t", bottom))
-    return lines
+    parts += [Instance(name, diode, (node, node, f"{tag}x", "VSS")) for name in names]
+    parts.append(Instance(f"r{tag}", res, (f"{tag}x", f"{tag}t", "VSS"), scale))
+    parts += _trim(f"r{tag}t", trim, f"{tag}t", bottom)
+    return parts
 
 
-def leaker(device: Mosfet, res: Resistor, segments: int, mirror: Mosfet, scale: float = 1.0) -> list[str]:
+def leaker(device: Mosfet, res: Resistor, segments: int, mirror: Mosfet, scale: float = 1.0) -> list[Instance]:
     """The native leaker over its resistor chain, mirrored from VDD onto the sense node sn."""
-    lines = [instance("lk", device, "lp", "VSS", "ls", "VSS")]
-    lines += _series("RL", res, "ls", segments, scale, bottom="VSS")[0]
-    lines.append(instance("lkp", mirror, "lp", "lp", "VDD", "VDD"))
-    lines.append(instance("lko", mirror, "sn", "lp", "VDD", "VDD"))
-    return lines
+    parts = [Instance("lk", device, ("lp", "VSS", "ls", "VSS"))]
+    parts += _series("RL", res, "ls", segments, scale, bottom="VSS")[0]
+    parts.append(Instance("lkp", mirror, ("lp", "lp", "VDD", "VDD")))
+    parts.append(Instance("lko", mirror, ("sn", "lp", "VDD", "VDD")))
+    return parts
 
 
-def bias_core(core: BiasCore, res_scale: float = 1.0, copy_scale: float = 1.0, name: str = "bias_core") -> str:
-    """Subcircuit of the reference core.
+def core_instances(core: BiasCore, res_scale: float = 1.0, copy_scale: float = 1.0) -> list[Instance]:
+    """Every device of the reference core with its nets, for the netlist and the layout alike.
 
     res_scale stretches every res_xhigh_po body and copy_scale widens the
     array's feed; both are for study decks only.
@@ -98,56 +132,62 @@ def bias_core(core: BiasCore, res_scale: float = 1.0, copy_scale: float = 1.0, n
     copy = core.copy
     if copy_scale != 1.0:
         copy = Mosfet(copy.name, copy.kind, copy.w * copy_scale, copy.l, copy.fingers, copy.drain_inner)
-    lines = [f".subckt {name} {' '.join(core.ports)}"]
-    add = lines.append
+    parts = []
+    add = parts.append
 
     # main loop
-    add(instance("m3", core.pmos, "p3", "PG", "VDD", "VDD"))
-    add(instance("m3c", core.pcas, "ng", "PC", "p3", "VDD"))
-    add(instance("m1c", core.ncas, "ng", "nc1", "d1", "VSS"))
-    add(instance("m1", core.nmos, "d1", "ng", "VSS", "VSS"))
-    add(instance("m4", core.pmos, "p4", "PG", "VDD", "VDD"))
-    add(instance("m4c", core.pcas, "PG", "PC", "p4", "VDD"))
-    add(instance("m2c", core.ncas, "PG", "nc2", "d2", "VSS"))
+    add(Instance("m3", core.pmos, ("p3", "PG", "VDD", "VDD")))
+    add(Instance("m3c", core.pcas, ("ng", "PC", "p3", "VDD")))
+    add(Instance("m1c", core.ncas, ("ng", "nc1", "d1", "VSS")))
+    add(Instance("m1", core.nmos, ("d1", "ng", "VSS", "VSS")))
+    add(Instance("m4", core.pmos, ("p4", "PG", "VDD", "VDD")))
+    add(Instance("m4c", core.pcas, ("PG", "PC", "p4", "VDD")))
+    add(Instance("m2c", core.ncas, ("PG", "nc2", "d2", "VSS")))
     for index in range(1, core.k + 1):
-        add(instance(f"m2_{index}", core.nmos, "d2", "ng", "s2", "VSS"))
-    lines += _chain(core, "R", "s2", res_scale)
+        add(Instance(f"m2_{index}", core.nmos, ("d2", "ng", "s2", "VSS")))
+    parts += _chain(core, "R", "s2", res_scale)
 
     # the array's feed
-    add(instance("cp", copy, "pcp", "PG", "VDD", "VDD"))
-    add(instance("cpc", core.copy_cascode, "IREF", "PC", "pcp", "VDD"))
+    add(Instance("cp", copy, ("pcp", "PG", "VDD", "VDD")))
+    add(Instance("cpc", core.copy_cascode, ("IREF", "PC", "pcp", "VDD")))
 
     # cascode gates: M1's, M2's lifted by a copy of the resistor chain, the array's
-    lines += _fed_diode(core, "b1", "nc1", core.nbias, 1, core.rb, core.rb_trim, "VSS", res_scale)
-    lines += _fed_diode(core, "b2", "nc2", core.nbias, 1, core.rb, core.rb_trim, "y2", res_scale)
-    lines += _chain(core, "C", "y2", res_scale)
-    lines += _fed_diode(core, "bn", "NCAS", core.array_diode, core.array_diodes, core.rn, core.rn_trim, "VSS", res_scale)
+    parts += _fed_diode(core, "b1", "nc1", core.nbias, 1, core.rb, core.rb_trim, "VSS", res_scale)
+    parts += _fed_diode(core, "b2", "nc2", core.nbias, 1, core.rb, core.rb_trim, "y2", res_scale)
+    parts += _chain(core, "C", "y2", res_scale)
+    parts += _fed_diode(core, "bn", "NCAS", core.array_diode, core.array_diodes, core.rn, core.rn_trim, "VSS", res_scale)
 
     # pmos cascode gate
-    add(resistor("rp", core.rp, "VDD", "xpt", scale=res_scale))
-    add(resistor("rpt", core.rp_trim, "xpt", "xp"))
-    add(instance("bp", core.pdiode, "PC", "PC", "xp", "VDD"))
-    add(instance("bpc", core.ncas, "PC", "nc1", "bpn", "VSS"))
-    add(instance("bpn", core.nmos, "bpn", "ng", "VSS", "VSS"))
+    add(Instance("rp", core.rp, ("VDD", "xpt", "VSS"), res_scale))
+    parts += _trim("rpt", core.rp_trim, "xpt", "xp")
+    add(Instance("bp", core.pdiode, ("PC", "PC", "xp", "VDD")))
+    add(Instance("bpc", core.ncas, ("PC", "nc1", "bpn", "VSS")))
+    add(Instance("bpn", core.nmos, ("bpn", "ng", "VSS", "VSS")))
 
     # start-up: the leaker's current, mirrored, lifts the sense node until the core's copy holds it down
-    lines += leaker(core.leaker, core.leak_res, core.leak_segments, core.leak_mirror, res_scale)
-    add(instance("snc", core.sense_cascode, "sn", "nc1", "snx", "VSS"))
-    add(instance("sn", core.sense, "snx", "ng", "VSS", "VSS"))
-    add(instance("i1", core.injector, "PG", "sn", "VSS", "VSS"))
-    add(instance("i2", core.injector, "PC", "sn", "VSS", "VSS"))
-    add(instance("i3", core.injector, "VDD", "sn", "nc1", "VSS"))
-    add(instance("i4", core.injector, "VDD", "sn", "nc2", "VSS"))
+    parts += leaker(core.leaker, core.leak_res, core.leak_segments, core.leak_mirror, res_scale)
+    add(Instance("snc", core.sense_cascode, ("sn", "nc1", "snx", "VSS")))
+    add(Instance("sn", core.sense, ("snx", "ng", "VSS", "VSS")))
+    add(Instance("i1", core.injector, ("PG", "sn", "VSS", "VSS")))
+    add(Instance("i2", core.injector, ("PC", "sn", "VSS", "VSS")))
+    add(Instance("i3", core.injector, ("VDD", "sn", "nc1", "VSS")))
+    add(Instance("i4", core.injector, ("VDD", "sn", "nc2", "VSS")))
 
     # bypass
     for part in core.bypass:
         tag = part.line.lower()
         for index in range(1, part.mos_count + 1):
-            add(mos_capacitor(f"bm{tag}_{index}", part.mos, part.line, part.rail))
+            add(Instance(f"bm{tag}_{index}", part.mos, (part.line, part.rail)))
         for index in range(1, part.mim_count + 1):
-            add(mim(f"bc{tag}_{index}", part.mim, part.line, part.rail))
+            add(Instance(f"bc{tag}_{index}", part.mim, (part.line, part.rail)))
+    return parts
 
-    add(f".ends {name}")
+
+def bias_core(core: BiasCore, res_scale: float = 1.0, copy_scale: float = 1.0, name: str = "bias_core") -> str:
+    """Subcircuit of the reference core."""
+    lines = [f".subckt {name} {' '.join(core.ports)}"]
+    lines += [part.line() for part in core_instances(core, res_scale, copy_scale)]
+    lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
 

@@ -120,11 +120,17 @@ def corner_lines(kit, process: str, res: str = "nom") -> list[str]:
     return lines
 
 
+# the sign-off configuration's solver option, for the decks that size and study the block: under gmin
+# stepping the res_xhigh_po card's body, whose resistance turns negative far outside the supply, let
+# the solver settle false points with nodes many volts beyond the rails
+SOLVER_OPTIONS = [".option gminsteps=0"]
+
+
 def bench_at_corner(kit, bench: str, cells: str, process: str, temp: float, vdd: float, res: str = "nom",
                     extra: Iterable[str] = ()) -> str:
     """A bench deck as sign-off runs it: its title, the corner's models, the temperature and supply, the cells."""
     title, _, body = bench.partition("\n")
-    return "\n".join([title, *corner_lines(kit, process, res), f".temp {temp:g}", f".param vdd={vdd:g}",
+    return "\n".join([title, *corner_lines(kit, process, res), *SOLVER_OPTIONS, f".temp {temp:g}", f".param vdd={vdd:g}",
                       cells.rstrip("\n"), *extra, body])
 
 

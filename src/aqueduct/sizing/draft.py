@@ -2,8 +2,8 @@ import math
 from dataclasses import dataclass, replace
 
 from ..blocks import MOSFET_FIELDS, BiasCore, BiasTree, MirrorArray
-from ..devices import Mosfet, Resistor
-from ..diffusion import finger_count
+from ..devices import Mosfet, Resistor, trim_length
+from ..diffusion import finger_count, grid
 from ..pdk import Kit
 from .common import CASCODE_L, NMOS, NMOS_L, PMOS, TRIM, XHIGH, ResistorLine, resistor_line, snap
 from .current import Loop
@@ -29,13 +29,17 @@ DROP_KNOBS = ("rb", "rp", "rn")
 START_DROPS_V = {"rb": 0.12, "rp": 0.12, "rn": 0.28}
 
 # devices whose drain lands on a line of the other rail: their drains take the
-# inner strips of an even finger count, which halves the junction on the line
-DRAIN_INNER = ("pcas", "ncas", "copy_cascode")
+# inner strips of an even finger count, which halves the junction on the line.
+# M3, M4 and the copy are interleaved in pairs of fingers around a drain, so
+# that no drain strip is shared by two of them
+DRAIN_INNER = ("pcas", "ncas", "copy_cascode", "pmos", "copy")
 
 
 def drawn(device: Mosfet, drain_inner: bool = False) -> Mosfet:
-    """The device with the finger count that the generators draw."""
-    return replace(device, fingers=finger_count(device.w, drain_inner), drain_inner=drain_inner)
+    """The device with the finger count that the generators draw, each finger on the drawing grid."""
+    fingers = finger_count(device.w, drain_inner)
+    w = round(fingers * grid(device.w / fingers), 4)
+    return replace(device, w=w, fingers=fingers, drain_inner=drain_inner)
 
 
 def refingered(core: BiasCore) -> BiasCore:
@@ -105,8 +109,8 @@ class Draft:
         return replace(
             core,
             segments=segments,
-            segment=replace(core.segment, l=round(self.lines["segment"].length(xhigh), 3)),
-            trim=replace(core.trim, l=round(self.lines["trim"].length(x * ohms), 2)),
+            segment=replace(core.segment, l=round(grid(self.lines["segment"].length(xhigh)), 4)),
+            trim=replace(core.trim, l=trim_length(self.lines["trim"].length(x * ohms))),
         )
 
     def with_drops(self, core: BiasCore, drops: dict[str, float]) -> BiasCore:
@@ -116,7 +120,7 @@ class Draft:
             ohms_here = volts / self.loop.current
             changed[name] = replace(getattr(core, name), l=round(self.lines["bias"].length((1 - x) * ohms_here), 2))
             trim = getattr(core, f"{name}_trim")
-            changed[f"{name}_trim"] = replace(trim, l=round(self.lines["bias_trim"].length(x * ohms_here), 2))
+            changed[f"{name}_trim"] = replace(trim, l=trim_length(self.lines["bias_trim"].length(x * ohms_here)))
         return replace(core, **changed)
 
     def with_knobs(self, core: BiasCore, values: dict[str, float]) -> BiasCore:

@@ -63,6 +63,7 @@ class TreeRunner:
         lines = [
             f"* bias tree sizing, {corner.label} C",
             *spice.corner_lines(self.kit, corner.process, corner.res),
+            *spice.SOLVER_OPTIONS,
             f".temp {corner.temp:g}",
         ]
         for case in cases:

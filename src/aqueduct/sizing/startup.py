@@ -66,7 +66,7 @@ def leaker_currents(kit: Kit, parts: dict, jobs: int, folder: Path) -> dict[str,
     decks = []
     for process, temp in tables.CONDITIONS:
         lines = [f"* start-up leaker, {process} {temp:g} C", *spice.continuous_lines(kit, process), f".temp {temp:g}"]
-        lines += [".subckt leaker VDD VSS sn", *branch, ".ends leaker"]
+        lines += [".subckt leaker VDD VSS sn", *(part.line() for part in branch), ".ends leaker"]
         for tag, vdd in (("low", VDD_LOW), ("high", VDD_HIGH)):
             lines += [f"V{tag} {tag} 0 {vdd:g}", f"Vsn{tag} sn{tag} 0 0", f"X{tag} {tag} 0 sn{tag} leaker"]
         lines += [".control", "op", "let leak_low = i(vsnlow)", "let leak_high = i(vsnhigh)",
