@@ -7,7 +7,8 @@ import pytest
 from aqueduct.blocks import BiasTree
 from aqueduct.devices import Mosfet, Resistor
 from aqueduct.layout import bias_core
-from aqueduct.layout.primitives import GRID, LayoutError, check_mosfet, finger_tile, mosfet_tile
+from aqueduct.layout.primitives import GRID, Drawing, LayoutError, Terminal, Tile, check_mosfet, finger_tile, mosfet_tile
+from aqueduct.layout.rows import Row
 from aqueduct.netlist import core_instances
 
 
@@ -135,3 +136,25 @@ def test_garbled_sized_object_fails(tmp_path, sized_tree):
 def test_sized_object_with_an_undrawable_device_fails(core):
     with pytest.raises(LayoutError):
         bias_core.draw_bias_core(replace(core, copy=replace(core.copy, l=0.3)))
+
+
+# routing
+
+def row_of(references, rail):
+    drawing = Drawing("tile")
+    drawing.width, drawing.height = 3.0, 1.0
+    terminals = [Terminal(net, x, x + 0.32, 0.0, 0.5) for net, x in (("a", 0.0), ("b", 1.0), ("c", 2.0))]
+    return Row("test", [Tile(drawing, terminals)], rail, references=references)
+
+
+def test_tracks_of_the_two_rails_keep_a_slot_apart():
+    references = {"a": "VSS", "b": "VDD", "c": "VSS"}
+    assert row_of(references, "VSS").slots() == {"a": 0, "c": 1, "b": 3}
+    assert row_of(references, "VDD").slots() == {"b": 0, "a": 2, "c": 3}
+    assert row_of({}, "VSS").slots() == {"a": 0, "b": 1, "c": 2}
+
+
+def test_lines_follow_the_rail_of_the_gates_they_drive(core):
+    found = bias_core.references(core)
+    assert {net: found[net] for net in ("PG", "PC", "ng", "nc1", "NCAS", "IREF", "p3", "d1")} == {
+        "PG": "VDD", "PC": "VDD", "ng": "VSS", "nc1": "VSS", "NCAS": "VSS", "IREF": "VSS", "p3": "VDD", "d1": "VSS"}

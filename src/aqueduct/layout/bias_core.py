@@ -16,6 +16,7 @@ from .rows import ROW_GAP, SPINE, SPINE_PITCH, Placed, Row, draw_rows, stack_on
 RING_SPACE = 1.0        # tiles to the p-tap ring and the n-well's edge
 WELL_SPACE = 1.5        # n-well to the NMOS rows
 PORTS = ("VDD", "VSS", "IREF", "NCAS")
+RAILS = ("VSS", "VDD")
 PIN_HEIGHT = 0.5
 MIM_PLATE_EXTENSION = 2.0   # bottom plate beyond the units, where its rail's stub runs
 MIM_STUB = 0.25
@@ -169,6 +170,21 @@ def core_rows(core: BiasCore, mirror_orders: list[list[str]] | None = None,
     return substrate, pmos, width
 
 
+def references(core: BiasCore) -> dict[str, str]:
+    """The rail each net follows: a bypassed line its bypass's rail, else that of the transistors whose gate,
+    or else whose source, it is, else VSS."""
+    gates, sources, others = {}, {}, {}
+    for part in netlist.core_instances(core):
+        others.update(dict.fromkeys(part.nets, "VSS"))
+        if isinstance(part.device, Mosfet):
+            rail = "VDD" if part.device.kind.startswith("pfet") else "VSS"
+            gates.setdefault(part.nets[1], rail)
+            sources.setdefault(part.nets[2], rail)
+    found = others | sources | gates | {part.line: part.rail for part in core.bypass}
+    found.update(VDD="VDD", VSS="VSS")
+    return found
+
+
 def spine_nets(rows: list[Row]) -> list[str]:
     """Nets that leave their row: in more than one row, or a port."""
     seen = defaultdict(set)
@@ -203,6 +219,9 @@ def draw_bias_core(core: BiasCore, mirror_orders: list[list[str]] | None = None,
                    pair_order: list[str] | None = None) -> Drawing:
     substrate, pmos, width = core_rows(core, mirror_orders, pair_order)
     rows = substrate + pmos
+    refs = references(core)
+    for row in rows:
+        row.references = refs
     nets = spine_nets(rows)
     drawing = Drawing("bias_core")
 
@@ -228,8 +247,11 @@ def draw_bias_core(core: BiasCore, mirror_orders: list[list[str]] | None = None,
     drawing.width = snap(ptap[2] + RING + edge)
     drawing.height = snap(ptap[3] + RING + edge)
 
-    # spines at the right of the rows, IREF leftmost so that the MIM's landing reaches it
-    order = ["IREF"] + [net for net in nets if net != "IREF"]
+    # spines at the right of the rows, the nets that follow VSS left of the two rails' spines and those
+    # that follow VDD right of them, so that the rails stand between the two groups
+    follows = [refs.get(net, "VSS") for net in nets]
+    order = ([net for net, rail in zip(nets, follows) if rail == "VSS" and net not in RAILS] + list(RAILS)
+             + [net for net, rail in zip(nets, follows) if rail == "VDD" and net not in RAILS])
     x_spines = snap(x_right - len(order) * SPINE_PITCH)
     spines = {net: snap(x_spines + (k + 0.5) * SPINE_PITCH) for k, net in enumerate(order)}
     reached = draw_rows(drawing, placed, spines, x_right - x_left)

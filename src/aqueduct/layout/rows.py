@@ -32,6 +32,7 @@ class Row:
     rail: str
     implant: str = "psdm"
     gaps: list[float] = field(default_factory=list)
+    references: dict[str, str] = field(default_factory=dict)
 
     def positions(self) -> list[float]:
         xs, x = [], 0.0
@@ -56,8 +57,20 @@ class Row:
         return found
 
     def nets(self) -> list[str]:
-        ordered = sorted(self.columns(), key=lambda column: column.x0)
+        """Nets with a track, those that follow the row's rail first, each group from the left."""
+        ordered = sorted(self.columns(), key=lambda column: (self.references.get(column.net, self.rail) != self.rail,
+                                                             column.x0))
         return list(dict.fromkeys(column.net for column in ordered if column.net != self.rail))
+
+    def slots(self) -> dict[str, int]:
+        """Each net's track slot; one slot stays empty between the nets of the two rails."""
+        found, slot, previous = {}, 0, None
+        for net in self.nets():
+            side = self.references.get(net, self.rail) == self.rail
+            if previous is not None and side != previous:
+                slot += 1
+            found[net], previous, slot = slot, side, slot + 1
+        return found
 
     @property
     def band_y0(self) -> float:
@@ -65,7 +78,8 @@ class Row:
 
     def band_height(self) -> float:
         tallest = max(tile.drawing.height for tile in self.tiles)
-        return snap(max(tallest, 2 * TRACK_MARGIN + len(self.nets()) * TRACK_PITCH))
+        used = max(self.slots().values(), default=-1) + 1
+        return snap(max(tallest, 2 * TRACK_MARGIN + used * TRACK_PITCH))
 
     @property
     def height(self) -> float:
@@ -73,7 +87,7 @@ class Row:
 
     def track_y(self) -> dict[str, float]:
         """Each net's track, in the row's own coordinates."""
-        return {net: snap(self.band_y0 + TRACK_MARGIN + (k + 0.5) * TRACK_PITCH) for k, net in enumerate(self.nets())}
+        return {net: snap(self.band_y0 + TRACK_MARGIN + (k + 0.5) * TRACK_PITCH) for net, k in self.slots().items()}
 
 
 def tap_strip(drawing: Drawing, x0: float, x1: float, y: float, net: str, implant: str) -> None:
@@ -127,11 +141,17 @@ def draw_rows(drawing: Drawing, placed: list[Placed], spines: dict[str, float],
         tap_strip(drawing, x, x + strip_width, y, row.rail, row.implant)
         for tx, tile in zip(row.positions(), row.tiles):
             drawing.place(tile.drawing, x + tx, y + row.band_y0)
-        band0, band1 = y + row.band_y0, y + row.height
+        band0 = y + row.band_y0
         tracks = row.track_y()
+        # each stripe runs only from its own metal to its track, or down into the tap strip on the rail
         for column in row.columns():
-            bottom = y + RING / 2 if column.net == row.rail else band0
-            drawing.add("met1", x + column.x0, bottom, x + column.x1, band1, column.net)
+            low, high = band0 + column.y0, band0 + column.y1
+            if column.net == row.rail:
+                low = y + RING / 2
+            elif column.net in tracks and (column.net in spines or len([c for c in row.columns() if c.net == column.net]) > 1):
+                low = min(low, y + tracks[column.net] - TRACK / 2)
+                high = max(high, y + tracks[column.net] + TRACK / 2)
+            drawing.add("met1", x + column.x0, low, x + column.x1, high, column.net)
         for net, local in tracks.items():
             columns = [c for c in row.columns() if c.net == net]
             track = y + local
