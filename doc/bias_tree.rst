@@ -5,8 +5,8 @@ The bias tree makes a reference current in ``bias_core``, copies it with a casco
 reference unit of ``mirror_array``, and sinks eight copies of it at its outputs. It runs from 1.08 V to
 1.32 V. Every output is loaded, in every bench, by a diode-connected pfet_01v8_lvt (W 5 um, L 1 um) from
 VDD. This document covers the block at DC on the schematic. The start-up, the mismatch proof, the
-runs at the resistor crossings and the supply rejection with its bypass have documents of their own,
-and the layout of the core and the tree is not built yet (``signoff/pending``).
+runs at the resistor crossings, the supply rejection with its bypass and the drawn core have documents
+of their own. The tree itself is not laid out yet (``signoff/pending``).
 
 .. list-table:: Ports of bias_tree
    :header-rows: 1
@@ -78,8 +78,8 @@ in the Start-up document.
 A PMOS copy equal to M3 and M4, with its own cascode, sits in the core beside them and leaves it at
 IREF. Its cascode starts twice as wide as the core's, which gives the copy more drain-source voltage
 where a current 3 sigma above nominal squeezes it, and is then narrowed as far as the headroom allows,
-because its drain junction loads IREF. IREF carries the bypass that the supply bench asks for
-(``doc/supply.rst``).
+because its drain junction loads IREF. IREF and NCAS carry the bypass that the supply bench asks for
+(Supply rejection and decoupling, section Bypass).
 
 Sizing
 ------
@@ -113,20 +113,25 @@ because its sigma sets the share left for K. The core is sized in this order:
    runs again from where it stopped, up to three times. The rule is enforced with nominal resistors. At
    the crossings the least margin is recorded, and a miss is listed on ``signoff/pending``.
 #. The copy's cascode is narrowed in steps while no margin falls below the least one held
-   (``doc/crossings.rst``).
+   (Crossings and the resistor TC, section Headroom at the crossings).
 #. The bypass stage adds capacitance to the line with the largest share of the 1 MHz supply
    sensitivity until every point of the specification holds 12 %/V, and the start-up bench at the
-   capacitor-high corners bounds it (``doc/supply.rst``).
+   capacitor-high corners bounds it (Supply rejection and decoupling, section Bypass).
 
 The sizer's decks load only the continuous models of each library section, which takes about 4 s less
-a run than the whole section. Sign-off's benches load the whole library.
+a run than the whole section. Sign-off's benches load the whole library. Both find their operating
+points by source stepping (``.option gminsteps=0``, and ``options = "gminsteps=0"`` in the ``[spice]``
+table of ``signoff/bias_tree.toml``). Under gmin stepping the res_xhigh_po body, whose resistance turns
+negative far outside the supply, let the solver settle false points with nodes many volts beyond the
+rails.
 
 Figures
 -------
 
-The figures below come from the sizing run of ``aqueduct size`` on 2026-12-25 at the sizer committed
-as 02c3fde, recorded in ``build/bias_tree.json``, and from ``signoff run signoff/bias_tree.toml -v`` on
-the same tree. Every transistor carries the junctions of its drawn fingering.
+The figures below come from the sizing run of ``aqueduct size`` on 2026-12-25 with the sizer of commit
+90d2f17, recorded in ``build/bias_tree.json``, and from
+``signoff run signoff/bias_tree.toml --only spec -v`` on the same tree and day. Every transistor carries
+the junctions of its drawn fingering.
 
 .. list-table:: Sized devices
    :header-rows: 1
@@ -139,22 +144,22 @@ the same tree. Every transistor carries the junctions of its drawn fingering.
      - 10.81/4
    * - M1c, M2c
      - nfet_01v8_lvt
-     - 10.81/1
+     - 25.6/1
    * - M3, M4, the copy
      - pfet_01v8_lvt
-     - 44.12/8
+     - 50.07/8
    * - M3c, M4c, and the copy's cascode
      - pfet_01v8_lvt
-     - 132.36/1
+     - 150.24/1
    * - the array's unit segments and cascodes
      - nfet_01v8_lvt
      - 1.24/12 and 1.24/0.35
    * - resistor segment
      - res_xhigh_po
-     - 1.41/13.798 (20.4 kohm)
+     - 1.41/13.8 (20.4 kohm)
    * - trim
      - res_generic_nd
-     - 1/259.72 (30.6 kohm)
+     - 1/259.735 as seven pieces of 37.105 (30.6 kohm)
    * - sense copy and its cascode
      - nfet_01v8_lvt
      - 2.53/1 and 2.53/0.5
@@ -169,10 +174,10 @@ the same tree. Every transistor carries the junctions of its drawn fingering.
      - Value
      - Source
    * - least headroom margin, nominal resistors
-     - 57.3 mV (the copy, fs, -40 C, 1.08 V, array fed 3 sigma high)
+     - 54.1 mV (the copy, fs, -40 C, 1.08 V, array fed 3 sigma high)
      - sizer, 32 operating points
    * - least headroom margin, resistor crossings
-     - 50.4 mV (M4c, fs, resistors high, 85 C, 1.08 V)
+     - 50.5 mV (the copy, fs, resistors low, -40 C, 1.08 V, array fed 3 sigma high)
      - sizer, 64 more operating points
    * - window spread, simulator's TC
      - 1.53 (0.79 to 1.20 uA)
@@ -181,26 +186,27 @@ the same tree. Every transistor carries the junctions of its drawn fingering.
      - 1.76 (0.73 to 1.28 uA)
      - as above
    * - common-current sigma
-     - 3.02 % (bound 5.8 %)
+     - 2.97 % (bound 5.8 %)
      - sizer, from the tables and Pelgrom's constants, worst at sf, -40 C
    * - output current at tt, 27 C, 1.2 V
-     - 0.974 uA, against 0.854 uA from n UT ln(K) / R with n 1.22
-     - dc bench, ``tests/test_bias_tree.py``
+     - 0.974 uA, against 0.853 uA from n UT ln(K) / R with n 1.22 and R 51.08 kohm
+     - sign-off's dc bench, and the hand value formed as in ``tests/test_bias_tree.py`` on this tree
    * - output window, schematic
-     - 0.766 to 1.241 uA
+     - 0.766 to 1.242 uA (least at ff with resistors high, -40 C, 1.08 V, greatest at ss with
+       resistors low, 85 C, 1.32 V)
      - sign-off, five process corners and four resistor crossings, three supplies, three temperatures
    * - line regulation, schematic
-     - 2.68 %/V worst (ss with resistors low, -40 C)
+     - 1.24 to 2.89 %/V (worst at ss with resistors low, -40 C)
      - sign-off
    * - quiescent current (stretch row)
-     - 5.55 to 9.15 uA, against 4 uA
+     - 5.55 to 9.13 uA, against 4 uA
      - sign-off
 
-The common-current sigma is just above the sizer's 3 % target, because the headroom search narrowed the
-PMOS mirror, but inside the bound that keeps 3 sigma within the window at -40 C and 85 C with the card's
-TC (5.8 %). Its parts are the NMOS pair (2.01 %), the PMOS mirror (1.33 %), the PMOS copy (1.53 %), the
-res_xhigh_po segment (0.42 %) and the array's reference unit (0.90 %). The trim's share is unknown, since
-the kit models no mismatch for res_generic_nd.
+The common-current sigma is just under the sizer's 3 % target, after the headroom search widened the
+PMOS mirror from 45.02 um to 50.07 um, and well inside the bound that keeps 3 sigma within the window at
+-40 C and 85 C with the card's TC (5.8 %). Its parts are the NMOS pair (2.01 %), the PMOS mirror
+(1.27 %), the PMOS copy (1.47 %), the res_xhigh_po segment (0.42 %) and the array's reference unit
+(0.90 %). The trim's share is unknown, since the kit models no mismatch for res_generic_nd.
 
 The hand calculation takes n from the table's gm/ID in deep weak inversion. M1 runs in moderate
 inversion, so its gate-source difference to M2 is larger than n UT ln(K), and the simulated current is
@@ -212,5 +218,7 @@ reference each draw about 1 uA, and the leaker and its mirror add up to 0.45 uA 
 Not yet done
 ------------
 
-No layout exists for ``bias_core`` or ``bias_tree``, so every row is met only on the schematic, with the
-junctions of the planned fingering and the sized bypass.
+``bias_core`` is drawn (Reference core layout), but ``bias_tree`` has no layout yet, so every row of the
+specification is met only on the schematic, with the junctions of the drawn fingering and the sized
+bypass. The full run of ``signoff run signoff/bias_tree.toml`` at commit 90d2f17 ends SIGNOFF OPEN for
+that reason.

@@ -23,6 +23,8 @@ are the project's issues.
      - Start-up benches, crossings and the resistor-TC study
    * - step 5
      - Supply rejection, drift and decoupling
+   * - step 6
+     - Device generators proved one at a time, and ``bias_core`` drawn and extracted
    * - release 2
      - Layout of the whole block
 
@@ -429,10 +431,13 @@ Release 2 round.
      - Every transistor line carries ``ad``, ``as``, ``pd`` and ``ps`` from
        ``aqueduct.diffusion.fingered``, the function the layout generators use
        (``tests/test_junctions.py``: one, two and three fingers against the arithmetic by hand, and
-       every transistor of the block). The copy's cascode was narrowed from 208.56 to 132.36 um, and the
-       bypass stage put 11.05 pF on IREF, the only line that needed it. On the schematic the 1 MHz
-       figure is 3.70 to 10.92 %/V, start-up 11.5 to 16.5 us, and the estimated area 15,591 um2
-       (``doc/supply.rst``). Release 2 (supply bench after extraction).
+       every transistor of the block). In the sizing of commit 90d2f17 the copy's cascode was narrowed
+       from 300.48 to 150.24 um, and the bypass stage put 8.29 pF on IREF and 1.90 pF on NCAS. On the
+       schematic the 1 MHz figure is 4.73 to 11.71 %/V and start-up 9.9 to 14.3 us (sign-off in the
+       clean-clone ``.ci/run`` of 90d2f17), and the estimated area is 16,678 um2 (``doc/supply.rst``).
+       With the drawn core extracted in its place (``aqueduct wiring`` at 40b8700), the worst point
+       reads 15.70 %/V, and the bypass stage sized again adds 4.31 pF (``doc/bias_core.rst``,
+       ``doc/wiring_report.md``). Step 7 (every row of the drawn tree after extraction).
    * - L2
      - ``benches/dc.sp`` read its headroom margins through device paths
        (``@m.xdut.xcore.xm1...[vdsat]``) and inner nets. Extraction renames both, and on the extracted
@@ -468,5 +473,7 @@ Release 2 round.
      - The copy and its cascode move into ``bias_core``, with IREF as a port, and PG and PC become
        inner nets (AqueductBias architecture, section Layout).
      - ``bias_core`` holds the copy and its cascode and has the ports VDD, VSS, IREF and NCAS
-       (``tests/test_junctions.py::test_the_core_holds_the_copy_and_feeds_iref``). Step 6
-       (``bias_core`` drawn and checked in LVS).
+       (``tests/test_junctions.py::test_the_core_holds_the_copy_and_feeds_iref``). The core is drawn
+       with the copy interleaved between M3 and M4 on one centroid and IREF labelled at the top edge,
+       and ``signoff run signoff/bias_tree.toml --only drc,lvs,pex,lef,rebuilt`` at commit 40b8700
+       passes drc, lvs, pex, lef and rebuilt for ``bias_core`` (``doc/bias_core.rst``).

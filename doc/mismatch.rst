@@ -22,9 +22,9 @@ A gate source is not exactly a threshold shift. The scale deck places every tran
 terminal voltages of the nominal operating point, steps its gate by plus and minus 1 mV and then its
 delvto by plus and minus 1 mV with ``alter``, and takes dVGS/d(delvto) as the ratio of the two current
 changes. The terminal voltages come from the nets, because BSIM4 reports a pfet's vgs, vds and vbs
-with the sign of its type folded in. In the tree the scale is 0.98 to 1.01 for the nfet_01v8_lvt
-devices, 1.02 for the native leaker and 0.88 to 0.93 for the pfet_01v8_lvt devices, in line with the
-0.86 to 0.89 of the design review (case R8).
+with the sign of its type folded in. In the tree of commit 90d2f17 the scale is 0.99 to 1.01 for the
+nfet_01v8_lvt devices, 1.03 for the native leaker and 0.89 to 0.93 for the pfet_01v8_lvt devices, in
+line with the 0.86 to 0.89 of the design review (case R8).
 
 The share of transistor k in output i is S_ik s_k A_k / sqrt(W_k L_k), with S_ik the ``.sens``
 sensitivity to its gate source, s_k its scale and A_k the kit's mismatch constant. The share of a
@@ -55,25 +55,28 @@ breakdown's own units, so the breakdown's linear prediction of every output can 
 simulated deviation sample by sample (case R10).
 
 The resistor body's value depends on its own voltage, which lets ngspice settle a bias branch at a
-false operating point. In chunk 3 of seed 1, the copy 18 cascode-bias branch of M1 held a node at
-13 kV and another at -0.76 V while the outputs still read about 0.95 uA. Every operating point is
-checked against the rails (-0.3 V to 1.6 V). A chunk with a copy outside them runs once more with the
-nominal operating point as node sets. Chunk 3 was also run both ways side by side once: every delvto
-draw came out the same, and the other copies' currents moved by at most 12 pA.
-``tests/test_chunks.py::test_node_sets_keep_the_draws`` checks on the two-transistor mirror that the
-draws are the same and the currents agree within 0.01 %.
-A chunk still outside the rails after its second run fails the run.
+false operating point. When the check was added (commit e41c372), copy 18 of chunk 3 of seed 1 held a
+node of M1's cascode-bias branch at 13 kV and another at -0.76 V while the outputs still read about
+0.95 uA. Every operating point is checked against the rails (-0.3 V to 1.6 V). A chunk with a copy
+outside them runs once more with the nominal operating point as node sets. That chunk was also run both
+ways side by side once: every delvto draw came out the same, and the other copies' currents moved by at
+most 12 pA. ``tests/test_chunks.py::test_node_sets_keep_the_draws`` checks on the two-transistor mirror
+that the draws are the same and the currents agree within 0.01 %. A chunk still outside the rails after
+its second run fails the run. The Monte Carlo decks do not carry the source-stepping option
+(``.option gminsteps=0``) that the sizer's decks and sign-off's benches use.
 
 Results
 -------
 
 The figures below come from ``aqueduct mismatch --samples 40 --seed 1`` (the run of ``make mismatch``)
-and ``aqueduct mismatch --samples 200 --seed 1 --decide`` (the run of ``make mismatch200``), both run on
-2026-12-25 on the tree committed as 02c3fde, with the junctions of every transistor and the bypass
-capacitors, in chunks of 2 as the benchmark record chose. The capacitors take draws of their own, so
-every chunk's draws differ from the earlier runs, and these runs replace them. The capacitors carry no
-DC current and take no part in the breakdown. No chunk of the 40-sample run settled on a false
-operating point. In the 200-sample run chunk 57 did, and its second run with node sets settled.
+and ``aqueduct mismatch --samples 200 --seed 1 --decide --jobs 4`` (the command of
+``make mismatch200`` on four cores), both run on 2026-12-25 on the tree of commit 90d2f17, with the
+junctions of every transistor and the bypass capacitors on IREF and NCAS, in chunks of 2 as the
+benchmark record chose. The MOS capacitors take draws like every transistor, but they carry no DC
+current and take no part in the breakdown. The 40-sample run writes the same decks as the first 20
+chunks of the 200-sample run. In both runs chunk 3 settled on a false operating point, with the second
+copy's bias branch of M2's cascode (NC2) holding a node at 13.6 kV and another at -0.83 V, and its
+second run with node sets settled.
 
 .. list-table::
    :header-rows: 1
@@ -83,39 +86,34 @@ operating point. In the 200-sample run chunk 57 did, and its second run with nod
      - 40 samples
      - 200 samples
    * - sigma of each output, %
-     - 2.777
-     - 1.99 to 2.62
-     - 2.45 to 2.65
+     - 2.739
+     - 2.24 to 2.61
+     - 2.64 to 2.94
    * - ratio of Monte Carlo to breakdown sigma
      -
-     - 0.72 to 0.94
-     - 0.88 to 0.95
+     - 0.82 to 0.95
+     - 0.96 to 1.07
    * - slope of simulated on predicted deviation
      -
-     - 1.003 to 1.008
-     - 1.001 to 1.003
+     - 1.000 to 1.008
+     - 0.999 to 1.003
    * - residual, rms of the misfit over rms of the deviation
      -
-     - 0.015 to 0.017
-     - 0.014 to 0.015
+     - 0.012 to 0.015
+     - 0.016 to 0.017
    * - sigma of ``branch_dev_pct``, %
      - 1.305
-     - 1.274
-     - 1.337
+     - 1.250
+     - 1.334
 
-Every output agrees within 20 % at 200 samples, where this comparison decides. The Monte Carlo sigma
-now lies under the breakdown at every output. The 95 % chi-square interval of one output (out4, 2.23
-to 2.72 %) misses the breakdown's 2.777 % at 200 samples, and those of four outputs miss it at 40
-samples, which are the first 20 chunks of the 200. The sample-by-sample check places the cause in the
-draws, not in the breakdown. The prediction follows every sample with a slope of 1.00, and in a one-off
-reading of the 200 samples' delvto readback (a script not committed) each of the twelve largest
-contributors drew with 0.93 to 1.08 of its sigma, while the chance correlations between the draws
-brought the spread of their weighted sum to 2.51 % against 2.78 % without the cross terms. The
-sample-by-sample check is the one that CI gates: the slope must lie within 0.1 of one and the residual
-must stay under 0.2 for every output.
+All eight outputs agree within 20 % at 200 samples, where this comparison decides, and the 95 %
+chi-square interval of every output holds the breakdown's 2.739 % in both runs. At 40 samples every
+output lies under the breakdown, and at 200 samples six of the eight lie above it. The sample-by-sample
+check is the one that CI gates: the slope must lie within 0.1 of one and the residual must stay under
+0.2 for every output.
 
-The common part is 2.64 % of every output and the branch part 0.86 %. The sizer's estimate of the
-common-current sigma, 3.02 %, is taken at its worst corner (sf, -40 C), not at tt, 27 C. The largest
+The common part is 2.60 % of every output and the branch part 0.86 %. The sizer's estimate of the
+common-current sigma, 2.97 %, is taken at its worst corner (sf, -40 C), not at tt, 27 C. The largest
 shares are:
 
 .. list-table::
@@ -128,29 +126,32 @@ shares are:
      - 10.81/4
      - 1.54
    * - M4 (``xcore.xm4``)
-     - 44.12/8
-     - 1.36
+     - 50.07/8
+     - 1.31
    * - PMOS copy into the array (``xcore.xcp``)
-     - 44.12/8
-     - 0.72
+     - 50.07/8
+     - 0.69
    * - each array reference segment (``xarray.xur_1``, ``xur_2``)
      - 1.24/12
      - 0.65
    * - M3 (``xcore.xm3``)
-     - 44.12/8
-     - 0.64
+     - 50.07/8
+     - 0.62
    * - the core resistor (``xcore.xr_1``)
-     - 1.41/13.798
+     - 1.41/13.8
      - 0.47
 
-The main trim ``xcore.xrt`` moves every output by 0.68 % for each percent of its own value. That is the
+The main trim, seven equal pieces ``xcore.xrt_1`` to ``xrt_7`` of 1/37.105 um, moves every output by
+0.097 % for each percent of one piece's value, so 0.68 % for each percent of the whole trim. That is the
 largest of the trims and is the share of the common error that no simulation here can see.
 
 Sign-off runs the match bench over its own 40 mismatch samples for ``branch_mismatch`` (limit 2 %), and
 the project's row ``output_window_mismatch`` holds every output of the dc bench inside 0.6 to 1.6 uA
-over 40 samples at -40 C and 85 C at tt. On the schematic (``signoff run signoff/bias_tree.toml -v`` on
-the tree committed as 02c3fde) ``branch_dev_pct`` has a sigma of 1.28 %, and the outputs stay between
-0.829 uA (-40 C) and 1.107 uA. Both rows stay on the pending list until the block has a layout.
+over 40 samples at -40 C and 85 C at tt. On the schematic
+(``signoff run signoff/bias_tree.toml --only spec -v`` on 2026-12-25, on the tree of commit 90d2f17)
+``branch_dev_pct`` has a sigma of 1.01 %, and the outputs stay between 0.838 uA (-40 C) and 1.093 uA
+(85 C). That sigma lies just under the 95 % interval of the project's 40-sample run (1.02 to 1.61 %),
+and the cause has not been examined. Both rows stay on the pending list until the block has a layout.
 
 Run time
 --------

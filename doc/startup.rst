@@ -12,7 +12,7 @@ injector is off.
 Circuit
 -------
 
-.. list-table:: Start-up devices (sized run of ``make`` on 2026-12-25, ``build/bias_tree.json``)
+.. list-table:: Start-up devices (``aqueduct size``, sizer of commit 90d2f17, 2026-12-25)
    :header-rows: 1
 
    * - Instance
@@ -49,8 +49,8 @@ self-biased current source: the current settles where VGS = -I R, so the resisto
 native's spread. Over the nine tabled conditions the pull-up into the sense node spans 29.0 nA (fs, -40
 C, 1.08 V) to 231 nA (ff and sf, 85 C, 1.32 V), against 0.28 nA to 1.34 uA for a bare 0.42/0.9 device at
 VGS = 0. The sizer simulates this current at every condition and sizes the sense copy to sink twice the
-largest (2.53 um at ff, 85 C). With the core running the sense node stays under 36.5 mV at every
-headroom case of the sizer.
+largest (2.53 um at ff, 85 C). With the core running the sense node stays under 37.5 mV at every
+headroom case of the sizer (highest at ff, resistors high, 85 C, with the card's TC).
 
 The architecture's leaker had its gate tied to its source on the sense node. That node rises, so the
 device's source rises above its body, and the body effect chokes it off. In single-device runs at fs,
@@ -94,10 +94,11 @@ print 1000.
 Results
 -------
 
-``signoff run signoff/bias_tree.toml -v`` on the schematic on 2026-12-25, on the tree committed as
-02c3fde, with the junctions of every transistor and the 11.05 pF of bypass on IREF
-(``doc/supply.rst``), at the five process corners and the four resistor crossings, three supplies and
-three temperatures:
+``signoff run signoff/bias_tree.toml --only spec -v`` for the two rows and
+``signoff run signoff/bias_tree.toml --only faults -v`` for the fault, on the schematic on 2026-12-25,
+on the tree of commit 90d2f17, with the junctions of every transistor and the bypass of 8.29 pF on IREF
+and 1.90 pF on NCAS (Supply rejection and decoupling, section Figures), at the five process corners and
+the four resistor crossings, three supplies and three temperatures:
 
 .. list-table::
    :header-rows: 1
@@ -107,21 +108,22 @@ three temperatures:
      - Result
    * - ``startup_settle``
      - 20 us at most
-     - 11.5 to 16.5 us over 81 runs, worst at ss with resistors and capacitors high, -40 C, 1.08 V
+     - 9.9 to 14.3 us over 81 runs, worst at ss with resistors and capacitors high, -40 C, 1.08 V
    * - ``startup_no_zero_state``
      - 0.6 uA at least
      - 0.766 uA least, at ff with resistors high, -40 C, 1.08 V
    * - ``open_leaker`` fault
      - must fail ``startup_settle``
-     - caught: 62 of 81 runs over 20 us, 54 of them printing 1000 us (never settled)
+     - caught: 57 of 81 runs over 20 us, 54 of them printing 1000 us (never settled)
 
 Before the bypass and the junctions the block settled in 5.43 to 8.35 us (sign-off at commit 93487ab).
 IREF's capacitor is charged by the copy, which conducts hard while the injectors pull PG down, and
 the sizer's bypass stage runs the start-up bench at every process with capacitors high and refuses a
-sizing that takes more than 20 us there (13.3 to 16.5 us for this one).
+sizing that takes more than 20 us there (11.3 to 14.3 us for this one).
 
 The opened leaker (``tests/faults/open_leaker.patch``) cuts the native's drain from the mirror. The
-block then still settles within the limit at 19 of the 81 points. What starts it there has not been
-examined.
+block then still settles within the limit at 24 of the 81 points, all of them at 27 C or 85 C. What
+starts it there has not been examined.
 
-Neither row has been judged after extraction, because ``bias_core`` has no layout.
+Neither row has been judged after extraction, because ``bias_tree`` has no layout yet. ``bias_core`` is
+drawn (Reference core layout).

@@ -1,5 +1,5 @@
 Supply rejection and decoupling
-==============================
+===============================
 
 Every output sinks its current from a consumer whose diode-connected pfet_01v8_lvt follows VDD, so a
 ripple on VDD reaches an output only through the tree's lines to VSS-referenced nets. The core runs at
@@ -15,14 +15,21 @@ transistor the drain and source areas and perimeters of its drawn fingering. One
 ``aqueduct.diffusion.fingered``, turns a width, a finger count and the side of the drain into ``ad``,
 ``as``, ``pd`` and ``ps``, and the layout generators use the same strip lengths (0.33 um at an end,
 0.37 um between two gates). A perimeter is the whole edge of its strip, gate edges included, as the
-kit's models take it (``permod = 1``). Fingers are at most 10 um wide. The PMOS cascodes, the NMOS
-cascodes and the copy's cascode each land a drain on a line of the other rail (M3c on M1's gate line,
-M2c on PG, the copy's cascode on IREF), so every cascode takes an even finger count with its drain on
-the inner strips, which halves the junction on the line. The mirror
-array's segments share one diffusion with their cascodes, and the writer splits the shared strip
-between the two (``aqueduct.layout.Stack.junctions``).
+kit's models take it (``permod = 1``). Fingers are at most 10 um wide, and the sizer puts every
+finger width and every res_xhigh_po segment length on the 5 nm drawing grid. The PMOS cascodes, the
+NMOS cascodes and the copy's cascode each land a drain on a line of the other rail (M3c on M1's gate
+line, M2c on PG, the copy's cascode on IREF), so every cascode takes an even finger count with its drain
+on the inner strips, which halves the junction on the line. M3, M4 and the copy also take an even finger
+count with the drain inside, so that the drawn core can interleave them in pairs of fingers around a
+drain (Reference core layout, section Matched devices). The mirror array's segments share one diffusion
+with their cascodes, and the writer splits the shared strip between the two
+(``aqueduct.layout.Stack.junctions``).
 
-.. list-table:: Drain junctions on the lines, sizing of commit 02c3fde
+Every res_generic_nd trim is a whole number of equal pieces of at most 40 um on the grid, as the layout
+draws it, and the netlist writes the pieces as series instances (``XRt_1`` to ``XRt_7`` for the core's
+trim of 259.735 um).
+
+.. list-table:: Drain junctions on the lines, sizing of commit 90d2f17
    :header-rows: 1
 
    * - Device
@@ -30,17 +37,17 @@ between the two (``aqueduct.layout.Stack.junctions``).
      - Drain
      - ad (um2), pd (um)
    * - the copy's cascode
-     - 132.36/1, 14
+     - 150.24/1, 16
      - IREF
-     - 24.49, 137.5
+     - 27.79, 156.2
    * - M3c, and each bias branch's PMOS cascode
-     - 132.36/1, 14
+     - 150.24/1, 16
      - M1's gate line, NC1, NC2, NCAS
-     - 24.49, 137.5
+     - 27.79, 156.2
    * - M1c, M2c
-     - 10.81/1, 2
+     - 25.6/1, 4
      - M1's gate line, PG
-     - 2.00, 11.6
+     - 4.74, 27.1
 
 The PMOS copy that feeds the array and its cascode sit inside ``bias_core`` (design review L4), whose
 ports are VDD, VSS, IREF and NCAS. PG and PC are inner nets of the core.
@@ -58,7 +65,7 @@ Both benches load every output with the consumer's pfet and read the block at it
      - Figure
    * - supply
      - ``benches/supply.sp``
-     - ``sens_1mhz_pct_per_v`` and ``sens_10mhz_pct_per_v``: 100 |i_out| / I_out per volt of VDD, worst
+     - ``sens_1mhz_pct_per_v`` and ``sens_10mhz_pct_per_v``: 100 \|i_out\| / I_out per volt of VDD, worst
        output, from an AC analysis with VDD as the source and I_out from an operating point of the
        same run
    * - drift
@@ -66,10 +73,11 @@ Both benches load every output with the consumer's pfet and read the block at it
      - ``drift_pct``: 100 (I_max - I_min) / I(27 C), worst output, from an operating point every 5 C
        from -40 C to 125 C and at 27 C, at the corner's supply
 
-The drift bench runs an operating point at each temperature rather than a DC sweep of temperature.
-Under sign-off's ngspice compatibility mode every step of the sweep restarted with gmin stepping, and
-one step settled a false point of 12.6 uA at ff with resistors low, 12 C, where an operating point at
-12 C gives 1.074 uA.
+The drift bench runs an operating point at each temperature rather than a DC sweep of temperature. When
+the bench was written (commit 02c3fde), under sign-off's ngspice compatibility mode, every step of the
+sweep restarted with gmin stepping, and one step settled a false point of 12.6 uA at ff with resistors
+low, 12 C, where an operating point at 12 C gives 1.074 uA. Sign-off has since moved to source stepping
+(``gminsteps=0``), and the bench still runs separate operating points.
 
 ``tests/test_supply_drift.py`` checks the supply bench against 100 x 2 pi f C / I on a stand-in whose
 outputs are current sinks with a known capacitor to VSS (within 5 % at both frequencies), and the drift
@@ -107,9 +115,9 @@ target and on start-up times just under and just over 20 us.
 Figures
 -------
 
-The figures below come from the sizing run of ``aqueduct size`` on 2026-12-25, committed as 02c3fde
-(``build/bias_tree.json``, 4,008 ngspice runs), and from ``signoff run signoff/bias_tree.toml -v`` on
-the same tree.
+The figures below come from the sizing run of ``aqueduct size`` on 2026-12-25 with the sizer of commit
+90d2f17 (``build/bias_tree.json``, 3,856 ngspice runs), and from
+``signoff run signoff/bias_tree.toml --only spec -v`` on the same tree and day.
 
 .. list-table::
    :header-rows: 1
@@ -118,39 +126,55 @@ the same tree.
      - Value
      - Source
    * - 1 MHz sensitivity without bypass
-     - 45.1 %/V at worst (ss, resistors high, -40 C, 1.08 V)
+     - 295 %/V at worst (ff, 27 C, 1.08 V)
      - sizer
    * - bypass on IREF
-     - 11.05 pF: 12 MOS capacitors of 10/10 um (7.15 fF/um2 at the line's voltage at the worst
-       points) under 12 MIM of 10 x 10 um (2.06 fF/um2)
-     - sizer; no other line needed any
+     - 8.29 pF: 9 MOS capacitors of 10/10 um (7.15 fF/um2 at the line's voltage at the worst
+       points) under 9 MIM of 10 x 10 um (2.06 fF/um2)
+     - sizer
+   * - bypass on NCAS
+     - 1.90 pF: 2 MOS capacitors of 10/10 um (7.43 fF/um2) under 2 MIM of 10 x 10 um
+     - sizer
+   * - 1 MHz sensitivity, the stage's last check
+     - 11.70 %/V at worst (sf, -40 C, 1.08 V)
+     - sizer, 81 points with the final capacitors
    * - 1 MHz sensitivity
-     - 3.70 to 10.92 %/V (worst at ``ss_res_low``, -40 C, 1.08 V), limit 20
+     - 4.73 to 11.71 %/V (worst at sf, -40 C, 1.08 V), limit 20
      - sign-off, 81 points
    * - 10 MHz sensitivity (stretch row)
-     - 19.7 to 97.7 %/V (worst at ``ss_res_high``, -40 C, 1.08 V), against 20
-     - sign-off
+     - 9.54 to 25.3 %/V (worst at sf, -40 C, 1.08 V), against 20, missed at 7 points
+     - sign-off, 81 points
    * - start-up, capacitors high
-     - 13.3 to 16.5 us (slowest at ss, resistors high, -40 C, 1.08 V)
+     - 11.3 to 14.3 us (slowest at ss, resistors high, -40 C, 1.08 V)
      - sizer, 30 points
    * - start-up settle
-     - 11.5 to 16.5 us, limit 20
+     - 9.9 to 14.3 us, limit 20
      - sign-off, 81 points
    * - drift (stretch row)
-     - 19.7 to 21.7 % (worst at fs), limit 40
+     - 19.8 to 21.9 % (worst at fs), limit 40
      - sign-off, nine corners at 1.2 V
    * - estimated area
-     - 15,591 um2, limit 20,000
+     - 16,678 um2, limit 20,000
      - sizer (below)
 
-Narrowing the copy's cascode from 208.56 um to 132.36 um (``doc/crossings.rst``) took the unbypassed
-figure from 70.6 %/V (sf, -40 C, 1.08 V, on the step 4 sizing with junctions written in) to 45.1 %/V,
-and IREF alone then needed bypass. The 10 MHz stretch row is out of reach of the bypass. A trial deck
-with ideal 100 pF capacitors on every core line still gave 23.1 %/V at ss, resistors high, -40 C,
-1.08 V, so the output node's own capacitance to VSS-referenced nets, the array cascode's drain
-junction and overlap, misses the row by itself.
+The stage took three steps. IREF took 4 pF, the most a step adds, at ff, 27 C, 1.08 V (295 %/V), and
+3.52 pF more at sf, -40 C, 1.08 V (19.4 %/V). NCAS then took 1.71 pF at ss with resistors low, -40 C,
+1.08 V (13.9 %/V). Each line's capacitance is rounded up to whole units, which gives the 9 and 2 units
+above and leaves 11.70 %/V at worst. The unbypassed 295 %/V is the loop's own response and not a false
+point. The supply bench on the tree without its bypass at ff, 27 C, 1.08 V gives 295 %/V at 1 MHz and
+261 %/V at 10 MHz both with source stepping and with ngspice's default homotopy, and 6.4 and 13.3 %/V
+with the bypass.
 
-The area is estimated from the parts, since the core is not drawn. The core's gate and resistor bodies
-(3,610 um2) are taken three times for wells, rings, contacts and spacing, the mirror array is its drawn
-cell (1,905 um2), the MOS capacitors are taken 1.2 times for their taps, MIM goes over them, and 10 % is
-added for the shielded lines, the pins and the outer ring.
+The 10 MHz stretch row is missed at 7 of the 81 points. On the sizing of commit 02c3fde a trial deck
+with ideal 100 pF capacitors on every core line still gave 23.1 %/V at ss, resistors high, -40 C,
+1.08 V, which placed the cause at the output node's own capacitance to VSS-referenced nets, the array
+cascode's drain junction and overlap. That trial is kept as the reason the bypass is not sized for
+this row, and it has not been repeated on the sizing of commit 90d2f17.
+
+The area is estimated from the parts, since the tree is not drawn. The core's gate and resistor bodies
+(3,979 um2) are taken three times for wells, rings, contacts and spacing, the mirror array is its drawn
+cell (1,905 um2), the MOS capacitors are taken 1.2 times for their taps (1,320 um2), MIM goes over
+them, and 10 % is added for the shielded lines, the pins and the outer ring. The drawn ``bias_core``,
+bypass included, measured 14,339 um2 in the clean-clone ``.ci/run`` of commit 90d2f17, and 14,432 um2
+in ``signoff run signoff/bias_tree.toml --only drc,lvs,pex,lef,rebuilt`` at commit 40b8700, whose
+routing keeps the two rails' nets apart (Reference core layout).

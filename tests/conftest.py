@@ -1,3 +1,7 @@
+import shutil
+import subprocess
+from pathlib import Path
+
 import pytest
 
 from aqueduct.pdk import Kit
@@ -24,3 +28,21 @@ def sized_tree():
     if not sized.is_file():
         pytest.fail(f"{sized} is missing; run make views first")
     return BiasTree.load(sized)
+
+
+ROOT = Path(__file__).resolve().parents[1]
+DEVICE_CONFIG = "tests/cases/devices/devices.toml"
+
+
+@pytest.fixture(scope="session")
+def extract_cell():
+    """Draws a one-device cell into build/test_devices and matches it with `signoff extract`."""
+    from aqueduct.layout.device_cells import DEVICE_CELLS
+
+    def extract(cell: str, draw=None) -> subprocess.CompletedProcess:
+        if shutil.which("signoff") is None:
+            pytest.fail("signoff is not on PATH")
+        (draw or DEVICE_CELLS[cell])().write_gds(ROOT / "build" / "test_devices" / "gds" / f"{cell}.gds")
+        return subprocess.run(["signoff", "extract", DEVICE_CONFIG, cell], cwd=ROOT, capture_output=True, text=True)
+
+    return extract

@@ -1,7 +1,5 @@
 import hashlib
 import json
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -11,7 +9,6 @@ from aqueduct.blocks import MirrorArray
 from aqueduct.devices import Mosfet
 
 ROOT = Path(__file__).resolve().parents[1]
-CONFIG = "tests/cases/devices/devices.toml"
 CELLS = layout.DEVICE_CELLS | {
     "nfet_wrong_width": lambda: layout.nfet_cell(layout.Nfet(w=2.0, l=0.5, fingers=2), "nfet_wrong_width"),
 }
@@ -27,25 +24,17 @@ def block() -> MirrorArray:
     )
 
 
-def extract(cell: str) -> subprocess.CompletedProcess:
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH")
-    CELLS[cell]().write_gds(ROOT / "build" / "test_devices" / "gds" / f"{cell}.gds")
-    return subprocess.run(["signoff", "extract", CONFIG, cell], cwd=ROOT, capture_output=True, text=True)
-
-
 @pytest.mark.xdist_group("signoff_extract")
-@pytest.mark.parametrize("cell", ["nfet_two_fingers", "nfet_three_fingers", "mirror_stack", "nfet_tile_three",
-                                  "pfet_drain_inner", "pfet_interleaved", "nfet_moscap"])
-def test_generator_matches_its_netlist(cell):
-    result = extract(cell)
+@pytest.mark.parametrize("cell", sorted(layout.DEVICE_CELLS))
+def test_generator_matches_its_netlist(cell, extract_cell):
+    result = extract_cell(cell)
     assert result.returncode == 0, result.stdout + result.stderr
     assert f"wrote build/extracted/{cell}.spice" in result.stdout
 
 
 @pytest.mark.xdist_group("signoff_extract")
-def test_wrong_width_does_not_match():
-    result = extract("nfet_wrong_width")
+def test_wrong_width_does_not_match(extract_cell):
+    result = extract_cell("nfet_wrong_width", CELLS["nfet_wrong_width"])
     assert result.returncode != 0
     assert "FAIL" in result.stdout
 

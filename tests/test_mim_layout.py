@@ -1,32 +1,9 @@
-import shutil
-import subprocess
-from pathlib import Path
-
 import pytest
 
-from aqueduct.layout.device_cells import DEVICE_CELLS
 from aqueduct.layout.primitives import (
     CAPM_ENCLOSE_VIA3, CAPM_TO_MET3, GRID, MET3_ENCLOSE_CAPM, MET4_ENCLOSE_VIA3, MIM_MAX, MIM_MIN, VIA3_SPACE, Drawing,
     LayoutError, drawn_units, mim_array,
 )
-
-ROOT = Path(__file__).resolve().parents[1]
-CONFIG = "tests/cases/devices/devices.toml"
-
-
-def extract(cell: str) -> subprocess.CompletedProcess:
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH")
-    DEVICE_CELLS[cell]().write_gds(ROOT / "build" / "test_devices" / "gds" / f"{cell}.gds")
-    return subprocess.run(["signoff", "extract", CONFIG, cell], cwd=ROOT, capture_output=True, text=True)
-
-
-@pytest.mark.xdist_group("signoff_extract")
-@pytest.mark.parametrize("cell", ["mim_single", "mim_quad", "mim_small"])
-def test_cell_matches_its_netlist(cell):
-    result = extract(cell)
-    assert result.returncode == 0, result.stdout + result.stderr
-    assert f"wrote build/extracted/{cell}.spice" in result.stdout
 
 
 @pytest.mark.parametrize("w, l, columns, rows", [(10, 10, 1, 1), (10, 10, 2, 2), (4, 6, 1, 1), (2, 30, 3, 1)])

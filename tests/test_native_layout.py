@@ -1,7 +1,4 @@
 import math
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
@@ -12,16 +9,7 @@ from aqueduct.layout.primitives import (
     native_tile,
 )
 
-ROOT = Path(__file__).resolve().parents[1]
-CONFIG = "tests/cases/devices/devices.toml"
 SIZES = [(4.2, 0.9, 1), (0.42, 0.5, 1), (6.0, 0.6, 3), (8.0, 0.5, 2), (20.0, 0.905, 2)]
-
-
-def extract(cell: str) -> subprocess.CompletedProcess:
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH")
-    DEVICE_CELLS[cell]().write_gds(ROOT / "build" / "test_devices" / "gds" / f"{cell}.gds")
-    return subprocess.run(["signoff", "extract", CONFIG, cell], cwd=ROOT, capture_output=True, text=True)
 
 
 def shapes(tile, layer):
@@ -43,14 +31,6 @@ def inside(box, outer, margin=0.0):
     x0, y0, x1, y1 = box
     return (x0 - outer.x0 >= margin - GRID / 2 and y0 - outer.y0 >= margin - GRID / 2
             and outer.x1 - x1 >= margin - GRID / 2 and outer.y1 - y1 >= margin - GRID / 2)
-
-
-@pytest.mark.xdist_group("signoff_extract")
-@pytest.mark.parametrize("cell", ["native_leaker", "native_short", "native_beside_lvt"])
-def test_cell_matches_its_netlist(cell):
-    result = extract(cell)
-    assert result.returncode == 0, result.stdout + result.stderr
-    assert f"wrote build/extracted/{cell}.spice" in result.stdout
 
 
 @pytest.mark.parametrize("w, l, fingers", SIZES)

@@ -1,6 +1,4 @@
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -9,15 +7,7 @@ from aqueduct.layout.device_cells import DEVICE_CELLS
 from aqueduct.layout.primitives import GRID, PIECE_MIN, STRIPE, STRIPE_SPACE, TRIM_W_MIN, LayoutError, drawn_trim, trim_tile
 
 ROOT = Path(__file__).resolve().parents[1]
-CONFIG = "tests/cases/devices/devices.toml"
 CELLS = {"trim_narrow": (0.42, 20.0, 5), "trim_wide": (1.0, 30.0, 3)}
-
-
-def extract(cell: str) -> subprocess.CompletedProcess:
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH")
-    DEVICE_CELLS[cell]().write_gds(ROOT / "build" / "test_devices" / "gds" / f"{cell}.gds")
-    return subprocess.run(["signoff", "extract", CONFIG, cell], cwd=ROOT, capture_output=True, text=True)
 
 
 @pytest.mark.parametrize("cell", sorted(CELLS))
@@ -92,8 +82,8 @@ def test_met1_stays_in_the_columns(count):
 
 @pytest.mark.xdist_group("signoff_extract")
 @pytest.mark.parametrize("cell", sorted(CELLS))
-def test_cell_matches_its_schematic(cell):
-    result = extract(cell)
+def test_cell_matches_its_schematic(cell, extract_cell):
+    result = extract_cell(cell)
     assert result.returncode == 0, result.stdout + result.stderr
 
     # every piece extracts at its drawn w and l

@@ -1,6 +1,4 @@
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -9,7 +7,6 @@ from aqueduct.layout.device_cells import DEVICE_CELLS
 from aqueduct.layout.primitives import MIN_BODY, STRIPE, STRIPE_SPACE, LayoutError, drawn_bodies, xhigh_chain
 
 ROOT = Path(__file__).resolve().parents[1]
-CONFIG = "tests/cases/devices/devices.toml"
 GRID = 0.005
 
 # w, l, segments of each cell as sized
@@ -21,13 +18,6 @@ SIZES = {
 
 # licons a head may hold, rpm.1g to rpm.1k
 SLOTS = {0.35: 1, 0.69: 1, 1.41: 2, 2.85: 4, 5.73: 8}
-
-
-def extract(cell: str) -> subprocess.CompletedProcess:
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH")
-    DEVICE_CELLS[cell]().write_gds(ROOT / "build" / "test_devices" / "gds" / f"{cell}.gds")
-    return subprocess.run(["signoff", "extract", CONFIG, cell], cwd=ROOT, capture_output=True, text=True)
 
 
 @pytest.mark.parametrize("cell", SIZES)
@@ -123,8 +113,8 @@ def test_met1_stays_in_the_columns(segments, nets):
 
 @pytest.mark.xdist_group("signoff_extract")
 @pytest.mark.parametrize("cell", SIZES)
-def test_cell_matches_its_schematic(cell):
-    result = extract(cell)
+def test_cell_matches_its_schematic(cell, extract_cell):
+    result = extract_cell(cell)
     assert result.returncode == 0, result.stdout + result.stderr
     w, l, segments = SIZES[cell]
     text = (ROOT / "build" / "extracted" / f"{cell}.spice").read_text()

@@ -4,7 +4,7 @@ from __future__ import annotations
 from collections import defaultdict
 
 from ..blocks import BiasCore
-from ..devices import MimCapacitor, MosCapacitor, Mosfet, Resistor
+from ..devices import MimCapacitor, Mosfet, Resistor
 from .. import netlist
 from .primitives import (
     CAPM_SPACE, CAPM_TO_MET3, GRID, IMPLANT_ENCLOSE, MET3_ENCLOSE_CAPM, MET4_ENCLOSE_VIA3, NWELL_ENCLOSE, RING, VIA3,

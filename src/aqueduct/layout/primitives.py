@@ -501,6 +501,16 @@ def _column(centre: float, net: str, y0: float, y1: float) -> Terminal:
     return Terminal(net, snap(centre - STRIPE / 2), snap(centre + STRIPE / 2), snap(y0), snap(y1))
 
 
+def bar_contact(drawing: Drawing, x: float, y: float, net: str) -> Terminal:
+    """A contact on a gate bar, its lower left corner at (x, y), up through li1 to its column."""
+    drawing.add("licon", x, y, x + CONTACT, y + CONTACT, net)
+    drawing.add("npc", x - NPC_ENCLOSE_CONTACT, y - NPC_ENCLOSE_CONTACT, x + CONTACT + NPC_ENCLOSE_CONTACT,
+                y + CONTACT + NPC_ENCLOSE_CONTACT)
+    drawing.add("li1", x - GATE_PAD_EXTENSION, y, x + CONTACT + GATE_PAD_EXTENSION, y + CONTACT, net)
+    mcon_on(drawing, x, y, net)
+    return _column(x + CONTACT / 2, net, y - MET1_ENCLOSE_MCON, y + CONTACT + MET1_ENCLOSE_MCON)
+
+
 def finger_tile(kind: str, finger_w: float, l: float, strips: list[str], gates: list[str],
                 gate_over: int | None = None) -> Tile:
     """Gates side by side in one diffusion, each strip between them on its own net.
@@ -569,16 +579,7 @@ def finger_tile(kind: str, finger_w: float, l: float, strips: list[str], gates: 
         contact_x = snap((g0 + g1) / 2 - CONTACT / 2)
         drawing.add("poly", live[0][0], bar_y0, live[-1][1], bar_y1)
     if main:
-        gate_net = gates[main[0]]
-        contact_y = snap(bar_y0 + POLY_ENCLOSE_CONTACT)
-        drawing.add("licon", contact_x, contact_y, contact_x + CONTACT, contact_y + CONTACT, gate_net)
-        drawing.add("npc", contact_x - NPC_ENCLOSE_CONTACT, contact_y - NPC_ENCLOSE_CONTACT,
-                    contact_x + CONTACT + NPC_ENCLOSE_CONTACT, contact_y + CONTACT + NPC_ENCLOSE_CONTACT)
-        drawing.add("li1", contact_x - GATE_PAD_EXTENSION, contact_y, contact_x + CONTACT + GATE_PAD_EXTENSION,
-                    contact_y + CONTACT, gate_net)
-        mcon_on(drawing, contact_x, contact_y, gate_net)
-        terminals.append(_column(contact_x + CONTACT / 2, gate_net, contact_y - MET1_ENCLOSE_MCON,
-                                 contact_y + CONTACT + MET1_ENCLOSE_MCON))
+        terminals.append(bar_contact(drawing, contact_x, snap(bar_y0 + POLY_ENCLOSE_CONTACT), gates[main[0]]))
 
     # strips: a contact column in li1, an mcon at each end of it into the strip's column
     rows = contact_row(finger_w, DIFF_ENCLOSE_CONTACT)
@@ -1145,14 +1146,7 @@ def native_tile(w: float, l: float, drain: str, gate: str, source: str, fingers:
     for g0, g1 in gate_edges:
         drawing.add("poly", g0, bar_y0, g1, diff_y1 + POLY_ENDCAP)
     drawing.add("poly", contact_x - POLY_ENCLOSE_CONTACT, bar_y0, gate_edges[-1][1], bar_y1)
-    drawing.add("licon", contact_x, contact_y, contact_x + CONTACT, contact_y + CONTACT, gate)
-    drawing.add("npc", contact_x - NPC_ENCLOSE_CONTACT, contact_y - NPC_ENCLOSE_CONTACT,
-                contact_x + CONTACT + NPC_ENCLOSE_CONTACT, contact_y + CONTACT + NPC_ENCLOSE_CONTACT)
-    drawing.add("li1", contact_x - GATE_PAD_EXTENSION, contact_y, contact_x + CONTACT + GATE_PAD_EXTENSION,
-                contact_y + CONTACT, gate)
-    mcon_on(drawing, contact_x, contact_y, gate)
-    terminals = [_column(contact_x + CONTACT / 2, gate, contact_y - MET1_ENCLOSE_MCON,
-                         contact_y + CONTACT + MET1_ENCLOSE_MCON)]
+    terminals = [bar_contact(drawing, contact_x, contact_y, gate)]
 
     # strips: a contact column under li1, with mcons along it into the strip's column
     rows = contact_row(finger_w, DIFF_ENCLOSE_CONTACT)
