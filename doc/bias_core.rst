@@ -21,9 +21,11 @@ above them in one n-well, ringed by n-tap on VDD.
      - the nfet_01v8_lvt MOS capacitors of IREF and NCAS, with their MIM units above them
    * - pair
      - M1 and the K units of M2 as equal units, M1 in the middle, a dummy at each end
+   * - NMOS cascodes
+     - M1c and M2c, beside the pair
    * - NMOS
-     - the NMOS cascodes (M1c, M2c and the PMOS cascode's bias branch), the bias diodes, the sense pair,
-       the start-up injectors and the native nfet_03v3_nvt leaker
+     - the PMOS cascode's bias branch, the bias diodes, the sense pair, the start-up injectors and the
+       native nfet_03v3_nvt leaker
    * - resistors
      - the res_xhigh_po segments, each chain between two dummy segments, and the res_generic_nd trims
    * - PMOS bias

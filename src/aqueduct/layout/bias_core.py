@@ -7,9 +7,9 @@ from ..blocks import BiasCore
 from ..devices import MimCapacitor, Mosfet, Resistor
 from .. import netlist
 from .primitives import (
-    CAPM_SPACE, CAPM_TO_MET3, GRID, IMPLANT_ENCLOSE, MET3_ENCLOSE_CAPM, MET4_ENCLOSE_VIA3, NWELL_ENCLOSE, RING, VIA3,
-    Drawing, LayoutError,
-    TILE_GAP, Tile, drawn_trim, finger_tile, guard_ring, mim_array, mosfet_tile, native_tile, snap, trim_tile, xhigh_chain,
+    CAPM_SPACE, CAPM_TO_MET3, GRID, IMPLANT_ENCLOSE, MET3_ENCLOSE_CAPM, MET4_ENCLOSE_VIA3, NWELL_ENCLOSE, RING,
+    TILE_GAP, VIA3, Drawing, LayoutError, Tile, drawn_trim, finger_tile, guard_ring, mim_array, mosfet_tile,
+    native_tile, snap, trim_tile, xhigh_chain,
 )
 from .rows import ROW_GAP, SPINE, SPINE_PITCH, Placed, Row, draw_rows, stack_on
 
@@ -150,8 +150,9 @@ def core_rows(core: BiasCore, mirror_orders: list[list[str]] | None = None,
             line, rail = parts[name].nets
             device = parts[name].device
             caps.append(mosfet_tile(Mosfet(device.name, device.kind, device.w, device.l), rail, line, rail))
-    nmos = [device_tile(parts[name]) for name in ("bpn", "m1c", "m2c", "bpc", "b1", "b2", *numbered(parts, "bn"), "snc",
-                                                  "sn", "i1", "i2", "i3", "i4")]
+    cascodes = Row("ncascode", [device_tile(parts[name]) for name in ("m1c", "m2c")], "VSS")
+    nmos = [device_tile(parts[name]) for name in ("bpn", "bpc", "b1", "b2", *numbered(parts, "bn"), "snc", "sn",
+                                                  "i1", "i2", "i3", "i4")]
     leaker = parts["lk"]
     nmos.append(native_tile(leaker.device.w, leaker.device.l, leaker.nets[0], leaker.nets[1], leaker.nets[2]))
     chains = [chain_tile(parts, ["R_1"] if core.segments == 1 else numbered(parts, "R")),
@@ -165,7 +166,7 @@ def core_rows(core: BiasCore, mirror_orders: list[list[str]] | None = None,
     # rows at least two trims wide, so that the trims pair up
     widest = sorted((tile.drawing.width for tile in trims), reverse=True)
     width = max(width, snap(widest[0] + widest[1] + TILE_GAP))
-    substrate = pack("bypass", caps, "VSS", width) + [pair] + pack("nmos", nmos, "VSS", width)
+    substrate = pack("bypass", caps, "VSS", width) + [pair, cascodes] + pack("nmos", nmos, "VSS", width)
     substrate += pack("resistor", resistors, "VSS", width)
     return substrate, pmos, width
 
