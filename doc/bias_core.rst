@@ -90,32 +90,33 @@ lvs, pex, lef and rebuilt in CI.
 Sign-off
 --------
 
-``signoff run signoff/bias_tree.toml --only drc,lvs,pex,lef,rebuilt`` on the tree of commit 40b8700
+``signoff run signoff/bias_tree.toml --only drc,lvs,pex,lef,rebuilt`` on the tree of commit 18a49a6
 (2026-12-25) passes all five groups for ``bias_core``, for the mirror array and for the eighteen
-one-device cells. The same groups passed in the clean-clone ``.ci/run`` of commit 90d2f17, which drew
-the same devices with the routing before its two rails' nets were kept apart. LVS matches every device
+one-device cells. The same groups passed in the clean-clone ``.ci/run`` of commits 90d2f17 and d33f020,
+which drew the same devices with M1c and M2c among the other NMOS and, at 90d2f17, with the routing
+before its two rails' nets were kept apart. LVS matches every device
 of the sized netlist, the dummies dropped as shorted, and the trims' pieces merged in series.
 
-.. list-table:: Drawn core, commit 40b8700
+.. list-table:: Drawn core, commit 18a49a6
    :header-rows: 1
 
    * - Figure
      - Value
    * - outline
-     - 87.19 um by 165.53 um, 14,432 um2 (sign-off's ``bias_core.area_um2``)
+     - 87.19 um by 172.93 um, 15,077 um2 (sign-off's ``bias_core.area_um2``)
    * - devices in the schematic
      - 126, of which 11 are the bypass MOS capacitors and 11 the MIM units
    * - rows
-     - 16, 79.94 um wide: bypass 1,950 um2, the M1 and M2 row 640, the other NMOS 1,020,
-       resistors 3,660, PMOS bias 930, PMOS cascodes 1,850, the mirror 2,630
+     - 17, 79.94 um wide: bypass 1,950 um2, the M1 and M2 row 640, M1c and M2c 690, the other NMOS
+       920, resistors 3,660, PMOS bias 930, PMOS cascodes 1,850, the mirror 2,630
    * - spines
      - 31 met3 spines at a pitch of 0.8 um over the right of the rows
 
 The architecture expects about 9,000 um2 for the core before its bypass (AqueductBias architecture,
-section Area), against the 10,730 um2 that the drawn rows other than the bypass rows take. The
+section Area), against the 11,310 um2 that the drawn rows other than the bypass rows take. The
 resistor rows are the largest part. The trims are drawn as pieces of at most 40 um, two to a row, and
 the rows are as wide as two trims. The sizer's estimate of the core, 11,937 um2 of bodies times three
-with 1,320 um2 of MOS capacitors, is 8 % under the drawn 14,432 um2.
+with 1,320 um2 of MOS capacitors, is 12 % under the drawn 15,077 um2.
 
 Lines after extraction
 ----------------------
@@ -123,7 +124,7 @@ Lines after extraction
 ``aqueduct wiring`` extracts the core as sign-off does and sets its wiring capacitance beside the
 junctions of the schematic (Design review of the architecture, finding L1). The figures below come
 from ``aqueduct wiring --config signoff/bias_tree.toml --markdown build/wiring/report.md --jobs 4`` at
-commit 40b8700 on 2026-12-25, kept as ``doc/wiring_report.md``.
+commit 18a49a6 on 2026-12-25, kept as ``doc/wiring_report.md``.
 
 .. list-table:: Capacitance of the lines (fF), wiring of the drawn core beside the schematic's junctions at tt, 27 C, 1.2 V
    :header-rows: 1
@@ -135,27 +136,27 @@ commit 40b8700 on 2026-12-25, kept as ``doc/wiring_report.md``.
      - Junctions on VDD
      - Junctions on VSS
    * - IREF
-     - 3.0
-     - 172.0
-     - 51.5 (NCAS 19.4, the copy's source 10.0, PC 9.6)
+     - 3.1
+     - 172.4
+     - 52.4 (NCAS 20.1, the copy's source 10.0, PC 9.5)
      - 44.4
      - 1.3
    * - NCAS
-     - 3.8
-     - 39.3
-     - 63.3 (IREF 19.4, PC 9.9)
+     - 3.9
+     - 39.9
+     - 66.2 (IREF 20.1, bnp 9.9, PC 9.8)
      - 48.6
      - 1.1
    * - M1's gate line
      - 2.8
-     - 27.1
-     - 73.7 (PC 11.2, M3c's source 10.2)
+     - 30.5
+     - 87.3 (NC2 14.0, PC 11.2, M2's drain 10.4)
      - 41.4
      - 8.0
    * - PG
-     - 72.2
-     - 7.5
-     - 105.1 (M4c's source 26.8, PC 21.7)
+     - 75.2
+     - 11.0
+     - 106.6 (M4c's source 26.8, PC 20.7, the copy's source 15.7)
      - 45.1
      - 7.4
 
@@ -164,13 +165,13 @@ parts are the metal of the PMOS cascodes' sources and drains, which lie beside e
 cascode, and the cascode gate line PC, which crosses the NMOS rows. The routing keeps the two groups
 apart where it can: the spines of the nets that follow VSS lie left of the rails' spines and those
 that follow VDD right of them, each row leaves an empty track between the two groups, and a stripe
-runs only as far as its track. Before that, the worst extracted figure was 17.48 %/V.
+runs only as far as its track. At commit 90d2f17, before that, the worst extracted figure was 17.48 %/V.
 
 With the extracted core in the tree, the worst 1 MHz supply sensitivity rises from 11.70 %/V on the
-schematic to 15.70 %/V (sf, -40 C, 1.08 V), which misses the bypass stage's 12 %/V target at 13 of the
+schematic to 15.93 %/V (sf, -40 C, 1.08 V), which misses the bypass stage's 12 %/V target at 14 of the
 81 sign-off points and holds the row's 20 %/V. With the wiring removed and the drawn devices kept it
 reads 12.10 %/V, so the wiring carries most of the rise. Sized again with the extracted core, the
-bypass stage adds 4.31 pF: 1.79 pF on IREF (2 more MOS and MIM units) and 2.52 pF on PG (14 MIM units to
-VDD), after which the worst point reads 11.23 %/V and the start-up at capacitors high takes at most
+bypass stage adds 4.49 pF: 1.79 pF on IREF (2 more MOS and MIM units) and 2.70 pF on PG (15 MIM units to
+VDD), after which the worst point reads 11.24 %/V and the start-up at capacitors high takes at most
 15.75 us. The sized object still holds the schematic's bypass. The block's rows after extraction, with
 the lines to the array and their shields, are judged once the tree is drawn (step 7).

@@ -435,8 +435,8 @@ Release 2 round.
        from 300.48 to 150.24 um, and the bypass stage put 8.29 pF on IREF and 1.90 pF on NCAS. On the
        schematic the 1 MHz figure is 4.73 to 11.71 %/V and start-up 9.9 to 14.3 us (sign-off in the
        clean-clone ``.ci/run`` of 90d2f17), and the estimated area is 16,678 um2 (``doc/supply.rst``).
-       With the drawn core extracted in its place (``aqueduct wiring`` at 40b8700), the worst point
-       reads 15.70 %/V, and the bypass stage sized again adds 4.31 pF (``doc/bias_core.rst``,
+       With the drawn core extracted in its place (``aqueduct wiring`` at 18a49a6), the worst point
+       reads 15.93 %/V, and the bypass stage sized again adds 4.49 pF (``doc/bias_core.rst``,
        ``doc/wiring_report.md``). Step 7 (every row of the drawn tree after extraction).
    * - L2
      - ``benches/dc.sp`` read its headroom margins through device paths
@@ -475,5 +475,5 @@ Release 2 round.
      - ``bias_core`` holds the copy and its cascode and has the ports VDD, VSS, IREF and NCAS
        (``tests/test_junctions.py::test_the_core_holds_the_copy_and_feeds_iref``). The core is drawn
        with the copy interleaved between M3 and M4 on one centroid and IREF labelled at the top edge,
-       and ``signoff run signoff/bias_tree.toml --only drc,lvs,pex,lef,rebuilt`` at commit 40b8700
+       and ``signoff run signoff/bias_tree.toml --only drc,lvs,pex,lef,rebuilt`` at commit 18a49a6
        passes drc, lvs, pex, lef and rebuilt for ``bias_core`` (``doc/bias_core.rst``).

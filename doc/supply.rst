@@ -177,4 +177,5 @@ cell (1,905 um2), the MOS capacitors are taken 1.2 times for their taps (1,320 u
 them, and 10 % is added for the shielded lines, the pins and the outer ring. The drawn ``bias_core``,
 bypass included, measured 14,339 um2 in the clean-clone ``.ci/run`` of commit 90d2f17, and 14,432 um2
 in ``signoff run signoff/bias_tree.toml --only drc,lvs,pex,lef,rebuilt`` at commit 40b8700, whose
-routing keeps the two rails' nets apart (Reference core layout).
+routing keeps the two rails' nets apart, and 15,077 um2 at commit 18a49a6, which gives M1c and M2c a
+row of their own (Reference core layout).
