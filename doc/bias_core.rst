@@ -75,6 +75,10 @@ IREF's and NCAS's over the substrate rows with the bottom plate on VSS, and a PM
 with the bottom plate on VDD. A met3 stub joins each rail's bottom plates to a tap strip of the rail, and
 each array's met4 runs over the spines to its line's spine.
 
+The arrays lie over rows of devices, so capm edges cross the edges of diffusion, tap, poly, li1 and
+met1 below them. Rule capm.10 of the kit's older KLayout deck forbids capm to straddle those layers.
+Neither the deck that sign-off runs nor Magic's rules check it, and the drawn core does not follow it.
+
 Device generators
 -----------------
 
