@@ -5,11 +5,12 @@ from dataclasses import replace
 import pytest
 
 from aqueduct.blocks import BiasTree
-from aqueduct.devices import Mosfet, Resistor
+from aqueduct.devices import Mosfet, Resistor, trim_length, trim_pieces
 from aqueduct.layout import bias_core
 from aqueduct.layout.primitives import GRID, Drawing, LayoutError, Terminal, Tile, check_mosfet, finger_tile, mosfet_tile
 from aqueduct.layout.rows import Row
 from aqueduct.netlist import core_instances
+from aqueduct.sizing.draft import drawn
 
 
 @pytest.fixture(scope="module")
@@ -158,3 +159,19 @@ def test_lines_follow_the_rail_of_the_gates_they_drive(core):
     found = bias_core.references(core)
     assert {net: found[net] for net in ("PG", "PC", "ng", "nc1", "NCAS", "IREF", "p3", "d1")} == {
         "PG": "VDD", "PC": "VDD", "ng": "VSS", "nc1": "VSS", "NCAS": "VSS", "IREF": "VSS", "p3": "VDD", "d1": "VSS"}
+
+
+def test_trim_pieces_step_past_the_longest_piece():
+    assert trim_pieces(40.0) == (1, 40.0)
+    assert trim_pieces(40.01) == (2, 20.005)
+    assert trim_length(40.01) == 40.01
+    assert trim_length(259.72) == 259.735
+    for garbled in (math.nan, -1.0, 0.0):
+        with pytest.raises(ValueError):
+            trim_pieces(garbled)
+
+
+def test_fingers_are_drawn_on_the_grid():
+    device = drawn(Mosfet("pmos", "pfet_01v8_lvt", 44.12, 8.0), drain_inner=True)
+    assert (device.fingers, device.w) == (6, 44.13)
+    assert drawn(Mosfet("nmos", "nfet_01v8_lvt", 10.81, 4.0)).w == 10.81
