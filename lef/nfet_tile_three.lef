@@ -6,7 +6,7 @@ MACRO nfet_tile_three
   CLASS BLOCK ;
   FOREIGN nfet_tile_three 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 10.450 BY 6.420 ;
+  SIZE 10.450 BY 6.220 ;
   PIN G
     DIRECTION INOUT ;
     USE SIGNAL ;
@@ -37,18 +37,18 @@ MACRO nfet_tile_three
     PORT
       LAYER met1 ;
         RECT 0.125 0.125 10.325 0.535 ;
-        RECT 0.125 5.885 10.325 6.295 ;
-        RECT 0.125 0.535 0.535 5.885 ;
-        RECT 9.915 0.535 10.325 5.885 ;
+        RECT 0.125 5.685 10.325 6.095 ;
+        RECT 0.125 0.535 0.535 5.685 ;
+        RECT 9.915 0.535 10.325 5.685 ;
     END
   END VSS
   OBS
     LAYER li1 ;
-      RECT 0.125 0.125 10.325 6.295 ;
+      RECT 0.125 0.125 10.325 6.095 ;
     LAYER met1 ;
-      RECT 0.535 0.535 9.915 5.885 ;
+      RECT 0.535 0.535 9.915 5.685 ;
     LAYER met2 ;
-      RECT 1.720 4.085 9.150 5.285 ;
+      RECT 1.720 4.085 9.150 5.085 ;
   END
 END nfet_tile_three
 

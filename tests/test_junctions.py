@@ -1,7 +1,6 @@
 import pytest
 
 from aqueduct import netlist
-from aqueduct.blocks import BiasTree
 from aqueduct.devices import Mosfet
 from aqueduct.diffusion import END, INNER, finger_count, fingered, stacked
 from aqueduct.layout import Stack

@@ -46,11 +46,15 @@ def test_sizes_at_the_limits_draw():
     ("0.42", 20.0, 5, "TOP", "BOTTOM"),
     (0.42, 20.0, 2.5, "TOP", "BOTTOM"),
     (0.42, 20.0, 5, "TOP", None),
-    (0.42, 20.0, 5, "TOP"),
 ])
 def test_garbled_arguments_fail(arguments):
-    with pytest.raises(TypeError):
+    with pytest.raises(LayoutError):
         trim_tile(*arguments)
+
+
+def test_missing_argument_fails():
+    with pytest.raises(TypeError):
+        trim_tile(0.42, 20.0, 5, "TOP")
 
 
 @pytest.mark.parametrize("w, piece", [(0.42, 20.0025), (0.4225, 20.0)])

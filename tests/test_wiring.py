@@ -147,7 +147,7 @@ def test_junctions_on_the_lines_against_a_hand_calculation(kit, tmp_path):
 # the extracted core in a deck
 
 def test_the_extracted_core_takes_the_schematic_place_with_the_added_bypass():
-    extracted = wiring.read_extracted(CASES / "extracted_core.spice")
+    extracted = wiring.read_extracted(CASES / "standin_core.spice")
     drawn = ".subckt bias_core VDD VSS IREF NCAS\nXm1 ng ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10.81 l=1\n.ends bias_core"
     added = "Xbciref_1 IREF VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10"
     schematic = drawn.replace("\n.ends", f"\n{added}\n.ends")
@@ -164,7 +164,7 @@ def test_the_extracted_core_takes_the_schematic_place_with_the_added_bypass():
 
 
 def test_an_unwired_core_keeps_its_devices():
-    unwired = wiring.read_extracted(CASES / "extracted_core.spice").unwired()
+    unwired = wiring.read_extracted(CASES / "standin_core.spice").unwired()
     assert "Cw" not in unwired.subcircuit() and "X1 VSS VSS VSS" in unwired.subcircuit()
 
 
@@ -210,7 +210,7 @@ def test_the_record_names_one_point_and_the_screen_the_rest():
 def test_the_command_refuses_more_than_four_workers_and_a_missing_netlist(tmp_path, capsys):
     table = tmp_path / "report.md"
     common = ["wiring", "--markdown", str(table), "--out", str(tmp_path)]
-    assert main(common + ["--extracted", str(CASES / "extracted_core.spice"), "--jobs", "5"]) == 1
+    assert main(common + ["--extracted", str(CASES / "standin_core.spice"), "--jobs", "5"]) == 1
     assert main(common + ["--extracted", str(tmp_path / "absent.spice")]) == 1
     assert "absent.spice" in capsys.readouterr().err
     assert not table.exists()

@@ -1,5 +1,5 @@
 import json
-from dataclasses import dataclass, field, asdict
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .devices import MimCapacitor, MosCapacitor, Mosfet, Resistor

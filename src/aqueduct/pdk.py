@@ -55,7 +55,7 @@ def _read(path: Path) -> str:
     return path.read_text(errors="replace")
 
 
-def _statements(text: str) -> list[str]:
+def spice_statements(text: str) -> list[str]:
     statements = []
     for raw in text.splitlines():
         line = re.split(r";|\s\$", raw, maxsplit=1)[0].strip()
@@ -107,7 +107,7 @@ def _subcircuit(text: str, device: str, path: Path) -> list[str]:
     match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b", text, re.M | re.S | re.I)
     if not match:
         raise KitError(f"subcircuit {MODEL_PREFIX + device} not found in {path}")
-    return _statements(match[0])
+    return spice_statements(match[0])
 
 
 def _device_model(statements: list[str], device: str, path: Path) -> str:
@@ -174,7 +174,7 @@ class Kit:
             raise KitError(f"missing model file {combined / 'sky130.lib.spice'}")
         global_path = combined / "continuous" / "models_global.spice"
         fet_path = combined / "continuous" / "models_fet.spice"
-        constants = _statements(_read(global_path))
+        constants = spice_statements(_read(global_path))
         fet_text = _read(fet_path)
 
         mismatch, bins = {}, {}
@@ -269,7 +269,7 @@ def _library_sections(path: Path) -> dict[str, tuple[float, str]]:
     text = _read(path)
     sections = {}
     for match in re.finditer(r"^\.lib\s+(\w+)\s*$(.*?)^\.endl\b", text, re.M | re.S | re.I):
-        name, statements = match[1], _statements(match[2])
+        name, statements = match[1], spice_statements(match[2])
         corners = set()
         for statement in statements:
             include = re.fullmatch(r"\.include\s+\"?continuous/parameters_res_(\w+)\.spice\"?", statement, re.I)
@@ -290,7 +290,7 @@ def _library_sections(path: Path) -> dict[str, tuple[float, str]]:
 
 def _corner_parameter(path: Path, name: str) -> tuple[float, float]:
     found = set()
-    for text in _assigned(_statements(_read(path)), name):
+    for text in _assigned(spice_statements(_read(path)), name):
         match = CORNER_FORM.fullmatch(text)
         if not match or (match[3] and not MONTE_CARLO_TERM.fullmatch(match[3])):
             raise KitError(f"{name} in {path} is not of the form {{BASE+corner_factor*DELTA}}: {text!r}")
@@ -318,7 +318,7 @@ def _sheet(continuous: Path, device: str, factors: dict[str, float]) -> Sheet:
 
 
 def _top_level(text: str) -> list[str]:
-    return _statements(re.sub(r"^\.subckt\b.*?^\.ends\b.*?$", "", text, flags=re.M | re.S | re.I))
+    return spice_statements(re.sub(r"^\.subckt\b.*?^\.ends\b.*?$", "", text, flags=re.M | re.S | re.I))
 
 
 def _card_number(text: str, what: str, parameters: list[str], path: Path) -> float:
@@ -382,7 +382,7 @@ def _fixed_widths(path: Path) -> tuple[float, ...]:
     for match in re.finditer(rf"^\.subckt\s+{name}_(\d+)p(\d+)\s.*?^\.ends\b", _read(path), re.M | re.S | re.I):
         width = float(f"{match[1]}.{match[2]}")
         given = set()
-        for statement in _statements(match[0]):
+        for statement in spice_statements(match[0]):
             if statement[0] in "xX" and name in statement.split():
                 given.update(re.findall(r"\bw\s*=\s*(\S+)", statement, re.I))
         if {_number(text, f"width of {name}_{match[1]}p{match[2]}", path) for text in given} != {width}:

@@ -12,7 +12,7 @@ from pathlib import Path
 
 from .. import benches, netlist, spice
 from ..blocks import BiasCore, BiasTree
-from ..pdk import Kit, KitError
+from ..pdk import COMBINED, FIXED_WIDTH_MODELS, Kit, KitError, spice_statements
 from ..sizing.bypass import KEPT, SUPPLY_POINTS, SUPPLY_TARGET, Point, SpiceBenches, holds, line_node, size_bypass
 from ..sizing.common import SizingError
 from .circuit import CircuitError, inventory
@@ -33,10 +33,6 @@ JUNCTION_CORNER = ("tt", 27.0, 1.2)
 JUNCTION_PARAMETERS = {"drain": "capbd", "source": "capbs"}
 BULK_RAILS = {"vdd": "VDD", "0": "VSS"}
 
-# the extracted core carries the fixed-width res_xhigh_po cells, which the
-# benches' continuous models leave out
-FIXED_WIDTH_RESISTORS = Path("libs.tech", "combined", "rescap", "sky130_fd_pr__model__res.model.spice")
-
 MOST_JOBS = 4
 LARGEST_OTHERS = 3
 
@@ -50,21 +46,6 @@ class WiringError(RuntimeError):
 
 
 # extracted netlist
-
-def _statements(text: str) -> list[str]:
-    statements = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not statements:
-                raise WiringError(f"continuation with nothing to continue: {line!r}")
-            statements[-1] += " " + line[1:].strip()
-        else:
-            statements.append(line)
-    return statements
-
 
 def farads(text: str, line: str) -> float:
     """A capacitor value in farads, with or without a SPICE scale suffix."""
@@ -111,10 +92,10 @@ def read_extracted(path: Path) -> Extracted:
     if len(blocks) != 1:
         raise WiringError(f"{path} holds {len(blocks)} subcircuits {CELL}, not one")
 
-    statements = _statements(blocks[0])
-    ports = tuple(statements[0].split()[2:])
+    lines = spice_statements(blocks[0])
+    ports = tuple(lines[0].split()[2:])
     capacitors = []
-    for statement in statements[1:-1]:
+    for statement in lines[1:-1]:
         if statement[0] not in "Cc":
             continue
         words = statement.split()
@@ -222,7 +203,8 @@ def line_junctions(kit: Kit, cells: str, folder: Path, lines: tuple[str, ...] = 
 # the extracted core in the benches
 
 def kit_include(kit: Kit) -> str:
-    path = kit.root / FIXED_WIDTH_RESISTORS
+    # the extracted core carries the fixed-width res_xhigh_po cells, which the benches' continuous models leave out
+    path = kit.root / COMBINED / FIXED_WIDTH_MODELS
     if not path.is_file():
         raise WiringError(f"missing model file {path}")
     return f'.include "{path}"'

@@ -1,7 +1,6 @@
 import functools
 import math
 from dataclasses import dataclass, field
-from functools import lru_cache
 from numbers import Real
 from pathlib import Path
 
@@ -155,7 +154,7 @@ class Drawing:
 
 def contact_row(length: float, enclose: float, size: float = CONTACT, space: float = CONTACT_SPACE) -> list[float]:
     """Lower edges of as many cuts as fit in `length` with `enclose` at both ends, centred."""
-    count = max(1, math.floor((length - 2 * enclose + space) / (size + space)))
+    count = max(1, math.floor((length - 2 * enclose + space) / (size + space) + 1e-9))
     span = count * size + (count - 1) * space
     # the start is snapped once, because snapping every cut can close a gap by a grid step
     start = snap((length - span) / 2)
@@ -401,14 +400,8 @@ NWELL_ENCLOSE = 0.18    # n-well around p+ diffusion and n-tap
 NWELL_TO_NDIFF = 0.34
 
 
-def stripes(drawing: Drawing, tile: Tile, dx: float, dy: float, y0: float, y1: float) -> None:
-    """Each of the tile's terminal columns as met1 from y0 to y1, the tile placed at (dx, dy)."""
-    for terminal in tile.terminals:
-        drawing.add("met1", dx + terminal.x0, y0, dx + terminal.x1, y1, terminal.net)
-
-
 TRACK = 0.4
-TRACK_PITCH = 0.8
+TRACK_PITCH = 0.6
 
 
 def join_columns(drawing: Drawing, columns: list[Terminal], y: float) -> None:
@@ -465,6 +458,26 @@ def device_cell(tile: Tile, name: str, bulk: str = "B", space: float = 0.6) -> D
     return drawing
 
 
+# arguments of the generators
+
+def _length(device: str, name: str, value: object) -> float:
+    if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value) or value <= 0:
+        raise LayoutError(f"{device} {name} {value!r} is not a length in um")
+    return float(value)
+
+
+def _whole(device: str, name: str, value: object) -> int:
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise LayoutError(f"{device} {name} {value!r} is not a whole number of at least 1")
+    return value
+
+
+def _net(role: str, value: object) -> str:
+    if not isinstance(value, str) or not value or any(c.isspace() for c in value):
+        raise LayoutError(f"{role} net {value!r} is not a net name")
+    return value
+
+
 # fingered transistors
 
 GATE_CONTACT_TO_DIFF = 0.25   # keeps the gate column clear of the end strip's column
@@ -475,7 +488,7 @@ IMPLANTS = {"nfet_01v8_lvt": "nsdm", "pfet_01v8_lvt": "psdm"}
 WELLS = {"nfet_01v8_lvt": "", "pfet_01v8_lvt": "n"}
 
 
-@lru_cache(maxsize=1)
+@functools.cache
 def kit() -> Kit:
     return Kit.load()
 
@@ -484,10 +497,8 @@ def check_mosfet(kind: str, w: float, l: float, fingers: int) -> None:
     """The kit's bins hold the device, and each finger is at least the narrowest diffusion they allow."""
     if kind not in IMPLANTS:
         raise LayoutError(f"no generator draws {kind!r}; known kinds are {', '.join(IMPLANTS)}")
-    if not (isinstance(fingers, int) and fingers >= 1):
-        raise LayoutError(f"{kind} needs at least one finger, not {fingers!r}")
-    if not (math.isfinite(w) and math.isfinite(l) and w > 0 and l > 0):
-        raise LayoutError(f"{kind} W {w} um L {l} um is not a size")
+    _whole(kind, "fingers", fingers)
+    _length(kind, "W", w), _length(kind, "L", l)
     try:
         kit().check_size(kind, w, l)
     except KitError as error:
@@ -499,6 +510,19 @@ def check_mosfet(kind: str, w: float, l: float, fingers: int) -> None:
 
 def _column(centre: float, net: str, y0: float, y1: float) -> Terminal:
     return Terminal(net, snap(centre - STRIPE / 2), snap(centre + STRIPE / 2), snap(y0), snap(y1))
+
+
+def finger_edges(x0: float, fingers: int, l: float) -> tuple[list[tuple[float, float]], list[tuple[float, float]]]:
+    """x spans of the strips and of the gates from x0: END strips at the ends, INNER strips between gates,
+    the lengths that diffusion.fingered takes for the junctions."""
+    strips, gates, x = [], [], x0
+    for k in range(fingers):
+        strips.append((x, snap(x + (END if k == 0 else INNER))))
+        x = strips[-1][1]
+        gates.append((x, snap(x + l)))
+        x = gates[-1][1]
+    strips.append((x, snap(x + END)))
+    return strips, gates
 
 
 def bar_contact(drawing: Drawing, x: float, y: float, net: str) -> Terminal:
@@ -538,24 +562,14 @@ def finger_tile(kind: str, finger_w: float, l: float, strips: list[str], gates: 
     reached_from_left = bool(main) and gate_over is None
     left_margin = GATE_CONTACT_TO_DIFF + CONTACT + POLY_ENCLOSE_CONTACT if reached_from_left else 0.0
     x0 = snap(max(IMPLANT_ENCLOSE, LVT_ENCLOSE_GATE, left_margin + NPC_ENCLOSE_CONTACT))
-    bar_y0 = snap(max(LVT_ENCLOSE_GATE - 0.0, NPC_ENCLOSE_CONTACT))
+    bar_y0 = snap(max(LVT_ENCLOSE_GATE, NPC_ENCLOSE_CONTACT))
     bar_y1 = snap(bar_y0 + CONTACT + 2 * POLY_ENCLOSE_CONTACT)
     diff_y0 = snap(bar_y1 + GATE_BAR_SPACE)
     diff_y1 = snap(diff_y0 + finger_w)
 
-    # strips and gates from the left
-    edges, x = [], x0
-    for k in range(len(gates)):
-        width = END if k == 0 else INNER
-        edges.append((x, x + width))
-        x = snap(x + width)
-        gate_x = x
-        x = snap(x + l)
-        edges.append((gate_x, x))
-    edges.append((x, snap(x + END)))
-    diff_x1 = edges[-1][1]
+    strip_edges, gate_edges = finger_edges(x0, len(gates), l)
+    diff_x1 = strip_edges[-1][1]
     drawing.add("diff", x0, diff_y0, diff_x1, diff_y1)
-    strip_edges, gate_edges = edges[0::2], edges[1::2]
 
     # poly: live gates down to the bar, dummies up to their heads
     head_y0 = snap(diff_y1 + DUMMY_HEAD_SPACE)
@@ -668,28 +682,13 @@ MARGIN = snap(URPM_ENCLOSE + max(0.0, (URPM_SPACE - TILE_GAP) / 2))
 
 @functools.cache
 def fixed_widths() -> tuple[float, ...]:
-    return Kit.load().resistors().xhigh_widths
-
-
-def _length(name: str, value: object) -> float:
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise LayoutError(f"res_xhigh_po {name} {value!r} is not a length in um")
-    return float(value)
-
-
-def _net(role: str, value: object) -> str:
-    if not isinstance(value, str) or not value or any(c.isspace() for c in value):
-        raise LayoutError(f"{role} net {value!r} is not a net name")
-    return value
+    return kit().resistors().xhigh_widths
 
 
 def checked_size(w: float, l: float, segments: int) -> tuple[float, float]:
     """The drawn width and body length for a requested size, or LayoutError."""
-    w, l = _length("w", w), _length("l", l)
-    if isinstance(segments, bool) or not isinstance(segments, int):
-        raise LayoutError(f"segments {segments!r} is not a whole number")
-    if segments < 1:
-        raise LayoutError(f"a chain of {segments} segments draws no resistor, it needs at least 1")
+    w, l = _length("res_xhigh_po", "w", w), _length("res_xhigh_po", "l", l)
+    _whole("res_xhigh_po", "segments", segments)
     widths = fixed_widths()
     width = next((width for width in widths if math.isclose(w, width, rel_tol=0, abs_tol=1e-9)), None)
     if width is None:
@@ -802,21 +801,13 @@ TRIM_HEAD = snap(DIFF_ENCLOSE_CONTACT + CONTACT + BODY_TO_CONTACT)
 
 
 def _check(w, piece, count, top, bottom) -> None:
-    for name, value in (("w", w), ("piece", piece)):
-        if not isinstance(value, Real) or isinstance(value, bool):
-            raise TypeError(f"trim {name} must be a number in um, not {value!r}")
-    if not isinstance(count, int) or isinstance(count, bool):
-        raise TypeError(f"trim piece count must be an integer, not {count!r}")
-    for name, net in (("top", top), ("bottom", bottom)):
-        if not isinstance(net, str) or not net:
-            raise TypeError(f"trim {name} net must be a name, not {net!r}")
-
+    _length("res_generic_nd", "w", w), _length("res_generic_nd", "piece", piece)
+    _whole("res_generic_nd", "piece count", count)
+    _net("top", top), _net("bottom", bottom)
     if w < TRIM_W_MIN - 1e-9:
         raise LayoutError(f"trim w {w} um is below the kit's res_generic_nd minimum of {TRIM_W_MIN} um")
     if piece < PIECE_MIN - 1e-9:
         raise LayoutError(f"trim piece {piece} um is below the kit's res_generic_nd minimum of {PIECE_MIN} um")
-    if count < 1:
-        raise LayoutError(f"a trim needs at least one piece, not {count}")
     for name, value in (("w", w), ("piece", piece)):
         if abs(value - snap(value)) > 1e-6:
             raise LayoutError(f"trim {name} {value} um is off the {GRID} um grid")
@@ -950,8 +941,7 @@ class MimArray:
 
 
 def _side(name: str, value: object) -> float:
-    if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value):
-        raise LayoutError(f"MIM {name} must be a number of um, not {value!r}")
+    value = _length("cap_mim_m3_1", name, value)
     if value < MIM_MIN or value > MIM_MAX:
         raise LayoutError(f"MIM {name} of {value:g} um is outside the model's range of {MIM_MIN:g} to {MIM_MAX:g} um")
     if abs(value - snap(value)) > 1e-9:
@@ -959,37 +949,17 @@ def _side(name: str, value: object) -> float:
     return snap(value)
 
 
-def _count(name: str, value: object) -> int:
-    if isinstance(value, bool) or not isinstance(value, int):
-        raise LayoutError(f"MIM {name} must be a whole number, not {value!r}")
-    if value < 1:
-        raise LayoutError(f"MIM array needs at least one unit in {name}, not {value}")
-    return value
-
-
-def _cut_row(length: float, enclose: float) -> list[float]:
-    # The row's start is snapped once and the pitch added on grid, because
-    # snapping each cut alone rounds half steps both ways and closes some gaps
-    # to 0.195 um when the centred start falls on a half grid step.
-    count = max(1, math.floor((length - 2 * enclose + VIA3_SPACE) / (VIA3 + VIA3_SPACE) + 1e-9))
-    span = count * VIA3 + (count - 1) * VIA3_SPACE
-    start = (round((length - span) / GRID) // 2) * GRID
-    return [snap(start + k * (VIA3 + VIA3_SPACE)) for k in range(count)]
-
-
 def _via3_grid(drawing: Drawing, x0: float, y0: float, x1: float, y1: float, enclose: float, net: str) -> None:
-    for dy in _cut_row(y1 - y0, enclose):
-        for dx in _cut_row(x1 - x0, enclose):
+    for dy in contact_row(y1 - y0, enclose, VIA3, VIA3_SPACE):
+        for dx in contact_row(x1 - x0, enclose, VIA3, VIA3_SPACE):
             drawing.add("via3", x0 + dx, y0 + dy, x0 + dx + VIA3, y0 + dy + VIA3, net)
 
 
 def mim_array(w: float, l: float, columns: int, rows: int, top: str, bottom: str) -> MimArray:
     """`columns` by `rows` units of w (along x) by l (along y), each its own capm."""
     w, l = _side("w", w), _side("l", l)
-    columns, rows = _count("columns", columns), _count("rows", rows)
-    for name, net in (("top", top), ("bottom", bottom)):
-        if not isinstance(net, str) or not net:
-            raise LayoutError(f"MIM {name} net must be a name, not {net!r}")
+    columns, rows = _whole("cap_mim_m3_1", "columns", columns), _whole("cap_mim_m3_1", "rows", rows)
+    top, bottom = _net("top", top), _net("bottom", bottom)
     if top == bottom:
         raise LayoutError(f"MIM plates are both on {top}")
 
@@ -1064,17 +1034,10 @@ def least_width() -> float:
     return max(_limits()[2], MV_GATE_WIDTH)
 
 
-def _size(name: str, value: object) -> float:
-    if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value) or value <= 0:
-        raise LayoutError(f"{KIND} {name} must be a positive number of um, not {value!r}")
-    return float(value)
-
-
 def check_native(w: float, l: float, fingers: int) -> float:
     """The finger width of a size that the kit's bins, its 3.3 V rules and the widest finger allow."""
-    w, l = _size("w", w), _size("l", l)
-    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
-        raise LayoutError(f"{KIND} needs a whole number of fingers, at least one, not {fingers!r}")
+    w, l = _length(KIND, "w", w), _length(KIND, "l", l)
+    _whole(KIND, "fingers", fingers)
     finger_w = w / fingers
     for name, value in (("L", l), ("finger width", finger_w)):
         if abs(value - snap(value)) > 1e-9:
@@ -1111,8 +1074,7 @@ def native_tile(w: float, l: float, drain: str, gate: str, source: str, fingers:
     finger_w = check_native(w, l, fingers)
     l = snap(l)
     for role, net in (("drain", drain), ("gate", gate), ("source", source)):
-        if not isinstance(net, str) or not net:
-            raise LayoutError(f"{KIND} {role} net must be a name, not {net!r}")
+        _net(role, net)
     if END < MV_DIFF_OVERHANG or CONTACT_TO_GATE < MV_CONTACT_TO_GATE:
         raise LayoutError(f"end strips of {END:g} um with contacts {CONTACT_TO_GATE:g} um from the gate break "
                           f"poly.7 ({MV_DIFF_OVERHANG:g} um) or licon.11 ({MV_CONTACT_TO_GATE:g} um)")
@@ -1129,17 +1091,8 @@ def native_tile(w: float, l: float, drain: str, gate: str, source: str, fingers:
     diff_y0 = snap(max(bar_y1 + GATE_BAR_SPACE, hvi_y0 + HVI_ENCLOSE_DIFF))
     diff_y1 = snap(diff_y0 + finger_w)
 
-    # strips and gates from the left
-    edges, x = [], diff_x0
-    for k in range(fingers):
-        x0 = x
-        x = snap(x + (END if k == 0 else INNER))
-        edges.append((x0, x))
-        edges.append((x, snap(x + l)))
-        x = snap(x + l)
-    edges.append((x, snap(x + END)))
-    diff_x1 = edges[-1][1]
-    strip_edges, gate_edges = edges[0::2], edges[1::2]
+    strip_edges, gate_edges = finger_edges(diff_x0, fingers, l)
+    diff_x1 = strip_edges[-1][1]
     drawing.add("diff", diff_x0, diff_y0, diff_x1, diff_y1)
 
     # gates and the bar, with the gate contact at the bar's left end

@@ -3,13 +3,12 @@ from dataclasses import dataclass, field
 
 from ..diffusion import CONTACT
 from .primitives import (
-    IMPLANT_ENCLOSE, MCON, MCON_SPACE, RING, TILE_GAP, TRACK, VIA, Drawing, LayoutError, Terminal, Tile, contact_row,
-    mcon_on, snap, via_on,
+    IMPLANT_ENCLOSE, MCON, MCON_SPACE, RING, TILE_GAP, TRACK, TRACK_PITCH, VIA, Drawing, LayoutError, Terminal, Tile,
+    contact_row, join_columns, mcon_on, snap, via_on,
 )
 
 TAP_SPACE = 0.34        # tap strip to the band, clear of the tiles' implants
 ROW_GAP = 0.6
-TRACK_PITCH = 0.6
 TRACK_MARGIN = 0.3
 SPINE = 0.4
 SPINE_PITCH = 0.8
@@ -153,21 +152,19 @@ def draw_rows(drawing: Drawing, placed: list[Placed], spines: dict[str, float],
                 high = max(high, y + tracks[column.net] + TRACK / 2)
             drawing.add("met1", x + column.x0, low, x + column.x1, high, column.net)
         for net, local in tracks.items():
-            columns = [c for c in row.columns() if c.net == net]
+            columns = [Terminal(c.net, x + c.x0, x + c.x1, c.y0, c.y1) for c in row.columns() if c.net == net]
             track = y + local
-            left = x + min(c.x0 for c in columns)
-            right = x + max(c.x1 for c in columns)
             if net in spines:
-                left = min(left, spines[net] - SPINE / 2)
-                right = max(right, spines[net] + SPINE / 2)
-                via2_on(drawing, spines[net], track, net)
+                # the track runs on to its spine
+                spine = spines[net]
+                left, right = min(c.x0 for c in columns), max(c.x1 for c in columns)
+                drawing.add("met2", min(left, spine - SPINE / 2), track - TRACK / 2, max(right, spine + SPINE / 2),
+                            track + TRACK / 2, net)
+                via2_on(drawing, spine, track, net)
                 reached.setdefault(net, []).append(track)
             elif len(columns) < 2:
                 continue
-            drawing.add("met2", left, track - TRACK / 2, right, track + TRACK / 2, net)
-            for column in columns:
-                centre = x + (column.x0 + column.x1) / 2
-                via_on(drawing, snap(centre - VIA / 2), snap(track - VIA / 2), net)
+            join_columns(drawing, columns, track)
         if row.rail in spines:
             spine = spines[row.rail]
             if not x <= spine - SPINE <= spine + SPINE <= x + strip_width:
