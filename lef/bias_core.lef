@@ -6,13 +6,13 @@ MACRO bias_core
   CLASS BLOCK ;
   FOREIGN bias_core 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 87.190 BY 172.925 ;
+  SIZE 89.700 BY 168.035 ;
   PIN IREF
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 58.965 172.425 59.365 172.925 ;
+        RECT 61.475 167.535 61.875 168.035 ;
     END
   END IREF
   PIN NCAS
@@ -20,7 +20,7 @@ MACRO bias_core
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 59.765 172.425 60.165 172.925 ;
+        RECT 62.275 167.535 62.675 168.035 ;
     END
   END NCAS
   PIN VSS
@@ -28,7 +28,7 @@ MACRO bias_core
     USE GROUND ;
     PORT
       LAYER met3 ;
-        RECT 74.165 172.425 74.565 172.925 ;
+        RECT 76.675 167.535 77.075 168.035 ;
     END
   END VSS
   PIN VDD
@@ -36,20 +36,20 @@ MACRO bias_core
     USE POWER ;
     PORT
       LAYER met3 ;
-        RECT 74.965 172.425 75.365 172.925 ;
+        RECT 77.475 167.535 77.875 168.035 ;
     END
   END VDD
   OBS
     LAYER li1 ;
-      RECT 0.125 0.125 87.065 172.800 ;
+      RECT 0.125 0.125 89.575 167.910 ;
     LAYER met1 ;
-      RECT 0.125 0.125 87.065 172.800 ;
+      RECT 0.125 0.125 89.575 167.910 ;
     LAYER met2 ;
-      RECT 3.625 1.555 83.365 172.780 ;
+      RECT 3.625 1.555 85.875 167.890 ;
     LAYER met3 ;
-      RECT 0.535 0.535 86.655 172.390 ;
+      RECT 0.535 0.535 89.165 167.500 ;
     LAYER met4 ;
-      RECT 6.000 2.480 60.230 46.790 ;
+      RECT 6.000 2.480 61.940 35.010 ;
   END
 END bias_core
 

@@ -64,3 +64,29 @@ def test_committed_record_chooses_a_chunk():
 def test_mismatch_command_fails_without_a_record(tmp_path, capsys):
     assert cli.main(["mismatch", "--benchmark", str(tmp_path / "none.json"), "--out", str(tmp_path / "out")]) == 1
     assert "missing" in capsys.readouterr().err
+
+
+def sized_with(cost):
+    return {"core": {"predicted": {"cost": cost}}}
+
+
+def test_sizer_cost_reads_its_stages():
+    from aqueduct.analysis.benchmark import sizer_cost
+
+    cost = {"stages": {"headroom": {"decks": 500, "cpu_s": 900.0}, "window": {"decks": 84, "cpu_s": 60.5}},
+            "decks": 584, "cpu_s": 960.5, "most_decks": 1200}
+    assert sizer_cost(sized_with(cost)) == {"decks": 584, "cpu_s": 960.5, "stages": {
+        "headroom": {"decks": 500, "cpu_s": 900.0}, "window": {"decks": 84, "cpu_s": 60.5}}}
+
+
+@pytest.mark.parametrize("sized", [
+    {},
+    sized_with({"stages": {}, "decks": 0, "cpu_s": 0.0}),
+    sized_with({"stages": {"headroom": {"decks": 500, "cpu_s": 1.0}}, "decks": 501, "cpu_s": 1.0}),
+    sized_with({"stages": {"headroom": {"decks": "many", "cpu_s": 1.0}}, "decks": 1, "cpu_s": 1.0}),
+])
+def test_sizer_cost_refuses_a_missing_or_garbled_record(sized):
+    from aqueduct.analysis.benchmark import BenchmarkError, sizer_cost
+
+    with pytest.raises(BenchmarkError):
+        sizer_cost(sized)

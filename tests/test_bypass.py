@@ -126,3 +126,32 @@ def test_area_estimate_adds_its_parts(sized_tree):
     assert area["mos_capacitors_um2"] == pytest.approx(units * 100.0 * MOS_CAPACITOR_FACTOR)
     parts = area["core_um2"] + area["mirror_array_um2"] + area["mos_capacitors_um2"] + area["mim_beyond_core_um2"]
     assert area["total_um2"] == pytest.approx(parts * (1 + LINES_SHARE))
+
+
+class CountingBenches(FakeBenches):
+    """Counts the supply points run, and checks each with the capacitors of the call."""
+
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.supply_points = 0
+        self.last = {}
+
+    def supply(self, tree, points):
+        self.supply_points += len(points)
+        found = super().supply(tree, points)
+        key = tuple((part.line, part.mim_count) for part in tree.core.bypass)
+        for point in points:
+            self.last[point] = key
+        return found
+
+
+def test_every_point_is_screened_again_with_the_final_capacitors(sized_tree):
+    fake = CountingBenches(30.0, {"IREF": 0.5, "PG": 0.1})
+    result = bypass.size_bypass(fake, sized_tree, log=lambda _: None)
+    final = tuple((part.line, part.mim_count) for part in result.tree.core.bypass)
+    assert set(fake.last) == set(SUPPLY_POINTS)
+    assert all(key == final for key in fake.last.values())
+    # a step is taken on a fresh figure of the highest point, so the whole set is retaken once, at the end
+    steps = len(result.record["steps"])
+    assert steps == 2
+    assert fake.supply_points <= 2 * len(SUPPLY_POINTS) + steps * bypass.KEPT

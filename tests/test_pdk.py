@@ -1,3 +1,4 @@
+import dataclasses
 import re
 import shutil
 from pathlib import Path
@@ -5,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from aqueduct import spice
-from aqueduct.pdk import DEVICES, Kit, KitError
+from aqueduct.pdk import DEVICES, Kit, KitError, resistor_ohms
 from aqueduct.spice import SpiceError
 
 SMALL_KIT = Path(__file__).parent / "cases" / "pdk"
@@ -242,3 +243,42 @@ def test_ngspice_takes_every_size_the_kit_reader_takes(kit):
         kit.bin_for(device, 5, high + 2 * STEP)
     with pytest.raises(SpiceError, match="valid modelname"):
         spice.run(edge_deck(kit, device, 5, high + 2 * STEP), expect=["id"])
+
+
+# resistor decks
+
+def whole_library(kit, section):
+    return [spice.library_line(kit, section)]
+
+
+@pytest.mark.parametrize("device, w, l, section, temp_c", [
+    ("res_xhigh_po", 1.41, 20, "tt", 27),
+    ("res_generic_nd", 1, 20, "hh", 85),
+])
+def test_resistor_value_as_with_whole_library(kit, monkeypatch, device, w, l, section, temp_c):
+    decks = []
+    run = spice.run
+    monkeypatch.setattr(spice, "run", lambda deck, **options: decks.append(deck) or run(deck, **options))
+    continuous = resistor_ohms(kit, device, [(w, l)], section, temp_c)
+    monkeypatch.setattr(spice, "continuous_lines", whole_library)
+    whole = resistor_ohms(kit, device, [(w, l)], section, temp_c)
+
+    assert ".lib " not in decks[0] and "/continuous/models_resistors.spice" in decks[0]
+    assert spice.library_line(kit, section) in decks[1].splitlines()
+    assert continuous[0] == pytest.approx(whole[0], rel=1e-9)
+
+
+def test_resistor_section_without_its_own_end_fails(kit, tmp_path, monkeypatch):
+    # the kit reader takes a bare .endl, the continuous reader wants the name
+    combined = tmp_path / "sky130A" / COMBINED
+    combined.mkdir(parents=True)
+    for folder in ("continuous", "rescap"):
+        (combined / folder).symlink_to(kit.root / COMBINED / folder)
+    text = kit.library.read_text()
+    assert text.count(".endl tt\n") == 1
+    (combined / "sky130.lib.spice").write_text(text.replace(".endl tt\n", ".endl\n"))
+    copy = dataclasses.replace(kit, root=tmp_path / "sky130A")
+
+    monkeypatch.setattr(spice, "run", None)
+    with pytest.raises(SpiceError, match="no section 'tt'"):
+        resistor_ohms(copy, "res_xhigh_po", [(1.41, 20)])

@@ -1,12 +1,18 @@
+import dataclasses
 import json
 import math
+import re
 
 import pytest
 
-from aqueduct.sizing.common import HEADROOM_V, SizingError, worst
+from aqueduct import spice
+from aqueduct.sizing.common import HEADROOM_V, NOMINAL, SizingError, worst
 from aqueduct.sizing.output_unit import (
+    CASCODE_L,
+    COLD,
     DEVICE,
     MIN_SEGMENT_W,
+    UnitBench,
     compliance_margins,
     meets_headroom,
     pelgrom_pair_sigma_pct,
@@ -130,3 +136,48 @@ def test_sized_devices_are_drawable(kit, array):
 def test_impossible_target_fails(kit):
     with pytest.raises(SizingError, match="no output unit"):
         size_mirror_array(kit, target_pct=0.3)
+
+
+# bench decks
+
+def whole_library(kit, section):
+    return [spice.library_line(kit, section)]
+
+
+def unit_bench(kit):
+    return UnitBench(kit, segments=2, cascode_l=CASCODE_L, iref=1e-6)
+
+
+def test_unit_bench_as_with_whole_library(kit, monkeypatch):
+    key = (105, 8.0)
+    continuous = unit_bench(kit)
+    continuous.evaluate([key])
+    monkeypatch.setattr(spice, "continuous_lines", whole_library)
+    whole = unit_bench(kit)
+    whole.evaluate([key])
+
+    assert spice.library_line(kit, COLD[0]) in whole._deck(COLD, [key])[0].splitlines()
+    monkeypatch.undo()
+    assert ".lib " not in continuous._deck(COLD, [key])[0]
+    for section in (NOMINAL[0], COLD[0]):
+        for points in ("points", "cascode_points"):
+            fast = getattr(continuous, points)[key][section]
+            full = getattr(whole, points)[key][section]
+            assert fast.gm_id == pytest.approx(full.gm_id, rel=1e-9)
+            assert fast.vdsat == pytest.approx(full.vdsat, rel=1e-9)
+
+
+def test_unit_bench_corner_without_continuous_models_fails(kit, tmp_path, monkeypatch):
+    combined = tmp_path / "sky130A" / "libs.tech" / "combined"
+    combined.mkdir(parents=True)
+    (combined / "continuous").symlink_to(kit.library.parent / "continuous")
+    text = kit.library.read_text()
+    section = re.search(r"^\.lib sf\n.*?^\.endl sf\n", text, re.M | re.S)[0]
+    legacy = re.sub(r"^\.include continuous/.*\n", "", section, flags=re.M)
+    assert legacy != section
+    (combined / "sky130.lib.spice").write_text(text.replace(section, legacy))
+    copy = dataclasses.replace(kit, root=tmp_path / "sky130A")
+
+    monkeypatch.setattr(spice, "run_many", None)
+    with pytest.raises(spice.SpiceError, match="section 'sf' .* includes no continuous models"):
+        unit_bench(copy).evaluate([(105, 8.0)])

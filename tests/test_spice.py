@@ -1,4 +1,6 @@
 import subprocess
+import threading
+from pathlib import Path
 
 import pytest
 
@@ -253,3 +255,159 @@ def test_run_many_names_each_deck(tmp_path):
         spice.run_many(decks, folder=tmp_path / "swapped", jobs=2, expect_each=[["b_v"], ["a_v"]])
     with pytest.raises(SpiceError, match="1 name lists for 2 decks"):
         spice.run_many(decks, folder=tmp_path / "short", jobs=2, expect_each=[["a_v"]])
+
+
+# scheduling, counting and failed runs
+
+WAIT_S = 30.0
+
+
+def missing_include() -> str:
+    return divider().replace("* divider", '* missing include\n.include "nothere.sp"')
+
+
+def held_simulator(count: int, fault: type[BaseException] | None = None):
+    """A stand-in ngspice whose run of deck N waits until the test sets gates[N]."""
+
+    class Held(spice.KitNgspice):
+        gates = [threading.Event() for _ in range(count)]
+        started = [threading.Event() for _ in range(count)]
+        finished = [threading.Event() for _ in range(count)]
+        lock = threading.Lock()
+        active = 0
+        peak = 0
+
+        @classmethod
+        def run(cls, netlist_file, cmd_line_switches=None, timeout=None, stdout=None, stderr=None, cwd=None,
+                exe_log=False) -> int:
+            netlist = Path(netlist_file)
+            index = int(netlist.parent.name.removeprefix("run"))
+            with cls.lock:
+                cls.active += 1
+                cls.peak = max(cls.peak, cls.active)
+            cls.started[index].set()
+            released = cls.gates[index].wait(timeout=WAIT_S)
+            netlist.with_suffix(".log").write_text(f"held_index = {index}\n")
+            with cls.lock:
+                cls.active -= 1
+            cls.finished[index].set()
+            if fault is not None and index == 0:
+                raise fault()
+            return 0 if released else 1
+
+    return Held
+
+
+def in_background(call):
+    outcome = {}
+
+    def target():
+        try:
+            outcome["value"] = call()
+        except BaseException as error:
+            outcome["error"] = error
+
+    thread = threading.Thread(target=target, daemon=True)
+    thread.start()
+    return thread, outcome
+
+
+def test_next_deck_starts_when_one_ends(tmp_path, monkeypatch):
+    held = held_simulator(3)
+    monkeypatch.setattr(spice, "_simulator", lambda: held)
+    batch, outcome = in_background(
+        lambda: spice.run_many([divider()] * 3, folder=tmp_path, jobs=2, expect=["held_index"]))
+    try:
+        assert held.started[0].wait(timeout=WAIT_S) and held.started[1].wait(timeout=WAIT_S)
+        assert not held.started[2].is_set()
+        held.gates[0].set()
+        assert held.started[2].wait(timeout=WAIT_S)
+        assert not held.finished[1].is_set()
+        assert held.peak == 2
+    finally:
+        for gate in held.gates:
+            gate.set()
+    batch.join(timeout=WAIT_S)
+    assert not batch.is_alive()
+    assert "error" not in outcome
+    assert [run.figures["held_index"] for run in outcome["value"]] == [[0], [1], [2]]
+    assert held.peak == 2
+
+
+@pytest.mark.filterwarnings("ignore::pytest.PytestUnhandledThreadExceptionWarning")
+def test_run_whose_thread_dies_gives_its_worker_back(tmp_path, monkeypatch):
+    # SystemExit gets past spicelib's except clause, so deck 0 never calls back
+    held = held_simulator(2, fault=SystemExit)
+    monkeypatch.setattr(spice, "_simulator", lambda: held)
+    for gate in held.gates:
+        gate.set()
+    batch, outcome = in_background(lambda: spice.run_many([divider()] * 2, folder=tmp_path, jobs=1))
+    assert held.started[1].wait(timeout=WAIT_S)
+    batch.join(timeout=WAIT_S)
+    assert not batch.is_alive()
+    assert isinstance(outcome.get("error"), SpiceError)
+    assert "code -1" in str(outcome["error"]) and "run000" in str(outcome["error"])
+    assert held.peak == 1
+
+
+@pytest.mark.parametrize("failing", [False, True])
+def test_run_many_counts_each_deck(tmp_path, failing):
+    decks = [divider(), missing_include() if failing else divider(), divider()]
+    before = spice.decks_run()
+    if failing:
+        with pytest.raises(SpiceError, match="run001"):
+            spice.run_many(decks, folder=tmp_path, jobs=2)
+    else:
+        spice.run_many(decks, folder=tmp_path, jobs=2)
+    assert spice.decks_run() == before + 3
+
+
+@pytest.mark.parametrize("failing", [False, True])
+def test_run_deck_counts_its_deck(tmp_path, failing):
+    before = spice.decks_run()
+    if failing:
+        with pytest.raises(SpiceError):
+            spice.run_deck(missing_include(), workdir=tmp_path)
+    else:
+        spice.run_deck(divider(), workdir=tmp_path)
+    assert spice.decks_run() == before + 1
+
+
+def test_run_many_names_the_log_of_a_failed_run(tmp_path):
+    with pytest.raises(SpiceError, match="exited with code 1") as caught:
+        spice.run_many([divider(), missing_include(), divider()], folder=tmp_path, jobs=2)
+    error = caught.value
+    # spicelib renames the log of a run that exits non-zero
+    assert error.workdir == tmp_path / "run001"
+    assert error.log_file == tmp_path / "run001" / "deck.fail"
+    assert error.log_file.is_file()
+    assert f"(run folder {error.workdir}, log {error.log_file})" in str(error)
+
+
+def test_run_deck_names_the_log_of_a_failed_run(tmp_path):
+    with pytest.raises(SpiceError, match="exited with code 1") as caught:
+        spice.run_deck(missing_include(), workdir=tmp_path)
+    assert caught.value.log_file == tmp_path / "deck.log"
+    assert caught.value.log_file.is_file()
+    assert f"log {tmp_path / 'deck.log'}" in str(caught.value)
+
+
+def test_run_without_a_log_names_its_console_output(tmp_path):
+    deck = divider("shell rm -f deck.log")
+    with pytest.raises(SpiceError, match="wrote no log") as caught:
+        spice.run_deck(deck, workdir=tmp_path)
+    assert caught.value.log_file == tmp_path / "deck.exe.log"
+
+
+def test_unknown_control_command_fails(tmp_path):
+    # ngspice 45 prints "no such command available" for it and still exits 0
+    with pytest.raises(spice.SpiceError, match="no such command"):
+        spice.run(divider("nosuchcommand"), workdir=tmp_path, expect=["mid_v"])
+
+
+def test_reused_folder_judges_only_its_own_run(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        spice.run_many([divider(".include missing_file.spice")], folder=tmp_path, jobs=1)
+    assert list(tmp_path.glob("run000/deck.fail")) or list(tmp_path.glob("run000/deck.log"))
+    runs = spice.run_many([divider()], folder=tmp_path, jobs=1, expect=["mid_v"])
+    assert runs[0].figures["mid_v"] == [pytest.approx(0.8)]

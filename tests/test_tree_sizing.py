@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -273,36 +274,6 @@ def test_leaker_current_out_of_range_fails(kit, tmp_path, monkeypatch, low, high
         leaker_currents(kit, leak_parts(kit), 1, tmp_path)
 
 
-# corners that join the headroom search
-
-@pytest.mark.parametrize("reverse", [False, True])
-def test_close_corners_least_first_in_both_orders(reverse):
-    from aqueduct.sizing.headroom import close_corners
-    from aqueduct.sizing.runner import Corner
-
-    margins = {Corner("sf", -40.0, "low"): 0.0456, Corner("fs", 85.0, "high"): 0.0521, Corner("ss", 85.0, "low"): 0.07}
-    if reverse:
-        margins = dict(reversed(list(margins.items())))
-    assert close_corners(margins, []) == [Corner("sf", -40.0, "low"), Corner("fs", 85.0, "high")]
-
-
-@pytest.mark.parametrize("value, joins", [(0.05499, True), (0.055, False)])
-def test_close_corners_just_around_the_spare(value, joins):
-    from aqueduct.sizing.headroom import close_corners
-    from aqueduct.sizing.runner import Corner
-
-    corner = Corner("sf", -40.0, "low")
-    assert (close_corners({corner: value}, []) == [corner]) is joins
-
-
-def test_close_corners_skip_those_already_searched():
-    from aqueduct.sizing.headroom import close_corners
-    from aqueduct.sizing.runner import Corner
-
-    corner = Corner("sf", -40.0, "low")
-    assert close_corners({corner: 0.03}, [corner]) == []
-
-
 def test_corner_labels_keep_the_nominal_form():
     from aqueduct.sizing.runner import CROSSED_CORNERS, PROCESS_CORNERS, Corner
 
@@ -325,3 +296,46 @@ def test_card_scale_takes_the_corner_sheet(kit):
     assert card_scale(data, Corner("ss", -40.0, "high")) > card_scale(data, Corner("ss", -40.0))
     with pytest.raises(KitError, match="mid"):
         card_scale(data, Corner("ss", -40.0, "mid"))
+
+
+# the sizer's tables and its cost
+
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_sizer_stops_on_a_missing_or_garbled_table(kit, tmp_path, damage):
+    import shutil
+
+    from aqueduct import spice
+    from aqueduct.sizing import size_bias_tree
+    from aqueduct.tables import TableError
+
+    root = Path(__file__).resolve().parents[1] / "tables"
+    for table in root.glob("*.csv"):
+        shutil.copy(table, tmp_path / table.name)
+    target = tmp_path / "pfet_01v8_lvt.csv"
+    if damage == "missing":
+        target.unlink()
+    else:
+        lines = target.read_text().splitlines()
+        lines[5] = lines[5].replace(",", ",x", 1)
+        target.write_text("\n".join(lines) + "\n")
+    before = spice.decks_run()
+    with pytest.raises(TableError):
+        size_bias_tree(kit, tmp_path, log=lambda _: None)
+    assert spice.decks_run() == before
+
+
+def test_sized_tree_counts_its_decks_by_stage(sized_tree):
+    from aqueduct.sizing.cost import MOST_DECKS
+
+    cost = sized_tree.core.predicted["cost"]
+    assert cost["decks"] == sum(entry["decks"] for entry in cost["stages"].values())
+    assert {"mirror_array", "startup", "resistance", "headroom", "window", "bypass"} <= set(cost["stages"])
+    assert all(entry["cpu_s"] >= 0 for entry in cost["stages"].values())
+    assert cost["decks"] <= MOST_DECKS
+
+
+def test_sized_tree_headroom_search_converged(sized_tree):
+    record = sized_tree.core.predicted["headroom"]
+    assert record["cases"] == 96
+    assert record["least_margin_v"] >= record["rule_v"]
+    assert all(value >= record["rule_v"] for _, value in record["by_case"].values())

@@ -13,12 +13,15 @@ from .blocks import BiasTree
 def size(args: argparse.Namespace) -> int:
     from .pdk import Kit
     from .sizing import size_bias_tree, size_mirror_array
+    from .sizing.cost import Ledger
 
     kit = Kit.load()
-    array = size_mirror_array(kit, target_pct=args.target)
+    ledger = Ledger()
+    with ledger.stage("mirror_array"):
+        array = size_mirror_array(kit, target_pct=args.target)
     print(f"mirror_array: unit W {array.unit_w:g} um (two segments of {array.segment.w:g}) L {array.segment.l:g} um, "
           f"sigma {array.predicted['sigma_pct']:.3f} %")
-    tree = size_bias_tree(kit, args.tables, array=array, jobs=args.jobs)
+    tree = size_bias_tree(kit, args.tables, array=array, jobs=args.jobs, ledger=ledger)
     tree.save(args.out)
     print(f"bias_tree: {json.dumps(tree.predicted)}")
     print(f"wrote {args.out}")

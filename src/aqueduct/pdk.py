@@ -486,7 +486,7 @@ def resistor_ohms(
     # any length, which keeps its voltage coefficient negligible
     lines = [
         f"* {device} values, {section} {temp_c:g} C",
-        spice.library_line(kit, section),
+        *spice.continuous_lines(kit, section),
         f".temp {temp_c:g}",
     ]
     for index, (w, l) in enumerate(sizes):

@@ -3,11 +3,13 @@ import re
 import shutil
 import subprocess
 import tempfile
+import threading
 from collections.abc import Iterable, Sequence
 from dataclasses import dataclass
 from pathlib import Path
 
 from spicelib import RawRead, SimRunner
+from spicelib.sim.run_task import RunTask
 from spicelib.sim.simulator import run_function
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
@@ -18,6 +20,8 @@ TAIL_LINES = 25
 ERROR_SUMMARY_LINES = 3
 # spicelib's wait on a run; a guard against a hung process, never a result
 RUN_TIMEOUT_S = 3600.0
+# how often a wait for a free worker looks for runs whose threads died
+SLOT_CHECK_S = 1.0
 
 # Every run is single threaded. numdgt widens `print` to 13 significant
 # digits, because `echo $&vec` is fixed at 6 and loses Monte Carlo resolution.
@@ -46,6 +50,7 @@ ERROR_PATTERNS = [
         r"simulation interrupted",
         r"fatal error",
         r"is not available or has zero length",
+        r"no such command available",
     )
 ]
 
@@ -55,15 +60,36 @@ NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
 
 
 class SpiceError(RuntimeError):
-    def __init__(self, message: str, workdir: Path | None = None, log: str = ""):
+    def __init__(self, message: str, workdir: Path | None = None, log: str = "", log_file: Path | None = None):
+        places = [] if workdir is None else [f"run folder {workdir}"]
+        if log_file is not None:
+            places.append(f"log {log_file}")
         text = message
-        if workdir is not None:
-            text += f" (run folder {workdir})"
+        if places:
+            text += f" ({', '.join(places)})"
         if log:
             text += "\n--- ngspice log tail ---\n" + log
         super().__init__(text)
+        self.message = message
         self.workdir = workdir
         self.log = log
+        self.log_file = log_file
+
+
+# ngspice runs started, failed ones included
+_decks_run = 0
+_decks_lock = threading.Lock()
+
+
+def decks_run() -> int:
+    """ngspice runs started by run_deck and run_many in this process, failed ones included."""
+    return _decks_run
+
+
+def _count_deck() -> None:
+    global _decks_run
+    with _decks_lock:
+        _decks_run += 1
 
 
 def library_line(kit, section: str) -> str:
@@ -120,17 +146,25 @@ def corner_lines(kit, process: str, res: str = "nom") -> list[str]:
     return lines
 
 
-# the sign-off configuration's solver option, for the decks that size and study the block: under gmin
+# the sign-off configuration's solver options, for the decks that size and study the block: under gmin
 # stepping the res_xhigh_po card's body, whose resistance turns negative far outside the supply, let
-# the solver settle false points with nodes many volts beyond the rails
-SOLVER_OPTIONS = [".option gminsteps=0"]
+# the solver settle false points with nodes many volts beyond the rails, and so did ngspice's first,
+# unstepped Newton solve from zero (a body at 29 kV at ss, resistors low, -40 C, 1.08 V); noopiter
+# skips that solve, so every operating point comes from source stepping
+SOLVER_OPTIONS = [".option gminsteps=0 noopiter"]
+# a deck with node sets takes its first Newton solve from them, which noopiter would skip
+GUIDED_OPTIONS = [".option gminsteps=0"]
 
 
 def bench_at_corner(kit, bench: str, cells: str, process: str, temp: float, vdd: float, res: str = "nom",
-                    extra: Iterable[str] = ()) -> str:
-    """A bench deck as sign-off runs it: its title, the corner's models, the temperature and supply, the cells."""
+                    extra: Iterable[str] = (), guided: bool = False) -> str:
+    """A bench deck as sign-off runs it: its title, the corner's models, the temperature and supply, the cells.
+
+    A guided deck carries node sets in `extra` and the solver options that start from them.
+    """
     title, _, body = bench.partition("\n")
-    return "\n".join([title, *corner_lines(kit, process, res), *SOLVER_OPTIONS, f".temp {temp:g}", f".param vdd={vdd:g}",
+    options = GUIDED_OPTIONS if guided else SOLVER_OPTIONS
+    return "\n".join([title, *corner_lines(kit, process, res), *options, f".temp {temp:g}", f".param vdd={vdd:g}",
                       cells.rstrip("\n"), *extra, body])
 
 
@@ -187,6 +221,7 @@ class KitNgspice(NGspiceSimulator):
         if not CONTROL_BLOCK.search(netlist.read_text(errors="replace")):
             command += ["-r", netlist.with_suffix(".raw").name]
         command.append(netlist.name)
+        _count_deck()
         with open(netlist.with_suffix(".exe.log"), "w") as output:
             return run_function(command, timeout=timeout, stdout=output, stderr=subprocess.STDOUT,
                                 cwd=cwd or netlist.parent)
@@ -211,6 +246,10 @@ class Run:
 def _write(folder: Path, name: str, deck: str) -> Path:
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
+    # a reused folder keeps no output of an earlier run, which would be judged as this one's
+    for stale in (DECK_NAME, INPUT_NAME):
+        for suffix in (".log", ".fail", ".exe.log", ".raw"):
+            (folder / stale).with_suffix(suffix).unlink(missing_ok=True)
     path = folder / name
     path.write_text(deck if deck.endswith("\n") else deck + "\n")
     return path
@@ -251,8 +290,10 @@ def _judge(folder: Path, netlist: Path, returncode: int, expect: Iterable[str], 
         path = folder / RAW_NAME
         if not path.is_file():
             raise SpiceError(f"no raw file {RAW_NAME}", folder, log)
-        # reading only the wanted vectors keeps a .sens file of 60,000 quick
-        wanted = list(raw_expect) or None
+        # reading only the wanted vectors keeps a .sens file of 60,000 quick; without a list every
+        # vector is read at once, because spicelib's lazy reading of one vector at a time took
+        # about 40 MB and 0.2 s for an operating point of 400 nodes
+        wanted = list(raw_expect) or "*"
         try:
             result.raw = RawRead(path, traces_to_read=wanted, verbose=False)
             names = {name.lower() for name in result.raw.get_trace_names()}
@@ -265,6 +306,45 @@ def _judge(folder: Path, netlist: Path, returncode: int, expect: Iterable[str], 
         if missing:
             raise SpiceError(f"raw file {RAW_NAME} lacks {', '.join(missing[:5])}", folder, log)
     return result
+
+
+def _verdict(folder: Path, netlist: Path, returncode: int, log_file: Path | None, *judged) -> Run:
+    try:
+        return _judge(folder, netlist, returncode, *judged)
+    except SpiceError as error:
+        # name the log this run wrote, or its console output when ngspice wrote none
+        named = next((Path(path) for path in (log_file, netlist.with_suffix(".exe.log"))
+                      if path is not None and Path(path).is_file()), None)
+        raise SpiceError(error.message, error.workdir, error.log, named) from None
+
+
+class _Workers:
+    """Free workers of a batch. A run gives its worker back once, when it ends."""
+
+    def __init__(self, jobs: int):
+        self._free = threading.Semaphore(jobs)
+        self._lock = threading.Lock()
+        self._given: set[int] = set()
+
+    def take(self, tasks: Sequence[RunTask]) -> None:
+        # spicelib's thread never calls back when it dies of an exception it does not catch (a failed
+        # rename of the log, a BaseException from the simulator), so a wait also frees dead threads' workers
+        while not self._free.acquire(timeout=SLOT_CHECK_S):
+            for index, task in enumerate(tasks):
+                if not task.is_alive():
+                    self.give(index)
+
+    def give(self, index: int) -> None:
+        with self._lock:
+            if index in self._given:
+                return
+            self._given.add(index)
+        self._free.release()
+
+    def on_end(self, index: int):
+        def ended(raw_file, log_file):
+            self.give(index)
+        return ended
 
 
 def run_deck(
@@ -290,8 +370,8 @@ def run_deck(
     fresh = workdir is None
     folder = Path(tempfile.mkdtemp(prefix="aqueduct-spice-")) if fresh else Path(workdir)
     netlist = _write(folder, DECK_NAME, deck)
-    returncode = simulator.run(netlist, SWITCHES, exe_log=True)
-    result = _judge(folder, netlist, returncode, expect, allow, raw, raw_expect)
+    returncode = simulator.run(netlist, SWITCHES, timeout=RUN_TIMEOUT_S, exe_log=True)
+    result = _verdict(folder, netlist, returncode, netlist.with_suffix(".log"), expect, allow, raw, raw_expect)
     if fresh and not keep and not raw:
         shutil.rmtree(folder, ignore_errors=True)
     return result
@@ -323,9 +403,11 @@ def run_many(
 ) -> list[Run]:
     """Run decks side by side through spicelib's SimRunner, one folder and one thread each.
 
-    Results come back in the order of `decks`. Any run that fails fails the
-    whole call, naming its folder. `expect_each` and `raw_expect_each` give
-    each deck its own names in place of the shared `expect` and `raw_expect`.
+    At most `jobs` decks run at once, the next one starting as soon as one
+    ends. Results come back in the order of `decks`. Any run that fails fails
+    the whole call, naming its folder and log. `expect_each` and
+    `raw_expect_each` give each deck its own names in place of the shared
+    `expect` and `raw_expect`.
     """
     for each in (expect_each, raw_expect_each):
         if each is not None and len(each) != len(decks):
@@ -336,21 +418,38 @@ def run_many(
     expect, allow, raw_expect = list(expect), list(allow), list(raw_expect)
     folder = Path(folder)
     runner = SimRunner(simulator=simulator, parallel_sims=jobs, timeout=RUN_TIMEOUT_S)
-    tasks = []
-    for index, deck in enumerate(decks):
-        run_folder = folder / f"run{index:03d}"
-        source = _write(run_folder, INPUT_NAME, deck)
-        # spicelib copies the input to deck.sp, whose log and raw file take its name
-        task = runner.run(source, switches=SWITCHES, run_filename=DECK_NAME, exe_log=True)
-        if task is None:
-            raise SpiceError("spicelib did not start a run", run_folder)
-        tasks.append((run_folder, task))
-    runner.wait_completion()
+    workers = _Workers(jobs)
+    folders: list[Path] = []
+    tasks: list[RunTask] = []
+
+    # spicelib's wait for a free worker polls every 0.1 s and its wait for the
+    # batch sleeps 1 s at a time, so the batch hands out its workers itself
+    # and joins each run
+    try:
+        for index, deck in enumerate(decks):
+            run_folder = folder / f"run{index:03d}"
+            source = _write(run_folder, INPUT_NAME, deck)
+            workers.take(tasks)
+            try:
+                # spicelib copies the input to deck.sp, whose log and raw file take its name
+                task = runner.run(source, wait_resource=False, callback=workers.on_end(index),
+                                  callback_on_error=True, switches=SWITCHES, run_filename=DECK_NAME, exe_log=True)
+            except BaseException:
+                workers.give(index)
+                raise
+            if task is None:
+                workers.give(index)
+                raise SpiceError("spicelib did not start a run", run_folder)
+            folders.append(run_folder)
+            tasks.append(task)
+    finally:
+        for task in tasks:
+            task.join()
 
     results = []
-    for index, (run_folder, task) in enumerate(tasks):
-        task.join()
+    for index, (run_folder, task) in enumerate(zip(folders, tasks)):
         figures = expect if expect_each is None else list(expect_each[index])
         vectors = raw_expect if raw_expect_each is None else list(raw_expect_each[index])
-        results.append(_judge(run_folder, run_folder / DECK_NAME, task.retcode, figures, allow, raw, vectors))
+        results.append(_verdict(run_folder, run_folder / DECK_NAME, task.retcode, task.log_file,
+                                figures, allow, raw, vectors))
     return results

@@ -72,6 +72,20 @@ def recorded_chunk(path: Path = RECORD) -> int:
     return chosen
 
 
+def sizer_cost(sized: dict) -> dict:
+    """The sizer's decks and CPU seconds by stage, as the sized record holds them."""
+    try:
+        cost = sized["core"]["predicted"]["cost"]
+        stages = {name: {"decks": int(entry["decks"]), "cpu_s": float(entry["cpu_s"])}
+                  for name, entry in cost["stages"].items()}
+        decks, cpu = int(cost["decks"]), float(cost["cpu_s"])
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
+        raise BenchmarkError(f"the sized record holds no sizer cost: {error!r}") from None
+    if not stages or decks != sum(entry["decks"] for entry in stages.values()):
+        raise BenchmarkError(f"the sizer's {decks} decks are not the sum of its stages")
+    return {"decks": decks, "cpu_s": cpu, "stages": stages}
+
+
 def main(argv: list[str] | None = None) -> int:
     from .passives import run_record
 
@@ -84,6 +98,7 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
 
     kit = Kit.load()
+    sizer = sizer_cost(json.loads(args.sized.read_text()))
     circuit = tree_circuit(BiasTree.load(args.sized))
     jobs = args.jobs or len(os.sched_getaffinity(0))
     print(f"bias_tree at 27 C, {jobs} runs at once, one thread each")
@@ -116,6 +131,8 @@ def main(argv: list[str] | None = None) -> int:
         "tie": TIE,
         "chosen_chunk": chosen,
         "proof": {"samples": SAMPLES, "chunk": chosen, "cpu_s": round(cpu, 2), "wall_s": round(wall, 2)},
+        # the sizer's cost is compared by its deck count, which no machine changes
+        "sizer": sizer,
     }
     args.record.parent.mkdir(parents=True, exist_ok=True)
     args.record.write_text(json.dumps(record, indent=2) + "\n")

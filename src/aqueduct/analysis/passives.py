@@ -132,7 +132,7 @@ def point_deck(kit: Kit, bench: str, cells: str, point: Point, nodesets: dict[st
         raise PassivesError("the bench runs no operating point")
     sets = [f".nodeset v({net})={volts:.6g}" for net, volts in (nodesets or {}).items()]
     return spice.bench_at_corner(kit, f"{title} at {point.label}\n{body}", cells, point.process, point.temp,
-                                 point.vdd, point.res, sets)
+                                 point.vdd, point.res, sets, guided=bool(sets))
 
 
 def node_voltages(raw) -> dict[str, float]:

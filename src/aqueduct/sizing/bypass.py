@@ -146,18 +146,24 @@ def size_bypass(runner: Benches, tree: BiasTree, log=print, target: float = SUPP
     fresh = set(screened)
     steps = []
     while True:
-        kept = sorted(screened, key=lambda point: screened[point][0], reverse=True)[:KEPT]
-        stale = [point for point in kept if point not in fresh]
-        if not stale and holds({point: screened[point] for point in kept}, target):
-            stale = [point for point in screened if point not in fresh]
-            if not stale:
-                break
+        ranked = sorted(screened, key=lambda point: screened[point][0], reverse=True)
+        kept = ranked[:KEPT]
+        taken = [point for point in ranked if point in fresh]
+        stale = [point for point in ranked if point not in fresh]
+        if not taken:
+            # figures from before the last capacitance are taken again before any is used, the
+            # highest first; a step is taken on the highest fresh figure, and every point is taken
+            # again with the final capacitors before the search ends
+            stale = stale[:KEPT]
+        elif not holds({taken[0]: screened[taken[0]]}, target):
+            stale = []
+        elif not stale:
+            break
         if stale:
-            # figures from before the last capacitance are taken again before any is used
             screened.update(runner.supply(built(plan), stale))
             fresh.update(stale)
             continue
-        point = kept[0]
+        point = taken[0]
         base = screened[point][0]
         if len(steps) == rounds:
             raise SizingError(f"bypass: {base:.2f} %/V at {point.label} after {rounds} steps")

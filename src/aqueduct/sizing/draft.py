@@ -132,9 +132,24 @@ class Draft:
             array_diode=replace(core.array_diode, l=snap(values["casc"])),
             ncas=replace(core.ncas, w=ncas),
             nbias=replace(core.nbias, w=max(snap(ncas / NBIAS_RATIO), 0.42)),
-            **pmos_family(snap(loop.wp * math.exp(values["pmos"])), loop.lp, math.exp(values["pcas"])),
+            **pmos_family(snap(loop.wp * math.exp(values["pmos"])), loop.lp, math.exp(values["pcas"]),
+                          math.exp(values.get("copy", math.log(COPY_CASCODE_RATIO)))),
         ))
         return self.with_drops(scaled, {knob: values[knob] for knob in DROP_KNOBS})
+
+    def knob_sizes(self, core: BiasCore, values: dict[str, float]) -> dict[str, float]:
+        """How far each headroom knob moves a drawn size, in um per unit of the knob, at these values."""
+        x, line, trim = self.trim_fraction, self.lines["bias"], self.lines["bias_trim"]
+        per_volt = max((1 - x) / (self.loop.current * line.slope), x / (self.loop.current * trim.slope))
+        wp = self.loop.wp * math.exp(values["pmos"])
+        return {
+            **{knob: per_volt for knob in DROP_KNOBS},
+            "pmos": wp,
+            "pcas": wp / 2 * math.exp(values["pcas"]),
+            "ncas": self.loop.w1 * math.exp(values["ncas"]),
+            "casc": 1.0,
+            "copy": wp / 2 * math.exp(values["pcas"]) * math.exp(values.get("copy", math.log(COPY_CASCODE_RATIO))),
+        }
 
     @staticmethod
     def with_copy_ratio(core: BiasCore, ratio: float) -> BiasCore:

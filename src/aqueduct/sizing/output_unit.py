@@ -130,7 +130,7 @@ class UnitBench:
         model = "sky130_fd_pr__" + DEVICE
         lines = [
             f"* mirror output unit bench, {section} {temp_c:g} C",
-            spice.library_line(self.kit, section),
+            *spice.continuous_lines(self.kit, section),
             f".temp {temp_c:g}",
         ]
 

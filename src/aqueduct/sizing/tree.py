@@ -9,7 +9,8 @@ from .bypass import SpiceBenches, size_bypass
 from .common import SizingError, check_bins, core_devices
 from .current import choose_loop
 from .draft import DROP_KNOBS, Draft
-from .headroom import PLAN, Plan, size_headroom
+from .cost import Ledger
+from .headroom import SETTINGS, Settings, size_headroom
 from .matching import SIGMA_TARGET_PCT, Budget, resistor_sigma_pct, sigma_bound_pct
 from .output_unit import size_mirror_array
 from .resistor import choose_trim, size_resistance
@@ -55,35 +56,48 @@ def size_bias_tree(
     array: MirrorArray | None = None,
     jobs: int | None = None,
     log=print,
-    plan: Plan = PLAN,
+    settings: Settings = SETTINGS,
+    ledger: Ledger | None = None,
 ) -> BiasTree:
-    """Size the block stage by stage; the mirror array's unit comes first, because its sigma sets K's share."""
-    device_tables = tables.load_all(table_folder)
-    data = kit.resistors()
+    """Size the block stage by stage; the mirror array's unit comes first, because its sigma sets K's share.
+
+    The ledger counts each stage's decks and CPU seconds; a mirror array
+    sized by the caller brings its own stage in the caller's ledger.
+    """
+    ledger = ledger or Ledger()
+    with ledger.stage("tables"):
+        device_tables = tables.load_all(table_folder)
+        data = kit.resistors()
     runner = TreeRunner(kit, jobs)
 
     if array is None:
-        array = size_mirror_array(kit)
+        with ledger.stage("mirror_array"):
+            array = size_mirror_array(kit)
         log(f"mirror array unit {array.segment.w:g}/{array.segment.l:g} x {array.segments}")
-    trim = choose_trim(data, log)
-    loop = choose_loop(kit, device_tables, array, log)
-    startup = size_startup(kit, runner, loop)
-    runner.runs += startup.runs
-    draft = Draft.measure(kit, loop, trim.fraction, array)
-    core = draft.core(startup)
-    check_bins(kit, core_devices(core))
+    with ledger.stage("loop"):
+        trim = choose_trim(data, log)
+        loop = choose_loop(kit, device_tables, array, log)
+    with ledger.stage("startup"):
+        startup = size_startup(kit, runner, loop)
+    with ledger.stage("resistor_lines"):
+        draft = Draft.measure(kit, loop, trim.fraction, array)
+        core = draft.core(startup)
+        check_bins(kit, core_devices(core))
 
-    resistance = size_resistance(runner, draft, core, log)
+    with ledger.stage("resistance"):
+        resistance = size_resistance(runner, draft, core, log)
     budget = Budget(
         current=loop.current, nmos_table=loop.nmos_table, pmos_table=loop.pmos_table,
         a_n=kit.mismatch[NMOS], a_p=kit.mismatch[PMOS],
         resistor_pct=resistor_sigma_pct(kit, resistance.core, draft.lines["segment"], resistance.ohms),
         unit_pct=loop.unit_pct,
     )
-    headroom = size_headroom(kit, runner, draft, resistance.core, budget, plan, log)
+    with ledger.stage("headroom"):
+        headroom = size_headroom(kit, runner, draft, resistance.core, budget, settings, log)
     tree, core = headroom.tree, headroom.core
 
-    window = window_runs(runner, tree, data)
+    with ledger.stage("window"):
+        window = window_runs(runner, tree, data)
     extremes_sim = {temp: (window["sim"]["least_ua"][str(temp)], window["sim"]["greatest_ua"][str(temp)]) for temp in TEMPS}
     extremes_card = {temp: (window["card"]["least_ua"][str(temp)], window["card"]["greatest_ua"][str(temp)]) for temp in TEMPS}
     bound_sim, bound_sim_temp = sigma_bound_pct(extremes_sim)
@@ -93,9 +107,9 @@ def size_bias_tree(
         raise SizingError(f"common-current sigma {headroom.sigma_pct:.2f} % exceeds the window's bound {bound:.2f} %")
 
     bench_runner = SpiceBenches(kit, runner.jobs)
-    bypass = size_bypass(bench_runner, tree, log)
+    with ledger.stage("bypass"):
+        bypass = size_bypass(bench_runner, tree, log)
     tree, core = bypass.tree, bypass.tree.core
-    runner.runs += bench_runner.runs
     area = estimated_area(tree)
     log(f"estimated area {area['total_um2']:.0f} um2")
 
@@ -107,7 +121,7 @@ def size_bias_tree(
         "startup": {**startup.record, **headroom.sense},
         "resistance_ohm": resistance.ohms,
         "segment_cap": resistance.segment_cap,
-        "headroom_search": headroom.searches,
+        "headroom_search": {"rounds": headroom.searches, **headroom.record},
         "common_sigma": {
             "sigma_pct": headroom.sigma_pct,
             "corner": headroom.sigma_corner,
@@ -123,7 +137,7 @@ def size_bias_tree(
         "window": window,
         "bypass": bypass.record,
         "area": area,
-        "spice_runs": runner.runs,
+        "cost": ledger.record(),
         "core_current_ua": loop.current_ua,
     }
     tree.core = core
@@ -136,5 +150,7 @@ def size_bias_tree(
         "least_margin_v": headroom.judgement["least_margin_v"],
         "sens_1mhz_pct_per_v": bypass.record["sens_1mhz_pct_per_v"]["value"],
         "area_um2": area["total_um2"],
+        "decks": ledger.decks,
     }
+    log(f"sizer: {ledger.decks} decks, " + ", ".join(f"{name} {entry['decks']}" for name, entry in ledger.stages.items()))
     return tree
