@@ -18,7 +18,8 @@ above them in one n-well, ringed by n-tap on VDD.
    * - Rows
      - Devices
    * - bypass
-     - the nfet_01v8_lvt MOS capacitors of IREF and NCAS, with their MIM units above them
+     - the nfet_01v8_lvt MOS capacitors of the bypassed NMOS lines (IREF alone in this sizing), with
+       their MIM units above them
    * - pair
      - M1 and the K units of M2 as equal units, M1 in the middle, a dummy at each end
    * - NMOS cascodes
@@ -71,9 +72,10 @@ Bypass
 
 The MOS capacitors sit in the bypass rows, each a one-finger nfet_01v8_lvt of 10 um by 10 um with its
 source and drain on VSS. The MIM units of a line are drawn as arrays over the rows of that line's rail:
-IREF's and NCAS's over the substrate rows with the bottom plate on VSS, and a PMOS line's over the n-well
-with the bottom plate on VDD. A met3 stub joins each rail's bottom plates to a tap strip of the rail, and
-each array's met4 runs over the spines to its line's spine.
+an NMOS line's over the substrate rows with the bottom plate on VSS, and a PMOS line's over the n-well
+with the bottom plate on VDD. In this sizing only IREF is bypassed, with 9 MOS capacitors in two bypass
+rows and 9 MIM units over the substrate rows. A met3 stub joins each rail's bottom plates to a tap strip
+of the rail, and each array's met4 runs over the spines to its line's spine.
 
 The arrays lie over rows of devices, so capm edges cross the edges of diffusion, tap, poly, li1 and
 met1 below them. Rule capm.10 of the kit's older KLayout deck forbids capm to straddle those layers.
@@ -94,41 +96,45 @@ lvs, pex, lef and rebuilt in CI.
 Sign-off
 --------
 
-``signoff run signoff/bias_tree.toml --only drc,lvs,pex,lef,rebuilt`` on the tree of commit 18a49a6
-(2026-12-25) passes all five groups for ``bias_core``, for the mirror array and for the eighteen
-one-device cells. The same groups passed in the clean-clone ``.ci/run`` of commits 90d2f17 and d33f020,
-which drew the same devices with M1c and M2c among the other NMOS and, at 90d2f17, with the routing
-before its two rails' nets were kept apart. LVS matches every device
-of the sized netlist, the dummies dropped as shorted, and the trims' pieces merged in series.
+``signoff run signoff/bias_tree.toml`` on the tree of commit cc157ad (2026-12-25) passes drc, lvs, pex,
+lef and rebuilt for ``bias_core``, for the mirror array and for the eighteen one-device cells, and the
+committed ``lef/bias_core.lef`` equals the one just built. LVS matches the 112 devices and four ports of
+the sized netlist, the dummies dropped as shorted, and the trims' pieces merged in series. The same
+groups passed in the clean-clone ``.ci/run`` of commits 90d2f17 and d33f020 and in sign-off at commit
+18a49a6, on earlier sizings.
 
-.. list-table:: Drawn core, commit 18a49a6
+.. list-table:: Drawn core, commit cc157ad
    :header-rows: 1
 
    * - Figure
      - Value
    * - outline
-     - 87.19 um by 172.93 um, 15,077 um2 (sign-off's ``bias_core.area_um2``)
+     - 89.70 um by 168.035 um, 15,073 um2 (sign-off's ``bias_core.area_um2``, and the LEF's size)
    * - devices in the schematic
-     - 126, of which 11 are the bypass MOS capacitors and 11 the MIM units
+     - 112, of which 9 are the bypass MOS capacitors and 9 the MIM units
+   * - fingers as drawn
+     - M3, M4 and the copy 6 each, M3c, M4c, the bias branches' PMOS cascodes and the copy's cascode 10
+       each, M1c and M2c 4 each, M1 and each M2 unit 2
    * - rows
-     - 17, 79.94 um wide: bypass 1,950 um2, the M1 and M2 row 640, M1c and M2c 690, the other NMOS
-       920, resistors 3,660, PMOS bias 930, PMOS cascodes 1,850, the mirror 2,630
+     - 17, 82.45 um wide: bypass 1,910 um2, the M1 and M2 row 610, M1c and M2c 640, the other NMOS
+       850, resistors 3,240, PMOS bias 800, PMOS cascodes 1,880, the mirror 2,450
    * - spines
      - 31 met3 spines at a pitch of 0.8 um over the right of the rows
 
-The architecture expects about 9,000 um2 for the core before its bypass (AqueductBias architecture,
-section Area), against the 11,310 um2 that the drawn rows other than the bypass rows take. The
-resistor rows are the largest part. The trims are drawn as pieces of at most 40 um, two to a row, and
-the rows are as wide as two trims. The sizer's estimate of the core, 11,937 um2 of bodies times three
-with 1,320 um2 of MOS capacitors, is 12 % under the drawn 15,077 um2.
+A row's area in the table is the rows' common width times its height. The architecture expects about
+9,000 um2 for the core before its bypass (AqueductBias architecture, section Area), against the
+10,470 um2 that the drawn rows other than the bypass rows take. The resistor rows are the largest part.
+The trims are drawn as pieces of at most 40 um, and the rows are as wide as the two widest trims side by
+side. The sizer's estimate of the core, 10,214 um2 of bodies times three with 1,080 um2 of MOS
+capacitors, is 25 % under the drawn 15,073 um2.
 
 Lines after extraction
 ----------------------
 
 ``aqueduct wiring`` extracts the core as sign-off does and sets its wiring capacitance beside the
 junctions of the schematic (Design review of the architecture, finding L1). The figures below come
-from ``aqueduct wiring --config signoff/bias_tree.toml --markdown build/wiring/report.md --jobs 4`` at
-commit 18a49a6 on 2026-12-25, kept as ``doc/wiring_report.md``.
+from ``aqueduct wiring --config signoff/bias_tree.toml --markdown build/wiring/report.md --jobs 3`` at
+commit cc157ad on 2026-12-25 (384 ngspice runs), kept as ``doc/wiring_report.md``.
 
 .. list-table:: Capacitance of the lines (fF), wiring of the drawn core beside the schematic's junctions at tt, 27 C, 1.2 V
    :header-rows: 1
@@ -140,29 +146,29 @@ commit 18a49a6 on 2026-12-25, kept as ``doc/wiring_report.md``.
      - Junctions on VDD
      - Junctions on VSS
    * - IREF
-     - 3.1
-     - 172.4
-     - 52.4 (NCAS 20.1, the copy's source 10.0, PC 9.5)
-     - 44.4
+     - 3.5
+     - 175.6
+     - 37.6 (NCAS 11.3, the copy's source 6.7, PC 6.0)
+     - 29.1
      - 1.3
    * - NCAS
-     - 3.9
-     - 39.9
-     - 66.2 (IREF 20.1, bnp 9.9, PC 9.8)
-     - 48.6
+     - 5.1
+     - 3.1
+     - 44.3 (IREF 11.3, bnp 6.3, PC 6.0)
+     - 31.5
      - 1.1
    * - M1's gate line
-     - 2.8
-     - 30.5
-     - 87.3 (NC2 14.0, PC 11.2, M2's drain 10.4)
-     - 41.4
-     - 8.0
+     - 3.2
+     - 27.1
+     - 77.5 (NC2 13.7, M2's drain 10.5, M1's drain 10.0)
+     - 26.8
+     - 7.6
    * - PG
-     - 75.2
-     - 11.0
-     - 106.6 (M4c's source 26.8, PC 20.7, the copy's source 15.7)
-     - 45.1
-     - 7.4
+     - 75.1
+     - 9.7
+     - 100.6 (M4c's source 24.6, the copy's source 17.5, PC 17.2)
+     - 29.1
+     - 7.1
 
 The wrong rail's share comes mostly through coupling to nets that follow the other rail. The largest
 parts are the metal of the PMOS cascodes' sources and drains, which lie beside each other in every
@@ -170,12 +176,18 @@ cascode, and the cascode gate line PC, which crosses the NMOS rows. The routing 
 apart where it can: the spines of the nets that follow VSS lie left of the rails' spines and those
 that follow VDD right of them, each row leaves an empty track between the two groups, and a stripe
 runs only as far as its track. At commit 90d2f17, before that, the worst extracted figure was 17.48 %/V.
+The PMOS cascodes are 97.2/1 and, for the copy, 98.75/1 with 10 fingers each (150.24/1 with 16 on the
+earlier sizing), and the junctions on VDD of the four lines are 26.8 to 31.5 fF against 41.4 to 48.6 fF
+in the wiring report of commit 18a49a6. NCAS has no bypass units in this sizing, and its wiring to VSS
+is 3.1 fF against 39.9 fF at commit 18a49a6, where its two MOS capacitors and two MIM units were drawn
+in the substrate rows.
 
-With the extracted core in the tree, the worst 1 MHz supply sensitivity rises from 11.70 %/V on the
-schematic to 15.93 %/V (sf, -40 C, 1.08 V), which misses the bypass stage's 12 %/V target at 14 of the
-81 sign-off points and holds the row's 20 %/V. With the wiring removed and the drawn devices kept it
-reads 12.10 %/V, so the wiring carries most of the rise. Sized again with the extracted core, the
-bypass stage adds 4.49 pF: 1.79 pF on IREF (2 more MOS and MIM units) and 2.70 pF on PG (15 MIM units to
-VDD), after which the worst point reads 11.24 %/V and the start-up at capacitors high takes at most
-15.75 us. The sized object still holds the schematic's bypass. The block's rows after extraction, with
-the lines to the array and their shields, are judged once the tree is drawn (step 7).
+With the extracted core in the tree, the worst 1 MHz supply sensitivity rises from 11.71 %/V on the
+schematic to 15.52 %/V (ss, resistors low, -40 C, 1.08 V), which misses the bypass stage's 12 %/V target
+at 9 of the 81 sign-off points and holds the row's 20 %/V. With the wiring removed and the drawn devices
+kept it reads 11.63 %/V there, so the wiring carries the whole rise. Sized again with the extracted
+core, the bypass stage adds 3.69 pF: 2.79 pF on NCAS (3 MOS capacitors under 3 MIM units, to VSS) and
+0.90 pF on PG (5 MIM units to VDD), after which the worst point reads 11.69 %/V (sf, -40 C, 1.08 V)
+and the start-up at capacitors high takes at most 14.35 us. The sized object still holds the
+schematic's bypass, IREF alone. The block's rows after extraction, with the lines to the array and
+their shields, are judged once the tree is drawn (step 7).

@@ -78,7 +78,7 @@ in the Start-up document.
 A PMOS copy equal to M3 and M4, with its own cascode, sits in the core beside them and leaves it at
 IREF. Its cascode starts twice as wide as the core's, which gives the copy more drain-source voltage
 where a current 3 sigma above nominal squeezes it, and is then narrowed as far as the headroom allows,
-because its drain junction loads IREF. IREF and NCAS carry the bypass that the supply bench asks for
+because its drain junction loads IREF. IREF carries the bypass that the supply bench asks for
 (Supply rejection and decoupling, section Bypass).
 
 Sizing
@@ -101,37 +101,127 @@ because its sigma sets the share left for K. The core is sized in this order:
 #. R is scaled until the simulated current at tt, 27 C is 0.98 uA (51.1 kohm).
 #. The segment count is capped so that one shorted segment lifts the largest 85 C current at least 3 %
    over 1.6 uA. At 1.08 uA the cap is one segment, so the window row can catch the fault.
-#. The three bias drops, the PMOS width, the two cascode widths and the array cascode's length (0.35 to
-   0.6 um) are set by a linear program that maximises the least headroom margin, linearised by finite
-   differences in ngspice and checked by simulation after each step. The search starts on ss, ff, sf and
-   fs at -40 C and 85 C with nominal resistors.
-#. The judgement simulates the tree at every process corner crossed with nominal, high and low
-   resistors, at -40 C and 85 C, 1.08 V, four ways: with the simulator's resistor TC, with the card's TC
-   applied through each res_xhigh_po body's length, and each of those with the array fed 3 sigma of
-   common current high. Every main device must keep its saturation voltage plus 50 mV, and the sense
-   node must stay under 0.1 V. A crossing that comes within 5 mV of the rule joins the search, which
-   runs again from where it stopped, up to three times. The rule is enforced with nominal resistors. At
-   the crossings the least margin is recorded, and a miss is listed on ``signoff/pending``.
-#. The copy's cascode is narrowed in steps while no margin falls below the least one held
-   (Crossings and the resistor TC, section Headroom at the crossings).
+#. The three bias drops, the PMOS width, the two cascode widths, the copy's cascode and the array
+   cascode's length (0.35 to 0.6 um) are set by the headroom search below, until every main device
+   keeps its saturation voltage plus 50 mV in every judged case and the sense node stays under 0.1 V.
 #. The bypass stage adds capacitance to the line with the largest share of the 1 MHz supply
    sensitivity until every point of the specification holds 12 %/V, and the start-up bench at the
    capacitor-high corners bounds it (Supply rejection and decoupling, section Bypass).
 
 The sizer's decks load only the continuous models of each library section, which takes about 4 s less
-a run than the whole section. Sign-off's benches load the whole library. Both find their operating
-points by source stepping (``.option gminsteps=0``, and ``options = "gminsteps=0"`` in the ``[spice]``
-table of ``signoff/bias_tree.toml``). Under gmin stepping the res_xhigh_po body, whose resistance turns
-negative far outside the supply, let the solver settle false points with nodes many volts beyond the
-rails.
+a run than the whole section, and the resistor-value and mirror-unit decks gave the same figures to
+every printed digit both ways (``tests/test_pdk.py::test_resistor_value_as_with_whole_library``,
+``tests/test_sizing.py::test_unit_bench_as_with_whole_library``). Sign-off's benches load the whole
+library. Both find every operating point by source stepping (``.option gminsteps=0 noopiter``, and
+``options = "gminsteps=0 noopiter"`` in the ``[spice]`` table of ``signoff/bias_tree.toml``). Under gmin
+stepping the res_xhigh_po body, whose resistance turns negative far outside the supply, let the solver
+settle false points with nodes many volts beyond the rails, and so did ngspice's first, unstepped
+Newton solve from zero on the first sizing of the converged search, made before its own decks skipped
+that solve and not kept: at tt, 85 C, 1.08 V sign-off's dc bench read 6.83 uA on every
+output with M2's sources at -6.4 V, and at ss, resistors low, -40 C, 1.08 V the supply bench read
+11.88 %/V with a resistor body at 29 kV, against 12.26 %/V at the true point. A deck with node sets
+keeps ``.option gminsteps=0``, because ``noopiter`` skips the solve that starts from them.
+
+Headroom search
+---------------
+
+The search moves eight knobs: the three bias drops (Rb, Rp and Rn, in volts at the nominal current),
+the widths of the PMOS mirror, of the PMOS cascodes, of the NMOS cascodes and of the copy's cascode
+(as logarithms of their scale) and the array cascode's length. Its judged cases are the four process
+corners crossed with nominal, high and low resistors, at -40 C and 85 C and 1.08 V, each in four
+modes: with the simulator's resistor TC or the card's (applied through each res_xhigh_po body's
+length), and with the array fed its nominal current or 3 sigma of common current more. That makes 96
+cases, one deck each.
+
+The drops start where the gm/ID tables put the least margin of their devices highest over the
+process corners. The tables are taken with the source on the bulk, so a device whose source sits at
+V is given (n - 1) V more gate-source voltage, with n from the table's gm/ID in weak inversion, and a
+bias diode over its resistor rises by the same law as the cascode it biases. The widths start as the
+loop sized them, the copy's cascode at twice the core's cascodes and the array cascode at its own
+length. On the tree of commit cc157ad this start holds a least margin of 34.67 mV (M4's cascode at fs,
+resistors high, 85 C).
+
+The cases with the array fed 3 sigma high are judged at the start. In them the core's own margins are
+those of the nominal feed and every copy and array margin is smaller, so the other 48 cases are left
+to the judgement at the end. Each device's two least cases are searched. A round takes the linear
+program that maximises the least linearised margin inside a trust region of twice each knob's step
+times a scale, and simulates the step on the searched cases. A step that lowers their least margin is
+undone and the scale halved, and a step that gains less than a quarter of its prediction halves it
+too. The margins are linearised by finite differences when the search starts, when a case joins, and
+after two undone rounds in a row. Every simulated step in between updates them by Broyden's rule,
+undone ones included. The common-current sigma's slack to its 3 % target enters the linear program
+as one more margin (20 mV a percent), because a narrower PMOS mirror buys headroom with sigma.
+
+Once the searched cases hold the rule, the copy's cascode is narrowed step by step, as far as the
+linearised margins keep 50.2 mV, because its drain junction is most of IREF's capacitance to VDD. The
+narrowing ends when a step would move it less than 2 %. Every case is then judged, and a case that
+misses joins the search. The search stops with an error that names the least margin, its device and
+case and every margin within 1 mV of it when the linear program promises less than 0.1 mV more, when a
+step moves no drawn size by the 5 nm grid, or after 24 simulated rounds.
+
+A false operating point, with any node outside -0.1 V to VDD + 0.1 V, is run again from Newton at
+zero and then from node sets near the running state, and is never taken as a margin. Each deck writes
+every node to its raw file for this. A trial step that finds only a false point is undone, a finite
+difference that finds one is taken backwards, and a judged case that finds one stops the sizer.
+
+In the sizing of commit cc157ad the search simulated 18 rounds on 14 searched cases. One trial step
+landed on a false point at fs, resistors high, 85 C with the card's TC and was undone. Every case
+holds the rule with a least margin of 50.14 mV (M1 at sf, resistors low, -40 C, the array fed 3 sigma
+high), and 50.66 mV with nominal resistors (M1 at sf, -40 C). The copy's cascode came down from twice
+the width of the core's cascodes to 1.02 times it (98.75 um against 97.2 um), and the common-current
+sigma ends at 2.99 %.
+
+.. list-table:: Decks of the sizing of commit cc157ad, by stage
+   :header-rows: 1
+
+   * - Stage
+     - Decks
+     - CPU s
+   * - mirror array unit
+     - 4
+     - 19.3
+   * - start-up leaker
+     - 10
+     - 1.2
+   * - resistor lines
+     - 4
+     - 0.3
+   * - resistance and segment cap
+     - 18
+     - 9.2
+   * - headroom (130 judged, 336 for differences, 252 trial steps, and 5 decks run again from
+       another start)
+     - 723
+     - 322.3
+   * - window
+     - 84
+     - 37.8
+   * - bypass
+     - 228
+     - 131.6
+   * - total
+     - 1,071
+     - 521.8
+
+The sized record holds these counts and times under ``cost``, and ``make benchmark`` copies them into
+``tables/benchmark.json``. The sizer of commit 9a54ac4 ran 3,870 decks, 3,424 of them in the headroom
+search. The count is the same on every machine, and
+``tests/test_tree_sizing.py::test_sized_tree_counts_its_decks_by_stage`` holds it to 1,200. The CPU
+seconds vary from run to run, so the sized record is no longer the same byte for byte. On 8 cores the
+sizing took 1 min 36 s of wall time. On a clean clone of commit cc157ad pinned to two cores with
+``taskset``, with an empty HOME, ``.ci/run`` passed in 11 min 35 s: 20 s to install, 4 min 44 s for the
+sizer (the same sizing apart from its CPU seconds), 34 s for the 40-sample proof, 2 min 11 s for the
+tests and 3 min 43 s for sign-off. The same run at commit 9a54ac4 took 29 minutes, 20.5 of them in the
+sizer. The runner starts a deck as soon as one of its workers is free,
+where spicelib's own waits had added about 1 s at the end of every batch and 0.1 s between starts.
 
 Figures
 -------
 
 The figures below come from the sizing run of ``aqueduct size`` on 2026-12-25 with the sizer of commit
-90d2f17, recorded in ``build/bias_tree.json``, and from
-``signoff run signoff/bias_tree.toml --only spec -v`` on the same tree and day. Every transistor carries
-the junctions of its drawn fingering.
+cc157ad, recorded in ``build/bias_tree.json``, and from ``signoff run signoff/bias_tree.toml`` on the same
+tree and day (on the schematic, since the tree is not drawn yet). Every transistor carries the
+junctions of its drawn fingering.
 
 .. list-table:: Sized devices
    :header-rows: 1
@@ -144,13 +234,16 @@ the junctions of its drawn fingering.
      - 10.81/4
    * - M1c, M2c
      - nfet_01v8_lvt
-     - 25.6/1
+     - 24.54/1
    * - M3, M4, the copy
      - pfet_01v8_lvt
-     - 50.07/8
-   * - M3c, M4c, and the copy's cascode
+     - 47.46/8
+   * - M3c, M4c
      - pfet_01v8_lvt
-     - 150.24/1
+     - 97.2/1
+   * - the copy's cascode
+     - pfet_01v8_lvt
+     - 98.75/1
    * - the array's unit segments and cascodes
      - nfet_01v8_lvt
      - 1.24/12 and 1.24/0.35
@@ -160,6 +253,9 @@ the junctions of its drawn fingering.
    * - trim
      - res_generic_nd
      - 1/259.735 as seven pieces of 37.105 (30.6 kohm)
+   * - bias resistors Rb, Rp and Rn, each with its trim
+     - res_xhigh_po
+     - 0.69/9.23, 0.69/12.89 and 0.69/37.35 (drops of 71, 100 and 289 mV at 0.98 uA)
    * - sense copy and its cascode
      - nfet_01v8_lvt
      - 2.53/1 and 2.53/0.5
@@ -174,43 +270,43 @@ the junctions of its drawn fingering.
      - Value
      - Source
    * - least headroom margin, nominal resistors
-     - 54.1 mV (the copy, fs, -40 C, 1.08 V, array fed 3 sigma high)
-     - sizer, 32 operating points
-   * - least headroom margin, resistor crossings
-     - 50.5 mV (the copy, fs, resistors low, -40 C, 1.08 V, array fed 3 sigma high)
-     - sizer, 64 more operating points
+     - 50.66 mV (M1, sf, -40 C, 1.08 V)
+     - sizer, 32 cases
+   * - least headroom margin, every case
+     - 50.14 mV (M1, sf, resistors low, -40 C, 1.08 V, array fed 3 sigma high)
+     - sizer, 96 cases
    * - window spread, simulator's TC
-     - 1.53 (0.79 to 1.20 uA)
+     - 1.53 (0.79 to 1.21 uA)
      - sizer, every process and resistor section, three temperatures, both supplies
    * - window spread, card's TC
      - 1.76 (0.73 to 1.28 uA)
      - as above
    * - common-current sigma
-     - 2.97 % (bound 5.8 %)
+     - 2.99 % (bound 5.86 %)
      - sizer, from the tables and Pelgrom's constants, worst at sf, -40 C
    * - output current at tt, 27 C, 1.2 V
-     - 0.974 uA, against 0.853 uA from n UT ln(K) / R with n 1.22 and R 51.08 kohm
+     - 0.977 uA, against 0.853 uA from n UT ln(K) / R with n 1.22 and R 51.08 kohm
      - sign-off's dc bench, and the hand value formed as in ``tests/test_bias_tree.py`` on this tree
    * - output window, schematic
-     - 0.766 to 1.242 uA (least at ff with resistors high, -40 C, 1.08 V, greatest at ss with
-       resistors low, 85 C, 1.32 V)
+     - 0.768 to 1.247 uA (least at ff with resistors high, -40 C, 1.08 V)
      - sign-off, five process corners and four resistor crossings, three supplies, three temperatures
    * - line regulation, schematic
-     - 1.24 to 2.89 %/V (worst at ss with resistors low, -40 C)
+     - 1.26 to 3.14 %/V (worst at ss with resistors low, -40 C)
      - sign-off
    * - quiescent current (stretch row)
-     - 5.55 to 9.13 uA, against 4 uA
+     - 5.56 to 9.18 uA, against 4 uA
      - sign-off
 
-The common-current sigma is just under the sizer's 3 % target, after the headroom search widened the
-PMOS mirror from 45.02 um to 50.07 um, and well inside the bound that keeps 3 sigma within the window at
--40 C and 85 C with the card's TC (5.8 %). Its parts are the NMOS pair (2.01 %), the PMOS mirror
-(1.27 %), the PMOS copy (1.47 %), the res_xhigh_po segment (0.42 %) and the array's reference unit
-(0.90 %). The trim's share is unknown, since the kit models no mismatch for res_generic_nd.
+The common-current sigma ends at the sizer's 3 % target, which the search holds as a limit. The
+search widened the PMOS mirror from 45.02 um to 47.46 um for it, and the sigma stays well inside the
+bound that keeps 3 sigma within the window at -40 C and 85 C with the card's TC (5.86 %). Its parts
+are the NMOS pair (2.01 %), the PMOS mirror (1.29 %), the PMOS copy (1.49 %), the res_xhigh_po segment
+(0.42 %) and the array's reference unit (0.90 %). The trim's share is unknown, since the kit models no
+mismatch for res_generic_nd.
 
 The hand calculation takes n from the table's gm/ID in deep weak inversion. M1 runs in moderate
 inversion, so its gate-source difference to M2 is larger than n UT ln(K), and the simulated current is
-14 % above the hand value.
+15 % above the hand value.
 
 The quiescent stretch row is missed. The core's two branches, its four bias branches and the array's
 reference each draw about 1 uA, and the leaker and its mirror add up to 0.45 uA at 85 C.
@@ -220,5 +316,5 @@ Not yet done
 
 ``bias_core`` is drawn (Reference core layout), but ``bias_tree`` has no layout yet, so every row of the
 specification is met only on the schematic, with the junctions of the drawn fingering and the sized
-bypass. The full run of ``signoff run signoff/bias_tree.toml`` at commit 90d2f17 ends SIGNOFF OPEN for
-that reason.
+bypass. The full run of ``signoff run signoff/bias_tree.toml`` on the sizing of commit cc157ad ends
+SIGNOFF OPEN for that reason.

@@ -25,6 +25,11 @@ are the project's issues.
      - Supply rejection, drift and decoupling
    * - step 6
      - Device generators proved one at a time, and ``bias_core`` drawn and extracted
+   * - repairs before step 7
+     - A headroom search that converges and the sizer's cost counted in decks, then ``bias_core``
+       drawn to the kit's capm.10 with its bypass sized with its own wiring
+   * - step 7
+     - The whole block drawn, shielded and extracted, every row after extraction
    * - release 2
      - Layout of the whole block
 
@@ -431,13 +436,14 @@ Release 2 round.
      - Every transistor line carries ``ad``, ``as``, ``pd`` and ``ps`` from
        ``aqueduct.diffusion.fingered``, the function the layout generators use
        (``tests/test_junctions.py``: one, two and three fingers against the arithmetic by hand, and
-       every transistor of the block). In the sizing of commit 90d2f17 the copy's cascode was narrowed
-       from 300.48 to 150.24 um, and the bypass stage put 8.29 pF on IREF and 1.90 pF on NCAS. On the
-       schematic the 1 MHz figure is 4.73 to 11.71 %/V and start-up 9.9 to 14.3 us (sign-off in the
-       clean-clone ``.ci/run`` of 90d2f17), and the estimated area is 16,678 um2 (``doc/supply.rst``).
-       With the drawn core extracted in its place (``aqueduct wiring`` at 18a49a6), the worst point
-       reads 15.93 %/V, and the bypass stage sized again adds 4.49 pF (``doc/bias_core.rst``,
-       ``doc/wiring_report.md``). Step 7 (every row of the drawn tree after extraction).
+       every transistor of the block). In the sizing of commit cc157ad the headroom search narrowed the
+       copy's cascode from twice the core's cascodes to 98.75 um, and the bypass stage put 8.29 pF on
+       IREF alone. On the schematic the 1 MHz figure is 3.76 to 11.68 %/V and start-up 9.9 to 14.3 us
+       (``signoff run signoff/bias_tree.toml`` on that tree), and the estimated area is 14,518 um2
+       (``doc/supply.rst``). With the drawn core extracted in its place (``aqueduct wiring`` at
+       cc157ad), the worst point reads 15.52 %/V, and the bypass stage sized again adds 3.69 pF on NCAS
+       and PG (``doc/bias_core.rst``, ``doc/wiring_report.md``). The repair of ``bias_core`` before
+       step 7 and step 7 (every row of the drawn tree after extraction).
    * - L2
      - ``benches/dc.sp`` read its headroom margins through device paths
        (``@m.xdut.xcore.xm1...[vdsat]``) and inner nets. Extraction renames both, and on the extracted
@@ -477,3 +483,65 @@ Release 2 round.
        with the copy interleaved between M3 and M4 on one centroid and IREF labelled at the top edge,
        and ``signoff run signoff/bias_tree.toml --only drc,lvs,pex,lef,rebuilt`` at commit 18a49a6
        passes drc, lvs, pex, lef and rebuilt for ``bias_core`` (``doc/bias_core.rst``).
+
+Layout round
+------------
+
+After ``bias_core`` was drawn in step 6, the plan was measured against the drawn core and read again,
+and five findings (L5 to L9) were taken into it. They are given in the Design review of the
+architecture, section Layout round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 14 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - L5
+     - Every MIM unit of the drawn core breaks the kit's capm.10, with 451 edges of diff, tap, poly,
+       li1 and met1 inside capm, and neither deck that sign-off runs holds the rule.
+     - Blocks tape-out of ``bias_core``.
+     - Each capm lies inside its MOS capacitor's channel or over bare field, and the project holds
+       capm.10 in a rule script of its own that sign-off runs (AqueductBias architecture, section
+       Layout).
+     - Not yet covered. The repair of ``bias_core`` before step 7.
+   * - L6
+     - The matched groups of the drawn core are not covered alike by capm, met3 and met4, and the
+       pair row's dummies sit off the units' pitch.
+     - Degrades branch and common-current mismatch.
+     - No capm, met3 or met4 over a matched group unless every unit is covered alike, every dummy
+       at the units' pitch, both checked by the drawing.
+     - Not yet covered. The repair of ``bias_core`` before step 7.
+   * - L7
+     - The drawn core's wiring moves the worst 1 MHz figure from 11.70 to 15.93 %/V, and a table of
+       the lines' capacitance to the rails alone would miss most of it.
+     - Blocks the core's 12 %/V share after extraction.
+     - Sensitive spines between spines of their own rail, and every coupling of the extracted core
+       above 0.5 fF in a committed wiring table that the bypass stage adds to the schematic.
+     - Not yet covered. The repair of ``bias_core`` before step 7.
+   * - L8
+     - Side by side the core and the array take about 20,600 um2 of the 20,000 um2 area row.
+     - Blocks the area row.
+     - The array sits in a band under the core, which is budgeted at 13,000 um2.
+     - Not yet covered. The repair of ``bias_core`` and step 7.
+   * - L9
+     - The headroom search of step 6 ran 3,424 of the sizer's 3,870 decks and stopped at its round
+       cap in both passes without converging (least margins 48, 50, -135, 47, 49 and 50 mV in the
+       second), so the sizing was whatever the last round left.
+     - Makes CI slow and the sizing arbitrary.
+     - The search ends when every judged case holds the rule or stops with an error that names the
+       binding cases, undoes a round that lowers the least margin and halves its step, searches the
+       binding cases from the start, starts from the tables' prediction, reruns a false point, and
+       the sizer counts its decks by stage (AqueductBias architecture, section Sizing).
+     - ``aqueduct.sizing.headroom.converge`` (``doc/bias_tree.rst``, section Headroom search).
+       ``tests/test_headroom_search.py`` runs it on stand-in margin functions: a known optimum within
+       the count, one that cannot reach 50 mV, a lowering round in both orders, two cases that trade
+       at a kink until the grid, a late case that joins, a false trial step and a false difference.
+       ``tests/test_tree_runner.py`` holds a node at 3 kV to be rerun from every start and never
+       taken, and a deck that exits with an error to fail its stage naming its log. The sizing of
+       commit cc157ad converges in 18 simulated rounds to 50.14 mV over all 96 cases, and the sizer
+       runs 1,071 decks (``tests/test_tree_sizing.py::test_sized_tree_counts_its_decks_by_stage``
+       holds them to 1,200).

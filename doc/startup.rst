@@ -12,7 +12,7 @@ injector is off.
 Circuit
 -------
 
-.. list-table:: Start-up devices (``aqueduct size``, sizer of commit 90d2f17, 2026-12-25)
+.. list-table:: Start-up devices (``aqueduct size``, sizer of commit cc157ad, 2026-12-25)
    :header-rows: 1
 
    * - Instance
@@ -49,8 +49,9 @@ self-biased current source: the current settles where VGS = -I R, so the resisto
 native's spread. Over the nine tabled conditions the pull-up into the sense node spans 29.0 nA (fs, -40
 C, 1.08 V) to 231 nA (ff and sf, 85 C, 1.32 V), against 0.28 nA to 1.34 uA for a bare 0.42/0.9 device at
 VGS = 0. The sizer simulates this current at every condition and sizes the sense copy to sink twice the
-largest (2.53 um at ff, 85 C). With the core running the sense node stays under 37.5 mV at every
-headroom case of the sizer (highest at ff, resistors high, 85 C, with the card's TC).
+largest (2.53 um at ff, 85 C). With the core running the sense node stays under 41.0 mV at every
+headroom case of the sizer (highest at ff, resistors high, 85 C, with the card's TC and the array fed
+3 sigma high).
 
 The architecture's leaker had its gate tied to its source on the sense node. That node rises, so the
 device's source rises above its body, and the body effect chokes it off. In single-device runs at fs,
@@ -94,11 +95,10 @@ print 1000.
 Results
 -------
 
-``signoff run signoff/bias_tree.toml --only spec -v`` for the two rows and
-``signoff run signoff/bias_tree.toml --only faults -v`` for the fault, on the schematic on 2026-12-25,
-on the tree of commit 90d2f17, with the junctions of every transistor and the bypass of 8.29 pF on IREF
-and 1.90 pF on NCAS (Supply rejection and decoupling, section Figures), at the five process corners and
-the four resistor crossings, three supplies and three temperatures:
+``signoff run signoff/bias_tree.toml`` on the schematic on 2026-12-25, on the tree of commit cc157ad,
+with the junctions of every transistor and the bypass of 8.29 pF on IREF alone (Supply rejection and
+decoupling, section Figures), at the five process corners and the four resistor crossings, three
+supplies and three temperatures:
 
 .. list-table::
    :header-rows: 1
@@ -111,19 +111,22 @@ the four resistor crossings, three supplies and three temperatures:
      - 9.9 to 14.3 us over 81 runs, worst at ss with resistors and capacitors high, -40 C, 1.08 V
    * - ``startup_no_zero_state``
      - 0.6 uA at least
-     - 0.766 uA least, at ff with resistors high, -40 C, 1.08 V
+     - 0.767 uA least, at ff with resistors high, -40 C, 1.08 V
    * - ``open_leaker`` fault
      - must fail ``startup_settle``
-     - caught: 57 of 81 runs over 20 us, 54 of them printing 1000 us (never settled)
+     - caught: 56 of 81 runs over 20 us, 54 of them printing 1000 us (never settled)
 
 Before the bypass and the junctions the block settled in 5.43 to 8.35 us (sign-off at commit 93487ab).
 IREF's capacitor is charged by the copy, which conducts hard while the injectors pull PG down, and
 the sizer's bypass stage runs the start-up bench at every process with capacitors high and refuses a
-sizing that takes more than 20 us there (11.3 to 14.3 us for this one).
+sizing that takes more than 20 us there (11.28 to 14.32 us for this one, slowest at ss with resistors
+high, -40 C, 1.08 V).
 
 The opened leaker (``tests/faults/open_leaker.patch``) cuts the native's drain from the mirror. The
-block then still settles within the limit at 24 of the 81 points, all of them at 27 C or 85 C. What
+block then still settles within the limit at 25 of the 81 points, all of them at 27 C or 85 C. What
 starts it there has not been examined.
 
 Neither row has been judged after extraction, because ``bias_tree`` has no layout yet. ``bias_core`` is
-drawn (Reference core layout).
+drawn (Reference core layout), and the wiring study's rerun of the bypass stage, with the extracted core
+and the capacitance it adds in the tree, takes 11.33 to 14.35 us at the 30 points with capacitors high
+(slowest at ss with resistors high, -40 C, 1.08 V).

@@ -29,7 +29,7 @@ Every res_generic_nd trim is a whole number of equal pieces of at most 40 um on 
 draws it, and the netlist writes the pieces as series instances (``XRt_1`` to ``XRt_7`` for the core's
 trim of 259.735 um).
 
-.. list-table:: Drain junctions on the lines, sizing of commit 90d2f17
+.. list-table:: Drain junctions on the lines, sizing of commit cc157ad
    :header-rows: 1
 
    * - Device
@@ -37,17 +37,17 @@ trim of 259.735 um).
      - Drain
      - ad (um2), pd (um)
    * - the copy's cascode
-     - 150.24/1, 16
+     - 98.75/1, 10
      - IREF
-     - 27.79, 156.2
+     - 18.27, 102.45
    * - M3c, and each bias branch's PMOS cascode
-     - 150.24/1, 16
+     - 97.2/1, 10
      - M1's gate line, NC1, NC2, NCAS
-     - 27.79, 156.2
+     - 17.98, 100.9
    * - M1c, M2c
-     - 25.6/1, 4
+     - 24.54/1, 4
      - M1's gate line, PG
-     - 4.74, 27.1
+     - 4.54, 26.02
 
 The PMOS copy that feeds the array and its cascode sit inside ``bias_core`` (design review L4), whose
 ports are VDD, VSS, IREF and NCAS. PG and PC are inner nets of the core.
@@ -77,7 +77,19 @@ The drift bench runs an operating point at each temperature rather than a DC swe
 the bench was written (commit 02c3fde), under sign-off's ngspice compatibility mode, every step of the
 sweep restarted with gmin stepping, and one step settled a false point of 12.6 uA at ff with resistors
 low, 12 C, where an operating point at 12 C gives 1.074 uA. Sign-off has since moved to source stepping
-(``gminsteps=0``), and the bench still runs separate operating points.
+(below), and the bench still runs separate operating points.
+
+Every operating point of the sizer's decks and of sign-off's benches is found by source stepping, with
+``.option gminsteps=0 noopiter`` (``aqueduct.spice.SOLVER_OPTIONS`` in the sizer, and
+``options = "gminsteps=0 noopiter"`` in the ``[spice]`` table of ``signoff/bias_tree.toml``). Without
+noopiter ngspice first tries a Newton solve from zero, and on the first sizing of the converged headroom
+search, made before the sizer's own decks skipped that solve and not kept, it settled two false points whose port figures looked plausible. At tt, 85 C, 1.08 V sign-off's dc bench
+read 6.83 uA on every output and 268 uA of supply current, with s2 at -6.4 V. At ss with resistors
+low, -40 C, 1.08 V the supply bench read 11.88 %/V with a res_xhigh_po body at 29 kV, against 12.26 %/V
+at the true point. Decks that start from node sets (the sizer's guided reruns and the reruns of the
+crossings and the study) keep ``.option gminsteps=0`` (``aqueduct.spice.GUIDED_OPTIONS``), because
+noopiter would skip the solve that starts from the node sets. On a false point the sizer's tree runner
+tries source stepping, then Newton from zero, then the node sets.
 
 ``tests/test_supply_drift.py`` checks the supply bench against 100 x 2 pi f C / I on a stand-in whose
 outputs are current sinks with a known capacitor to VSS (within 5 % at both frequencies), and the drift
@@ -116,8 +128,9 @@ Figures
 -------
 
 The figures below come from the sizing run of ``aqueduct size`` on 2026-12-25 with the sizer of commit
-90d2f17 (``build/bias_tree.json``, 3,856 ngspice runs), and from
-``signoff run signoff/bias_tree.toml --only spec -v`` on the same tree and day.
+cc157ad (``build/bias_tree.json``, 1,071 ngspice decks, 228 of them in the bypass stage), and from
+``signoff run signoff/bias_tree.toml`` on the schematic of the same tree and day, which ends SIGNOFF OPEN
+with every failing row pending.
 
 .. list-table::
    :header-rows: 1
@@ -126,23 +139,23 @@ The figures below come from the sizing run of ``aqueduct size`` on 2026-12-25 wi
      - Value
      - Source
    * - 1 MHz sensitivity without bypass
-     - 295 %/V at worst (ff, 27 C, 1.08 V)
+     - 41.3 %/V at worst (ss, resistors high, -40 C, 1.08 V)
      - sizer
    * - bypass on IREF
      - 8.29 pF: 9 MOS capacitors of 10/10 um (7.15 fF/um2 at the line's voltage at the worst
        points) under 9 MIM of 10 x 10 um (2.06 fF/um2)
      - sizer
-   * - bypass on NCAS
-     - 1.90 pF: 2 MOS capacitors of 10/10 um (7.43 fF/um2) under 2 MIM of 10 x 10 um
+   * - bypass on the other lines
+     - none
      - sizer
    * - 1 MHz sensitivity, the stage's last check
-     - 11.70 %/V at worst (sf, -40 C, 1.08 V)
+     - 11.71 %/V at worst (ss, resistors low, -40 C, 1.08 V)
      - sizer, 81 points with the final capacitors
    * - 1 MHz sensitivity
-     - 4.73 to 11.71 %/V (worst at sf, -40 C, 1.08 V), limit 20
+     - 3.76 to 11.68 %/V (worst at ss, resistors low, -40 C, 1.08 V), limit 20
      - sign-off, 81 points
    * - 10 MHz sensitivity (stretch row)
-     - 9.54 to 25.3 %/V (worst at sf, -40 C, 1.08 V), against 20, missed at 7 points
+     - 19.0 to 91.1 %/V (worst at ss, resistors high, -40 C, 1.08 V), against 20, missed at 80 points
      - sign-off, 81 points
    * - start-up, capacitors high
      - 11.3 to 14.3 us (slowest at ss, resistors high, -40 C, 1.08 V)
@@ -154,28 +167,29 @@ The figures below come from the sizing run of ``aqueduct size`` on 2026-12-25 wi
      - 19.8 to 21.9 % (worst at fs), limit 40
      - sign-off, nine corners at 1.2 V
    * - estimated area
-     - 16,678 um2, limit 20,000
+     - 14,518 um2, limit 20,000
      - sizer (below)
 
-The stage took three steps. IREF took 4 pF, the most a step adds, at ff, 27 C, 1.08 V (295 %/V), and
-3.52 pF more at sf, -40 C, 1.08 V (19.4 %/V). NCAS then took 1.71 pF at ss with resistors low, -40 C,
-1.08 V (13.9 %/V). Each line's capacitance is rounded up to whole units, which gives the 9 and 2 units
-above and leaves 11.70 %/V at worst. The unbypassed 295 %/V is the loop's own response and not a false
-point. The supply bench on the tree without its bypass at ff, 27 C, 1.08 V gives 295 %/V at 1 MHz and
-261 %/V at 10 MHz both with source stepping and with ngspice's default homotopy, and 6.4 and 13.3 %/V
-with the bypass.
+The stage took three steps, and IREF's trial lowered the figure most at each of them. IREF took
+2.69 pF at ss with resistors high, -40 C, 1.08 V (41.3 %/V), 2.76 pF more at sf, -40 C, 1.08 V
+(20.4 %/V) and 1.98 pF more at ss with resistors low, -40 C, 1.08 V (14.5 %/V). Its capacitance is
+rounded up to whole units, which gives the 9 units above and leaves 11.71 %/V at worst. No other line
+carries a bypass in this sizing.
 
-The 10 MHz stretch row is missed at 7 of the 81 points. On the sizing of commit 02c3fde a trial deck
-with ideal 100 pF capacitors on every core line still gave 23.1 %/V at ss, resistors high, -40 C,
-1.08 V, which placed the cause at the output node's own capacitance to VSS-referenced nets, the array
-cascode's drain junction and overlap. That trial is kept as the reason the bypass is not sized for
-this row, and it has not been repeated on the sizing of commit 90d2f17.
+The 10 MHz stretch row is missed at 80 of the 81 points. Its worst figure rose to 91.1 %/V at ss with
+resistors high, -40 C, 1.08 V, against 25.3 %/V on the sizing of commit 90d2f17, because NCAS carries no
+bypass in this sizing. A 1 pF trial capacitor on NCAS takes it to 26.6 %/V at that point. The trial is
+one run of sign-off's supply deck with that capacitor added, not a sizing. The wiring study's rerun of the bypass stage
+with the extracted core, which puts 2.79 pF on NCAS, reads 38.8 %/V at worst at 10 MHz, at sf, -40 C and
+1.08 V (Reference core layout, section Lines after extraction). On the sizing of commit 02c3fde a trial
+deck with ideal 100 pF capacitors on every core line still gave 23.1 %/V at ss, resistors high, -40 C,
+1.08 V, which placed the rest at the output node's own capacitance to VSS-referenced nets, the array
+cascode's drain junction and overlap. That trial is kept as the reason the bypass is not sized for this
+row, and it has not been repeated on the sizing of commit cc157ad.
 
 The area is estimated from the parts, since the tree is not drawn. The core's gate and resistor bodies
-(3,979 um2) are taken three times for wells, rings, contacts and spacing, the mirror array is its drawn
-cell (1,905 um2), the MOS capacitors are taken 1.2 times for their taps (1,320 um2), MIM goes over
-them, and 10 % is added for the shielded lines, the pins and the outer ring. The drawn ``bias_core``,
-bypass included, measured 14,339 um2 in the clean-clone ``.ci/run`` of commit 90d2f17, and 14,432 um2
-in ``signoff run signoff/bias_tree.toml --only drc,lvs,pex,lef,rebuilt`` at commit 40b8700, whose
-routing keeps the two rails' nets apart, and 15,077 um2 at commit 18a49a6, which gives M1c and M2c a
-row of their own (Reference core layout).
+(3,405 um2) are taken three times for wells, rings, contacts and spacing, the mirror array is its drawn
+cell (1,905 um2), the MOS capacitors are taken 1.2 times for their taps (1,080 um2), MIM goes over
+them, and 10 % (1,320 um2) is added for the shielded lines, the pins and the outer ring. The drawn
+``bias_core``, bypass included, measures 89.70 by 168.035 um (15,073 um2) in the sign-off run above
+(Reference core layout).

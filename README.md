@@ -39,7 +39,9 @@ cells that prove each device generator, into `build/`. The second passes the tes
 `make signoff` runs the sign-off of the whole configuration. `build/bias_tree.json` holds the sized block
 with its predicted figures: the headroom margins at every corner, both window spreads, the common-current
 sigma with its parts, the shorted-segment cap, each bypassed line's capacitance and area with the supply
-and start-up figures that sized it, and the block's estimated area. `make tables` sweeps the gm/ID tables under `tables/`
+and start-up figures that sized it, the block's estimated area, the headroom search's rounds, and the
+ngspice decks and CPU seconds of every sizer stage. The sizer runs at most 1,200 decks, and a test holds
+it to that count. `make tables` sweeps the gm/ID tables under `tables/`
 again and `make benches` writes the bench decks under `benches/`. Both are committed with their generators
 and are remade only on purpose.
 
@@ -49,7 +51,8 @@ and the plots into `build/mismatch/`. `make test` runs it with 40 samples, and t
 breakdown sample by sample against that run. `make mismatch200` runs 200 samples, where the 20 %
 agreement of each output's sigma decides. Both run the copies of the block in the chunk size that the
 committed benchmark record `tables/benchmark.json` chose. `make benchmark` times the breakdown and
-20 samples in chunks of 1 to 20, chooses the chunk of least CPU time and writes that record again.
+20 samples in chunks of 1 to 20, chooses the chunk of least CPU time and writes that record again,
+with the sizer's decks and CPU seconds by stage copied from the sized record beside its times.
 `doc/mismatch.rst` describes the method and its figures.
 
 `aqueduct wiring --config signoff/bias_tree.toml --markdown FILE` extracts the drawn core as sign-off does,
@@ -78,10 +81,11 @@ The Python side uses numpy, scipy (the sizer's linear program and the chi-square
 which runs the tests on every core as sign-off runs its simulations, all installed by the Makefile into
 `build/venv`. The project's runner `aqueduct.spice` starts every run through spicelib's
 ngspice class without its compatibility mode, and keeps only the screening of the log for ngspice errors
-that exit with code 0. The decks that size the block and its studies solve operating points with
-source stepping (`.option gminsteps=0`), as sign-off does through its configuration, because gmin
-stepping settled false points where the res_xhigh_po card's resistance turns negative, many volts
-outside the supply.
+that exit with code 0, and starts the next run as soon as a worker is free. The decks that size the
+block and its studies solve every operating point by source stepping (`.option gminsteps=0 noopiter`),
+as sign-off does through its configuration, because gmin stepping and ngspice's first, unstepped
+Newton solve settled false points where the res_xhigh_po card's resistance turns negative, many volts
+outside the supply. A deck with node sets keeps `.option gminsteps=0`.
 
 | Folder | Contents |
 | --- | --- |

@@ -1,6 +1,6 @@
 # bias_core wiring after extraction
 
-Made by `aqueduct wiring --config signoff/bias_tree.toml --markdown build/wiring/report.md --jobs 4` at commit 18a49a6 on 2026-12-25 18:45 UTC, 397 ngspice runs. The sized tree is `build/bias_tree.json`.
+Made by `aqueduct wiring --config signoff/bias_tree.toml --markdown build/wiring/report.md --jobs 3` at commit cc157ad on 2026-12-25 22:32 UTC, 384 ngspice runs. The sized tree is `build/bias_tree.json`.
 
 The core was extracted by `signoff extract signoff/bias_tree.toml bias_core` (exit 0) and read from `build/wiring/bias_core.extracted.spice`.
 The schematic that the layout is matched against, `build/netlist/bias_core.spice`, is the sized tree's core as the netlist writer gives it.
@@ -10,10 +10,10 @@ Wiring is Magic's extraction of the core alone, so the array's share of IREF and
 
 | line | line voltage V | wiring to VDD fF | wiring to VSS fF | wiring to others fF | largest others fF | junctions, VDD bulk fF | junctions, VSS bulk fF |
 |---|---|---|---|---|---|---|---|
-| IREF | 0.637 | 3.07 | 172.35 | 52.44 | NCAS 20.08, pcp 9.95, pc 9.54 | 44.36 | 1.33 |
-| NCAS | 0.858 | 3.86 | 39.86 | 66.20 | IREF 20.08, bnp 9.85, pc 9.83 | 48.63 | 1.08 |
-| ng | 0.447 | 2.78 | 30.49 | 87.34 | nc2 13.98, pc 11.16, d2 10.36 | 41.39 | 7.95 |
-| PG | 0.681 | 75.17 | 10.96 | 106.57 | p4 26.81, pc 20.73, pcp 15.74 | 45.13 | 7.41 |
+| IREF | 0.637 | 3.51 | 175.59 | 37.60 | NCAS 11.33, pcp 6.66, pc 6.01 | 29.15 | 1.33 |
+| NCAS | 0.859 | 5.05 | 3.12 | 44.29 | IREF 11.33, bnp 6.33, pc 6.03 | 31.47 | 1.08 |
+| ng | 0.448 | 3.24 | 27.15 | 77.48 | nc2 13.73, d2 10.53, d1 9.99 | 26.78 | 7.62 |
+| PG | 0.677 | 75.07 | 9.68 | 100.60 | p4 24.58, pcp 17.49, pc 17.19 | 29.14 | 7.12 |
 
 ## 1 MHz supply sensitivity
 
@@ -21,20 +21,20 @@ The first point is the worst that the bypass stage's record names (predicted.byp
 
 | point | from | schematic %/V | extracted, no wiring %/V | extracted %/V |
 |---|---|---|---|---|
-| sf -40 C, 1.08 V | record | 11.70 | 12.10 | 15.93 |
-| ss res low -40 C, 1.08 V | screen | 11.50 | 11.21 | 15.39 |
-| ss -40 C, 1.08 V | screen | 10.92 | 10.43 | 14.36 |
+| ss res low -40 C, 1.08 V | record | 11.71 | 11.63 | 15.52 |
+| ss -40 C, 1.08 V | screen | 11.29 | 10.67 | 14.47 |
+| sf -40 C, 1.08 V | screen | 11.23 | 11.52 | 15.18 |
 
-The record gives 11.70 %/V at sf -40 C, 1.08 V, where the schematic reads 11.70 %/V here. The extracted core misses 12 %/V at 14 of 81 points, worst 15.93 %/V at sf -40 C, 1.08 V.
+The record gives 11.71 %/V at ss res low -40 C, 1.08 V, where the schematic reads 11.71 %/V here. The extracted core misses 12 %/V at 9 of 81 points, worst 15.52 %/V at ss res low -40 C, 1.08 V.
 
 ## Bypass stage
 
-The stage was rerun with the extracted core in place, because the extracted core misses 12 %/V at 14 of 81 points, worst 15.93 %/V at sf -40 C, 1.08 V. It added 4.49 pF on top of the drawn bypass, and the worst point then reads 11.24 %/V at sf -40 C, 1.08 V.
+The stage was rerun with the extracted core in place, because the extracted core misses 12 %/V at 9 of 81 points, worst 15.52 %/V at ss res low -40 C, 1.08 V. It added 3.69 pF on top of the drawn bypass, and the worst point then reads 11.69 %/V at sf -40 C, 1.08 V.
 
 | line | rail | units | pF |
 |---|---|---|---|
-| IREF | VSS | 2 | 1.79 |
-| PG | VDD | 15 | 2.70 |
+| NCAS | VSS | 3 | 2.79 |
+| PG | VDD | 5 | 0.90 |
 
 ## Not run
 
