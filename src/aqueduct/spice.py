@@ -150,8 +150,8 @@ def corner_lines(kit, process: str, res: str = "nom") -> list[str]:
 # stepping the res_xhigh_po card's body, whose resistance turns negative far outside the supply, let
 # the solver settle false points with nodes many volts beyond the rails, and so did ngspice's first,
 # unstepped Newton solve from zero (a body at 29 kV at ss, resistors low, -40 C, 1.08 V, on a sizing
-# made before this option and not kept); noopiter
-# skips that solve, so every operating point comes from source stepping
+# made before this option and not kept); noopiter skips that solve, so every operating point comes
+# from source stepping
 SOLVER_OPTIONS = [".option gminsteps=0 noopiter"]
 # a deck with node sets takes its first Newton solve from them, which noopiter would skip
 GUIDED_OPTIONS = [".option gminsteps=0"]

@@ -35,6 +35,11 @@ START_DROPS_V = {"rb": 0.12, "rp": 0.12, "rn": 0.28}
 DRAIN_INNER = ("pcas", "ncas", "copy_cascode", "pmos", "copy")
 
 
+def copy_ratio_of(values: dict[str, float]) -> float:
+    """The copy's cascode over the core's cascodes at the headroom knobs, twice as wide before the search moves it."""
+    return math.exp(values.get("copy", math.log(COPY_CASCODE_RATIO)))
+
+
 def drawn(device: Mosfet, drain_inner: bool = False) -> Mosfet:
     """The device with the finger count that the generators draw, each finger on the drawing grid."""
     fingers = finger_count(device.w, drain_inner)
@@ -133,7 +138,7 @@ class Draft:
             ncas=replace(core.ncas, w=ncas),
             nbias=replace(core.nbias, w=max(snap(ncas / NBIAS_RATIO), 0.42)),
             **pmos_family(snap(loop.wp * math.exp(values["pmos"])), loop.lp, math.exp(values["pcas"]),
-                          math.exp(values.get("copy", math.log(COPY_CASCODE_RATIO)))),
+                          copy_ratio_of(values)),
         ))
         return self.with_drops(scaled, {knob: values[knob] for knob in DROP_KNOBS})
 
@@ -148,14 +153,8 @@ class Draft:
             "pcas": wp / 2 * math.exp(values["pcas"]),
             "ncas": self.loop.w1 * math.exp(values["ncas"]),
             "casc": 1.0,
-            "copy": wp / 2 * math.exp(values["pcas"]) * math.exp(values.get("copy", math.log(COPY_CASCODE_RATIO))),
+            "copy": wp / 2 * math.exp(values["pcas"]) * copy_ratio_of(values),
         }
-
-    @staticmethod
-    def with_copy_ratio(core: BiasCore, ratio: float) -> BiasCore:
-        """The core with its copy's cascode at `ratio` times the core's cascodes."""
-        cascode = replace(core.copy_cascode, w=snap(core.pcas.w * ratio))
-        return replace(core, copy_cascode=drawn(cascode, drain_inner=True))
 
     def tree_of(self, core: BiasCore) -> BiasTree:
         """The block around a core; the array's cascode follows the core's copy of it."""

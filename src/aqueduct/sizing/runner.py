@@ -89,7 +89,6 @@ class TreeRunner:
     def __init__(self, kit: Kit, jobs: int | None = None):
         self.kit = kit
         self.jobs = jobs or len(os.sched_getaffinity(0))
-        self.runs = 0
         self.reruns = 0
 
     def deck(self, corner: Corner, cases: list[Case], start: str = "stepped") -> tuple[str, list[str]]:
@@ -203,7 +202,6 @@ class TreeRunner:
                 corner, cases = singles[index]
                 results.setdefault(corner, {}).update({case.tag: {"false": trouble} for case in cases})
         shutil.rmtree(folder, ignore_errors=True)
-        self.runs += len(singles)
         return results
 
 

@@ -40,7 +40,6 @@ class StartUp:
     sense_cascode: Mosfet
     injector: Mosfet
     record: dict
-    runs: int
 
     @property
     def devices(self) -> dict:
@@ -121,5 +120,4 @@ def size_startup(kit: Kit, runner: TreeRunner, loop: Loop) -> StartUp:
         sense_cascode=Mosfet("sense_cascode", NMOS, width, SENSE_CASCODE_L),
         injector=Mosfet("injector", NMOS, *INJECTOR),
         record=record,
-        runs=len(leak_both),
     )
