@@ -121,10 +121,10 @@ groups passed in the clean-clone ``.ci/run`` of commits 90d2f17 and d33f020 and 
    * - spines
      - 31 met3 spines at a pitch of 0.8 um over the right of the rows
 
-A row's area in the table is the rows' common width times its height. The architecture expects about
-9,000 um2 for the core before its bypass (AqueductBias architecture, section Area), against the
-10,470 um2 that the drawn rows other than the bypass rows take. The resistor rows are the largest part.
-The trims are drawn as pieces of at most 40 um, and the rows are as wide as the two widest trims side by
+A row's area in the table is the rows' common width times its height. The architecture budgets
+13,000 um2 for the core without MIM over clear ground (AqueductBias architecture, section Area),
+against the drawn 15,073 um2, of which the rows other than the bypass rows take 10,470 um2. The
+resistor rows are the largest part. The trims are drawn as pieces of at most 40 um, and the rows are as wide as the two widest trims side by
 side. The sizer's estimate of the core, 10,214 um2 of bodies times three with 1,080 um2 of MOS
 capacitors, is 25 % under the drawn 15,073 um2.
 
