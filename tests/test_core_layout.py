@@ -7,7 +7,8 @@ import pytest
 from aqueduct.blocks import BiasTree
 from aqueduct.devices import Mosfet, Resistor, trim_length, trim_pieces
 from aqueduct.layout import bias_core
-from aqueduct.layout.primitives import GRID, Drawing, LayoutError, Terminal, Tile, check_mosfet, finger_tile, mosfet_tile
+from aqueduct.layout.primitives import GRID, Drawing, LayoutError, Terminal, Tile
+from aqueduct.layout.transistors import check_mosfet, finger_tile, mosfet_tile
 from aqueduct.layout.rows import Row
 from aqueduct.netlist import core_instances
 from aqueduct.sizing.draft import drawn

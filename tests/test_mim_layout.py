@@ -1,9 +1,10 @@
 import pytest
 
-from aqueduct.layout.primitives import (
-    CAPM_ENCLOSE_VIA3, CAPM_TO_MET3, GRID, MET3_ENCLOSE_CAPM, MET4_ENCLOSE_VIA3, MIM_MAX, MIM_MIN, VIA3_SPACE, Drawing,
-    LayoutError, drawn_units, mim_array,
+from aqueduct.layout.passives import (
+    CAPM_ENCLOSE_VIA3, CAPM_TO_MET3, MET3_ENCLOSE_CAPM, MET4_ENCLOSE_VIA3, MIM_MAX, MIM_MIN, VIA3_SPACE, drawn_units,
+    mim_array,
 )
+from aqueduct.layout.primitives import GRID, Drawing, LayoutError
 
 
 @pytest.mark.parametrize("w, l, columns, rows", [(10, 10, 1, 1), (10, 10, 2, 2), (4, 6, 1, 1), (2, 30, 3, 1)])

@@ -4,10 +4,8 @@ import pytest
 
 from aqueduct.diffusion import FINGER_W_MAX, fingered
 from aqueduct.layout.device_cells import DEVICE_CELLS
-from aqueduct.layout.primitives import (
-    GRID, HVI_SPACE, LVID_ENCLOSE_GATE, LVTN_ENCLOSE_GATE, STRIPE, STRIPE_SPACE, TILE_GAP, LayoutError, least_width,
-    native_tile,
-)
+from aqueduct.layout.primitives import GRID, STRIPE, STRIPE_SPACE, TILE_GAP, LayoutError
+from aqueduct.layout.transistors import HVI_SPACE, LVID_ENCLOSE_GATE, LVTN_ENCLOSE_GATE, least_width, native_tile
 
 SIZES = [(4.2, 0.9, 1), (0.42, 0.5, 1), (6.0, 0.6, 3), (8.0, 0.5, 2), (20.0, 0.905, 2)]
 

@@ -6,11 +6,12 @@ import pytest
 
 from aqueduct.sizing import startup
 from aqueduct.sizing.common import SizingError, resistor_line
-from aqueduct.sizing.headroom import headroom_met, least_margin, most_least_margin
+from aqueduct.sizing.headroom import headroom_met, least_margin
 from aqueduct.sizing.matching import rss, sigma_bound_pct, sigma_parts
 from aqueduct.sizing.resistor import card_spread, choose_trim_fraction, segment_cap
 from aqueduct.sizing.runner import implausible
 from aqueduct.sizing.startup import leaker_currents, sense_width
+from aqueduct.sizing.trust_region import most_least_margin
 
 
 # shorted-segment cap

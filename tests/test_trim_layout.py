@@ -4,7 +4,8 @@ from pathlib import Path
 import pytest
 
 from aqueduct.layout.device_cells import DEVICE_CELLS
-from aqueduct.layout.primitives import GRID, PIECE_MIN, STRIPE, STRIPE_SPACE, TRIM_W_MIN, LayoutError, drawn_trim, trim_tile
+from aqueduct.layout.passives import PIECE_MIN, TRIM_W_MIN, drawn_trim, trim_tile
+from aqueduct.layout.primitives import GRID, STRIPE, STRIPE_SPACE, LayoutError
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = {"trim_narrow": (0.42, 20.0, 5), "trim_wide": (1.0, 30.0, 3)}

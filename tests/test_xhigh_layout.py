@@ -4,7 +4,8 @@ from pathlib import Path
 import pytest
 
 from aqueduct.layout.device_cells import DEVICE_CELLS
-from aqueduct.layout.primitives import MIN_BODY, STRIPE, STRIPE_SPACE, LayoutError, drawn_bodies, xhigh_chain
+from aqueduct.layout.passives import MIN_BODY, drawn_bodies, xhigh_chain
+from aqueduct.layout.primitives import STRIPE, STRIPE_SPACE, LayoutError
 
 ROOT = Path(__file__).resolve().parents[1]
 GRID = 0.005

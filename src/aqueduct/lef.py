@@ -1,4 +1,5 @@
-from .layout.primitives import IMPLANT_ENCLOSE, RING, Drawing
+from .layout.contacts import RING
+from .layout.primitives import IMPLANT_ENCLOSE, Drawing
 
 METALS = ("li1", "met1", "met2", "met3", "met4")
 PIN_CLEARANCE = 0.2

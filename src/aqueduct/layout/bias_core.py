@@ -6,12 +6,13 @@ from collections import defaultdict
 from ..blocks import BiasCore
 from ..devices import MimCapacitor, Mosfet, Resistor
 from .. import netlist
-from .primitives import (
-    CAPM_SPACE, CAPM_TO_MET3, GRID, IMPLANT_ENCLOSE, MET3_ENCLOSE_CAPM, MET4_ENCLOSE_VIA3, NWELL_ENCLOSE, RING,
-    TILE_GAP, VIA3, Drawing, LayoutError, Tile, drawn_trim, finger_tile, guard_ring, mim_array, mosfet_tile,
-    native_tile, snap, trim_tile, xhigh_chain,
+from .contacts import NWELL_ENCLOSE, RING, guard_ring
+from .passives import (
+    CAPM_SPACE, CAPM_TO_MET3, MET3_ENCLOSE_CAPM, MET4_ENCLOSE_VIA3, VIA3, drawn_trim, mim_array, trim_tile, xhigh_chain,
 )
+from .primitives import GRID, IMPLANT_ENCLOSE, TILE_GAP, Drawing, LayoutError, Tile, snap
 from .rows import ROW_GAP, SPINE, SPINE_PITCH, Placed, Row, draw_rows, stack_on
+from .transistors import finger_tile, mosfet_tile, native_tile
 
 RING_SPACE = 1.0        # tiles to the p-tap ring and the n-well's edge
 WELL_SPACE = 1.5        # n-well to the NMOS rows

@@ -2,11 +2,11 @@
 from collections.abc import Callable
 
 from ..devices import Mosfet
+from .contacts import RING, device_cell, ringed
 from .mirror_array import Stack, stack_cell
-from .primitives import (
-    IMPLANT_ENCLOSE, MET3_ENCLOSE_CAPM, RING, TILE_GAP, Drawing, Nfet, Pin, Tile, device_cell, finger_tile,
-    least_width, mim_array, mosfet_tile, native_tile, nfet_cell, ringed, snap, trim_tile, xhigh_chain,
-)
+from .passives import MET3_ENCLOSE_CAPM, mim_array, trim_tile, xhigh_chain
+from .primitives import IMPLANT_ENCLOSE, TILE_GAP, Drawing, Pin, Tile, snap
+from .transistors import Nfet, finger_tile, least_width, mosfet_tile, native_tile, nfet_cell
 
 LEAKER = (4.2, 0.9)
 SHORT_L = 0.5

@@ -3,12 +3,13 @@ from dataclasses import dataclass
 
 from ..blocks import MirrorArray
 from ..diffusion import CONTACT, CONTACT_TO_GATE, DIFF_ENCLOSE_CONTACT, Junctions, stacked
+from .contacts import RING, contact_row, gate_contact, mcon_on, ring_offset, ringed, sd_contacts, via_on
 from .primitives import (
-    GATE_LINE, IMPLANT_ENCLOSE, LI_ENCLOSE_CONTACT, LVT_ENCLOSE_GATE, MCON, MET1_ENCLOSE_MCON, MET1_SPACE,
-    MET_ENCLOSE_VIA, MET_ENCLOSE_VIA_SIDE, POLY_CONTACT_TO_DIFF, POLY_ENCLOSE_CONTACT, POLY_ENDCAP, RING,
-    SOURCE_DRAIN, STACK_GAP, VIA, WIRE, MCON_SPACE, Drawing, Pin, contact_row, gate_contact, implants, mcon_on,
-    ring_offset, ringed, sd_contacts, snap, via_on,
+    GATE_LINE, IMPLANT_ENCLOSE, LI_ENCLOSE_CONTACT, LVT_ENCLOSE_GATE, MCON, MCON_SPACE, MET1_ENCLOSE_MCON, MET1_SPACE,
+    MET_ENCLOSE_VIA, MET_ENCLOSE_VIA_SIDE, POLY_CONTACT_TO_DIFF, POLY_ENCLOSE_CONTACT, POLY_ENDCAP, SOURCE_DRAIN,
+    STACK_GAP, VIA, WIRE, Drawing, Pin, snap,
 )
+from .transistors import implants
 
 @dataclass
 class Stack:
