@@ -18,7 +18,7 @@ $(STAMP): pyproject.toml
 	$(BIN)/pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
-build/bias_tree.json: $(STAMP) $(wildcard src/aqueduct/*.py src/aqueduct/sizing/*.py src/aqueduct/layout/*.py) src/aqueduct/analysis/capacitance.py $(wildcard tables/*.csv)
+build/bias_tree.json: $(STAMP) $(wildcard src/aqueduct/*.py src/aqueduct/sizing/*.py src/aqueduct/layout/*.py) src/aqueduct/analysis/capacitance.py src/aqueduct/analysis/wiring_table.py $(wildcard tables/*.csv) tables/wiring.json
 	$(AQUEDUCT) size --tables tables --out $@
 
 size: build/bias_tree.json
@@ -54,6 +54,10 @@ test: views mismatch
 
 signoff: views
 	signoff run signoff/bias_tree.toml
+
+# remakes the committed wiring table from the drawn core, which the sizer's bypass stage adds
+wiring: views
+	$(AQUEDUCT) wiring --config signoff/bias_tree.toml --markdown doc/wiring_report.md --table tables/wiring.json
 
 # committed sources, remade only on purpose
 tables: $(STAMP)

@@ -6,13 +6,21 @@ MACRO bias_core
   CLASS BLOCK ;
   FOREIGN bias_core 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 89.700 BY 168.035 ;
+  SIZE 79.560 BY 161.720 ;
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met3 ;
+        RECT 5.875 0.000 6.275 0.500 ;
+    END
+  END VSS
   PIN IREF
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 61.475 167.535 61.875 168.035 ;
+        RECT 6.675 0.000 7.075 0.500 ;
     END
   END IREF
   PIN NCAS
@@ -20,36 +28,28 @@ MACRO bias_core
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 62.275 167.535 62.675 168.035 ;
+        RECT 7.475 0.000 7.875 0.500 ;
     END
   END NCAS
-  PIN VSS
-    DIRECTION INOUT ;
-    USE GROUND ;
-    PORT
-      LAYER met3 ;
-        RECT 76.675 167.535 77.075 168.035 ;
-    END
-  END VSS
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER met3 ;
-        RECT 77.475 167.535 77.875 168.035 ;
+        RECT 73.285 0.000 73.685 0.500 ;
     END
   END VDD
   OBS
     LAYER li1 ;
-      RECT 0.125 0.125 89.575 167.910 ;
+      RECT 0.125 0.125 79.435 161.595 ;
     LAYER met1 ;
-      RECT 0.125 0.125 89.575 167.910 ;
+      RECT 0.125 0.125 79.435 161.595 ;
     LAYER met2 ;
-      RECT 3.625 1.555 85.875 167.890 ;
+      RECT 3.275 1.205 76.085 151.885 ;
     LAYER met3 ;
-      RECT 0.535 0.535 89.165 167.500 ;
+      RECT 0.535 0.535 79.025 161.185 ;
     LAYER met4 ;
-      RECT 6.000 2.480 61.940 35.010 ;
+      RECT 6.610 2.840 67.930 37.670 ;
   END
 END bias_core
 

@@ -6,16 +6,16 @@ MACRO mirror_array
   CLASS BLOCK ;
   FOREIGN mirror_array 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 29.480 BY 64.610 ;
+  SIZE 29.480 BY 64.630 ;
   PIN VSS
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
       LAYER met1 ;
         RECT 0.125 0.125 29.355 0.535 ;
-        RECT 0.125 64.075 29.355 64.485 ;
-        RECT 0.125 0.535 0.535 64.075 ;
-        RECT 28.945 0.535 29.355 64.075 ;
+        RECT 0.125 64.095 29.355 64.505 ;
+        RECT 0.125 0.535 0.535 64.095 ;
+        RECT 28.945 0.535 29.355 64.095 ;
     END
   END VSS
   PIN IREF
@@ -23,7 +23,7 @@ MACRO mirror_array
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 28.980 30.055 29.480 30.315 ;
+        RECT 28.980 30.065 29.480 30.325 ;
     END
   END IREF
   PIN OUT1
@@ -31,7 +31,7 @@ MACRO mirror_array
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 28.980 30.555 29.480 30.815 ;
+        RECT 28.980 30.565 29.480 30.825 ;
     END
   END OUT1
   PIN OUT2
@@ -39,7 +39,7 @@ MACRO mirror_array
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 28.980 31.055 29.480 31.315 ;
+        RECT 28.980 31.065 29.480 31.325 ;
     END
   END OUT2
   PIN OUT3
@@ -47,7 +47,7 @@ MACRO mirror_array
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 28.980 31.555 29.480 31.815 ;
+        RECT 28.980 31.565 29.480 31.825 ;
     END
   END OUT3
   PIN OUT4
@@ -55,7 +55,7 @@ MACRO mirror_array
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 28.980 32.055 29.480 32.315 ;
+        RECT 28.980 32.065 29.480 32.325 ;
     END
   END OUT4
   PIN OUT5
@@ -63,7 +63,7 @@ MACRO mirror_array
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 28.980 32.555 29.480 32.815 ;
+        RECT 28.980 32.565 29.480 32.825 ;
     END
   END OUT5
   PIN OUT6
@@ -71,7 +71,7 @@ MACRO mirror_array
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 28.980 33.055 29.480 33.315 ;
+        RECT 28.980 33.065 29.480 33.325 ;
     END
   END OUT6
   PIN OUT7
@@ -79,7 +79,7 @@ MACRO mirror_array
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 28.980 33.555 29.480 33.815 ;
+        RECT 28.980 33.565 29.480 33.825 ;
     END
   END OUT7
   PIN OUT8
@@ -87,7 +87,7 @@ MACRO mirror_array
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 28.980 34.055 29.480 34.315 ;
+        RECT 28.980 34.065 29.480 34.325 ;
     END
   END OUT8
   PIN NCAS
@@ -95,16 +95,16 @@ MACRO mirror_array
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 32.175 0.500 32.435 ;
+        RECT 0.000 32.185 0.500 32.445 ;
     END
   END NCAS
   OBS
     LAYER li1 ;
-      RECT 0.125 0.125 29.355 64.485 ;
+      RECT 0.125 0.125 29.355 64.505 ;
     LAYER met1 ;
-      RECT 0.535 0.535 28.945 64.075 ;
+      RECT 0.535 0.535 28.945 64.095 ;
     LAYER met2 ;
-      RECT 0.700 22.245 28.780 42.365 ;
+      RECT 0.700 22.250 28.780 42.380 ;
   END
 END mirror_array
 

@@ -1,3 +1,5 @@
+from dataclasses import replace
+
 import pytest
 
 from aqueduct.sizing import bypass
@@ -6,7 +8,8 @@ from aqueduct.sizing.common import SizingError
 from aqueduct.sizing.runner import Corner
 
 WORST = SUPPLY_POINTS[0]
-DENSITY = {"IREF": 6e-15, "ng": 6e-15, "NCAS": 7e-15, "nc1": 7e-15, "nc2": 7e-15, "mim": 2e-15}
+DENSITY = {"IREF": 6e-15, "ng": 6e-15, "NCAS": 7e-15, "nc1": 7e-15, "nc2": 7e-15, "PG": 3e-15, "PC": 2.5e-15,
+           "mim": 2e-15}
 
 
 class FakeBenches:
@@ -48,12 +51,34 @@ def test_a_figure_just_under_the_target_adds_nothing(sized_tree):
     assert result.record["sens_1mhz_pct_per_v"]["value"] == pytest.approx(SUPPLY_TARGET - 0.01)
 
 
-def test_a_figure_just_over_the_target_bypasses_the_line_with_the_largest_share(sized_tree):
+def test_a_figure_just_over_the_target_bypasses_the_line_with_the_larger_share_when_both_need_a_unit(sized_tree):
     fake = FakeBenches(SUPPLY_TARGET + 0.01, {"IREF": 0.2, "PG": 0.5})
     result = bypass.size_bypass(fake, sized_tree, log=lambda _: None)
     assert [part.line for part in result.tree.core.bypass] == ["PG"]
     assert result.record["sens_1mhz_pct_per_v"]["value"] <= SUPPLY_TARGET
     assert result.record["steps"][0]["line"] == "PG"
+
+
+def test_a_pmos_line_gets_pfet_capacitors_to_vdd_under_its_mim(sized_tree):
+    result = bypass.size_bypass(FakeBenches(30.0, {"PG": 0.5, "IREF": 0.1}), sized_tree, log=lambda _: None)
+    parts = {part.line: part for part in result.tree.core.bypass}
+    assert parts["PG"].rail == "VDD" and parts["PG"].mos_count == parts["PG"].mim_count > 0
+    assert parts["PG"].mos.kind == "pfet_01v8_lvt"
+    line = result.record["lines"]["PG"]
+    assert line["mos_kind"] == "pfet_01v8_lvt"
+    assert line["mos_density_ff_per_um2"] == pytest.approx(3.0)
+    assert line["capacitance_pf"] == pytest.approx(line["units"] * (3e-15 + 2e-15) * 100 * 1e12)
+
+
+def test_the_pfet_capacitor_has_its_drain_source_and_bulk_on_vdd(sized_tree):
+    from aqueduct import netlist
+
+    plan = Plan(farads={"PG": 1e-12}, densities=dict(DENSITY))
+    core = replace(sized_tree.core, bypass=plan.parts())
+    lines = netlist.bias_core(core).splitlines()
+    assert [line.split()[1:5] for line in lines if line.startswith("Xbmpg_")] == [["VDD", "PG", "VDD", "VDD"]] * 2
+    assert all(line.split()[5] == "sky130_fd_pr__pfet_01v8_lvt" for line in lines if line.startswith("Xbmpg_"))
+    assert [line.split()[1:3] for line in lines if line.startswith("Xbcpg_")] == [["PG", "VDD"]] * 2
 
 
 def test_an_nmos_line_gets_mos_capacitors_under_its_mim(sized_tree):
@@ -79,11 +104,31 @@ def test_no_line_that_helps_fails(sized_tree):
         bypass.size_bypass(FakeBenches(30.0, {}), sized_tree, log=lambda _: None)
 
 
-def test_largest_share_in_both_orders():
-    assert bypass.largest_share({"IREF": 10.0, "PG": 12.0}, 20.0) == ("IREF", 10.0)
-    assert bypass.largest_share({"IREF": 12.0, "PG": 10.0}, 20.0) == ("PG", 10.0)
-    with pytest.raises(SizingError):
-        bypass.largest_share({"IREF": 20.0, "PG": 21.0}, 20.0)
+def test_cheapest_step_takes_the_larger_drop_when_both_need_a_unit_in_both_orders():
+    plan = Plan(densities=dict(DENSITY))
+    assert bypass.cheapest_step({"IREF": 12.0, "PG": 11.5}, 12.1, plan)[0] == "PG"
+    assert bypass.cheapest_step({"PG": 11.5, "IREF": 12.0}, 12.1, plan)[0] == "PG"
+    assert bypass.cheapest_step({"IREF": 11.5, "PG": 12.0}, 12.1, plan)[0] == "IREF"
+    with pytest.raises(SizingError, match="no line"):
+        bypass.cheapest_step({"IREF": 12.1, "PG": 12.2}, 12.1, plan)
+
+
+def test_cheapest_step_opens_a_rail_only_when_it_saves_a_row_of_units():
+    # IREF is bypassed to VSS; PG needs a row of its own in the n-well
+    plan = Plan(farads={"IREF": 0.8e-12}, densities=dict(DENSITY))
+    for trials in ({"NCAS": 12.0, "PG": 11.0}, {"PG": 11.0, "NCAS": 12.0}):
+        assert bypass.cheapest_step(trials, 12.1, plan)[0] == "NCAS"
+    # NCAS at its largest step, 4 pF in five units, against PG's one unit and a row
+    assert bypass.cheapest_step({"NCAS": 12.099, "PG": 11.0}, 12.1, plan)[0] == "NCAS"
+    assert bypass.cheapest_step({"NCAS": 12.1, "PG": 11.0}, 12.1, plan)[0] == "PG"
+
+
+def test_cheapest_step_fills_a_unit_already_drawn_before_opening_a_line():
+    # an IREF unit holds 0.8 pF; 0.3 pF placed leaves room for the least step of 0.5 pF
+    for placed, chosen in ((0.3e-12, "IREF"), (0.31e-12, "NCAS")):
+        plan = Plan(farads={"IREF": placed}, densities=dict(DENSITY))
+        for trials in ({"IREF": 11.9, "NCAS": 11.0}, {"NCAS": 11.0, "IREF": 11.9}):
+            assert bypass.cheapest_step(trials, 12.1, plan)[0] == chosen
 
 
 def test_step_follows_the_trial_slope_inside_its_bounds():
@@ -105,7 +150,21 @@ def test_units_need_a_measured_density():
         plan.units("IREF")
     plan.densities = dict(DENSITY)
     assert plan.units("IREF") == 2
-    assert Plan(farads={"PG": 1e-12}, densities={"mim": 2e-15}).units("PG") == 5
+    # 1 pF over (3 + 2) fF/um2 * 100 um2
+    assert Plan(farads={"PG": 1e-12}, densities=dict(DENSITY)).units("PG") == 2
+
+
+@pytest.mark.parametrize("line, missing", [("PG", "PG"), ("PC", "PC"), ("PG", "mim"), ("ng", "ng")])
+def test_a_missing_density_fails_on_either_rail(line, missing):
+    densities = {name: value for name, value in DENSITY.items() if name != missing}
+    with pytest.raises(SizingError, match=f"density for {missing}"):
+        Plan(farads={line: 1e-12}, densities=densities).units(line)
+
+
+@pytest.mark.parametrize("farads, units", [(1.0001e-12, 3), (0.9999e-12, 2)])
+def test_units_round_up_just_past_a_whole_unit(farads, units):
+    # a PG unit holds (3 + 2) fF/um2 * 100 um2 = 0.5 pF
+    assert Plan(farads={"PG": farads}, densities=dict(DENSITY)).units("PG") == units
 
 
 def test_every_sign_off_corner_is_screened():
@@ -113,19 +172,22 @@ def test_every_sign_off_corner_is_screened():
     assert {point.corner.res for point in CAP_HIGH_POINTS} == {"high"}
 
 
-def test_area_estimate_adds_its_parts(sized_tree):
+def test_area_estimate_is_the_drawn_parts_in_the_blocks_plan(sized_tree):
     from pathlib import Path
 
-    from aqueduct.sizing.area import LINES_SHARE, MOS_CAPACITOR_FACTOR, estimated_area
+    from aqueduct.sizing.area import CHANNEL_UM, RING_MARGIN_UM, estimated_area
 
     area = estimated_area(sized_tree)
-    lef = (Path(__file__).resolve().parents[1] / "lef" / "mirror_array.lef").read_text()
-    width, height = (float(word) for word in lef.split("SIZE", 1)[1].split(";")[0].split(" BY "))
-    assert area["mirror_array_um2"] == pytest.approx(width * height, rel=1e-6)
-    units = sum(part.mos_count for part in sized_tree.core.bypass if part.mos)
-    assert area["mos_capacitors_um2"] == pytest.approx(units * 100.0 * MOS_CAPACITOR_FACTOR)
-    parts = area["core_um2"] + area["mirror_array_um2"] + area["mos_capacitors_um2"] + area["mim_beyond_core_um2"]
-    assert area["total_um2"] == pytest.approx(parts * (1 + LINES_SHARE))
+    root = Path(__file__).resolve().parents[1]
+    sizes = {}
+    for cell in ("bias_core", "mirror_array"):
+        lef = (root / "lef" / f"{cell}.lef").read_text()
+        sizes[cell] = [float(word) for word in lef.split("SIZE", 1)[1].split(";")[0].split(" BY ")]
+    width, height = sizes["bias_core"]
+    assert area["core_um2"] == pytest.approx(width * height, rel=1e-6)
+    assert area["mirror_array_um2"] == pytest.approx(sizes["mirror_array"][0] * sizes["mirror_array"][1], rel=1e-6)
+    band = sizes["mirror_array"][1] + CHANNEL_UM
+    assert area["total_um2"] == pytest.approx((width + 2 * RING_MARGIN_UM) * (height + band + 2 * RING_MARGIN_UM))
 
 
 class CountingBenches(FakeBenches):
@@ -155,3 +217,31 @@ def test_every_point_is_screened_again_with_the_final_capacitors(sized_tree):
     steps = len(result.record["steps"])
     assert steps == 2
     assert fake.supply_points <= 2 * len(SUPPLY_POINTS) + steps * bypass.KEPT
+
+
+# densities on the schematic
+
+# toxe of plowvt_model.1 (L 8 to 20.2 um, W 7 to 1010 um) in continuous/models_fet.spice
+PFET_OXIDE_F_PER_UM2 = 3.9 * 8.854e-12 / 4.23e-9 * 1e-12
+
+
+def test_densities_read_each_mos_capacitor_at_its_gate_to_bulk_voltage(kit, sized_tree, monkeypatch):
+    from aqueduct.analysis import capacitance
+
+    real = capacitance.capacitance
+    calls = {}
+
+    def spy(kit, device, volts, *args, **kwargs):
+        calls[device.kind] = list(volts)
+        return real(kit, device, volts, *args, **kwargs)
+
+    monkeypatch.setattr(capacitance, "capacitance", spy)
+    point = next(point for point in SUPPLY_POINTS if point.label == "ss -40 C, 1.08 V")
+    found = bypass.SpiceBenches(kit, 1).densities(sized_tree, point)
+    assert set(found) == set(bypass.RAILS) | {"mim"}
+
+    # PG and PC sit one VSG under VDD, so the pfet's gate is below its bulk
+    assert len(calls["pfet_01v8_lvt"]) == 2 and all(-point.vdd < value < 0 for value in calls["pfet_01v8_lvt"])
+    assert len(calls["nfet_01v8_lvt"]) == 5 and all(0 < value < point.vdd for value in calls["nfet_01v8_lvt"])
+    for line in ("PG", "PC"):
+        assert 0.2 < found[line] / PFET_OXIDE_F_PER_UM2 < 0.6

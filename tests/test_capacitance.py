@@ -7,6 +7,7 @@ from aqueduct.devices import MimCapacitor, MosCapacitor
 from aqueduct.spice import SpiceError
 
 MOS = MosCapacitor("bypass", "nfet_01v8_lvt", 10.0, 10.0)
+PMOS = MosCapacitor("bypass", "pfet_01v8_lvt", 10.0, 10.0)
 MIM = MimCapacitor("bypass", 10.0, 10.0)
 SWEEP = (-1.8, 0.0, 0.45, 0.55, 0.8, 1.8)
 
@@ -17,6 +18,11 @@ EPS_OX = 3.9 * 8.854e-12
 COX_F_PER_UM2 = EPS_OX / TOXE * 1e-12
 OXIDE_F = COX_F_PER_UM2 * 10.0 * 10.0
 
+# toxe of plowvt_model.1, the pfet_01v8_lvt bin of the same span
+PMOS_TOXE = 4.23e-9
+PMOS_OXIDE_F = EPS_OX / PMOS_TOXE * 1e-12 * 10.0 * 10.0
+PMOS_SWEEP = (-1.8, -0.6, -0.3, 0.0, 1.8)
+
 # sw_cap_mim_ca in F/um2 and sw_cap_mim_dw in um from parameters_cap_*.spice
 # at corner_factor 1
 MIM_CARDS = {"nom": (2.0e-15, 0.15), "high": (2.23e-15, 0.245), "low": (1.78e-15, 0.055)}
@@ -25,6 +31,11 @@ MIM_CARDS = {"nom": (2.0e-15, 0.15), "high": (2.23e-15, 0.245), "low": (1.78e-15
 @pytest.fixture(scope="module")
 def sweep(kit):
     return dict(zip(SWEEP, capacitance.capacitance(kit, MOS, SWEEP)))
+
+
+@pytest.fixture(scope="module")
+def pmos_sweep(kit):
+    return dict(zip(PMOS_SWEEP, capacitance.capacitance(kit, PMOS, PMOS_SWEEP)))
 
 
 # MOS capacitor against the oxide, worked by hand
@@ -57,6 +68,29 @@ def test_depletion_dip_and_accumulation(sweep):
 def test_reading_is_flat_in_frequency(kit, sweep, monkeypatch, frequency):
     monkeypatch.setattr(capacitance, "FREQUENCY_HZ", frequency)
     assert capacitance.capacitance(kit, MOS, [0.45]) == [pytest.approx(sweep[0.45], rel=1e-3)]
+
+
+# pfet MOS capacitor, its gate against its bulk
+
+def test_pmos_oxide_capacitance_by_hand():
+    assert PMOS_OXIDE_F == pytest.approx(816.34e-15, rel=1e-4)
+
+
+def test_pmos_inverts_with_its_gate_below_its_bulk(pmos_sweep):
+    assert 0.85 <= pmos_sweep[-1.8] / PMOS_OXIDE_F <= 1.02
+    assert pmos_sweep[1.8] > 0.8 * PMOS_OXIDE_F
+
+
+def test_pmos_depletion_dip(pmos_sweep):
+    # a bypassed PMOS gate line sits about one VSG under VDD, on the way down into the dip
+    assert pmos_sweep[0.0] < 0.5 * pmos_sweep[-1.8]
+    assert pmos_sweep[-0.3] < pmos_sweep[-0.6] < pmos_sweep[-1.8]
+    assert pmos_sweep[0.0] < pmos_sweep[1.8]
+
+
+def test_pmos_bench_has_drain_source_and_bulk_on_the_rail(kit):
+    deck = capacitance.bench_deck(kit, PMOS, [-0.6])
+    assert "xcap 0 line 0 0 sky130_fd_pr__pfet_01v8_lvt w=10 l=10" in deck.splitlines()
 
 
 # MIM against its card, worked by hand
@@ -123,8 +157,8 @@ def test_unknown_section_fails(kit):
         capacitance.capacitance(kit, MOS, [0.5], process="nokit")
 
 
-def test_pmos_capacitor_and_empty_sweep_fail(kit):
+def test_unknown_capacitor_kind_and_empty_sweep_fail(kit):
     with pytest.raises(CapacitanceError):
-        capacitance.bench_deck(kit, MosCapacitor("bypass", "pfet_01v8_lvt", 10.0, 10.0), [0.5])
+        capacitance.bench_deck(kit, MosCapacitor("bypass", "res_generic_nd", 10.0, 10.0), [0.5])
     with pytest.raises(CapacitanceError):
         capacitance.bench_deck(kit, MOS, [])

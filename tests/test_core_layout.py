@@ -7,7 +7,8 @@ import pytest
 from aqueduct.blocks import BiasTree
 from aqueduct.devices import Mosfet, Resistor, trim_length, trim_pieces
 from aqueduct.layout import bias_core
-from aqueduct.layout.primitives import GRID, Drawing, LayoutError, Terminal, Tile
+from aqueduct.layout.matching import centroids, check_centroids, check_covered_alike, check_pitch, gate_areas
+from aqueduct.layout.primitives import GRID, Drawing, LayoutError, Rect, Terminal, Tile
 from aqueduct.layout.transistors import check_mosfet, finger_tile, mosfet_tile
 from aqueduct.layout.rows import Row
 from aqueduct.netlist import core_instances
@@ -65,7 +66,7 @@ def test_gate_column_over_a_short_gate_fails():
 @pytest.mark.parametrize("region,names", [("pair", ("m1", "m2_1")), ("mirror", bias_core.MIRROR)])
 def test_matched_groups_share_one_centroid(drawing, core, region, names):
     parts = {part.name: part for part in core_instances(core)}
-    found = bias_core.centroids(drawing, tuple(parts[name].nets[0] for name in names), drawing.regions[region])
+    found = centroids(drawing, tuple(parts[name].nets[0] for name in names), drawing.regions[region])
     xs = [x for x, _ in found.values()]
     ys = [y for _, y in found.values()]
     assert max(xs) - min(xs) <= GRID and max(ys) - min(ys) <= GRID, found
@@ -86,11 +87,11 @@ def test_a_repeated_mirror_order_fails(core):
 
 def test_centroid_check_picks_the_worst_in_either_order():
     near = {"a": (1.0, 2.0), "b": (1.0 + GRID, 2.0)}
-    bias_core.check_centroids(near)
+    check_centroids(near)
     for found in ({"a": (1.0, 2.0), "b": (1.0 + 2 * GRID, 2.0)}, {"b": (1.0 + 2 * GRID, 2.0), "a": (1.0, 2.0)},
                   {"a": (1.0, 2.0), "b": (1.0, 2.0 - 2 * GRID)}):
         with pytest.raises(LayoutError):
-            bias_core.check_centroids(found)
+            check_centroids(found)
 
 
 # trims
@@ -113,7 +114,7 @@ def test_a_trim_one_piece_short_fails(core):
 
 def test_a_trim_off_the_piece_grid_fails():
     with pytest.raises(ValueError, match="equal pieces"):
-        Resistor("trim", "res_generic_nd", 1.0, 259.72).pieces()
+        Resistor("trim", "res_generic_nd", 1.0, 259.735).pieces()
 
 
 # the sized object
@@ -163,10 +164,10 @@ def test_lines_follow_the_rail_of_the_gates_they_drive(core):
 
 
 def test_trim_pieces_step_past_the_longest_piece():
-    assert trim_pieces(40.0) == (1, 40.0)
-    assert trim_pieces(40.01) == (2, 20.005)
-    assert trim_length(40.01) == 40.01
-    assert trim_length(259.72) == 259.735
+    assert trim_pieces(33.0) == (1, 33.0)
+    assert trim_pieces(33.01) == (2, 16.505)
+    assert trim_length(33.01) == 33.01
+    assert trim_length(259.735) == 259.72
     for garbled in (math.nan, -1.0, 0.0):
         with pytest.raises(ValueError):
             trim_pieces(garbled)
@@ -176,3 +177,60 @@ def test_fingers_are_drawn_on_the_grid():
     device = drawn(Mosfet("pmos", "pfet_01v8_lvt", 44.12, 8.0), drain_inner=True)
     assert (device.fingers, device.w) == (6, 44.13)
     assert drawn(Mosfet("nmos", "nfet_01v8_lvt", 10.81, 4.0)).w == 10.81
+
+
+# covers and dummies of the matched groups, measured on the drawn shapes
+
+def live_pair_gates(drawing, core):
+    fingers = core.nmos.fingers
+    return gate_areas(drawing, drawing.regions["pair"])[fingers:-fingers]
+
+
+def test_matched_groups_are_covered_alike(drawing, core):
+    check_covered_alike(drawing, "pair", live_pair_gates(drawing, core))
+    check_covered_alike(drawing, "mirror", gate_areas(drawing, drawing.regions["mirror"]))
+
+
+def test_a_pair_unit_under_met4_fails(drawing, core):
+    gates = live_pair_gates(drawing, core)
+    for index in (0, len(gates) - 1):
+        covered = Drawing("covered", rects=drawing.rects + [Rect("met4", *gates[index], "IREF")])
+        with pytest.raises(LayoutError, match="met4"):
+            check_covered_alike(covered, "pair", gates)
+
+
+def test_a_dummy_one_grid_step_off_the_pitch_fails(core, monkeypatch):
+    original = bias_core.framed
+
+    def moved(tile, like):
+        framed = original(tile, like)
+        shifted = Drawing(framed.drawing.name)
+        shifted.place(framed.drawing, GRID, 0.0)
+        shifted.width, shifted.height = framed.drawing.width, framed.drawing.height
+        terminals = [replace(t, x0=t.x0 + GRID, x1=t.x1 + GRID) for t in framed.terminals]
+        return Tile(shifted, terminals, framed.well)
+
+    monkeypatch.setattr(bias_core, "framed", moved)
+    with pytest.raises(LayoutError, match="pitch"):
+        bias_core.draw_bias_core(core)
+
+
+def test_pitch_check_finds_a_step_off_at_either_end():
+    check_pitch("row", [0.0, 6.04, 12.08, 18.12])
+    for starts in ([0.0, 6.04 + GRID, 12.08, 18.12], [0.0, 6.04, 12.08, 18.12 - GRID]):
+        with pytest.raises(LayoutError, match="pitch"):
+            check_pitch("row", starts)
+    with pytest.raises(LayoutError):
+        check_pitch("row", [0.0, 6.04])
+
+
+def test_cover_check_picks_the_unlike_gate_in_either_order():
+    gates = [(0.0, 0.0, 1.0, 1.0), (2.0, 0.0, 3.0, 1.0)]
+    alike = Drawing("alike", rects=[Rect("met3", -1.0, 0.5, 4.0, 1.5)])
+    check_covered_alike(alike, "two", gates)
+    for covered in (gates[0], gates[1]):
+        drawing = Drawing("unlike", rects=[Rect("met3", *covered)])
+        with pytest.raises(LayoutError, match="met3"):
+            check_covered_alike(drawing, "two", gates)
+    with pytest.raises(LayoutError):
+        check_covered_alike(alike, "none", [])

@@ -13,7 +13,8 @@ JUNCTION_NAMES = ("cjs", "cjsws", "cjswgs", "pbs", "pbsws", "pbswgs", "mjs", "mj
                   "tnom", "tcj", "tcjsw", "tcjswg", "tpb", "tpbsw", "tpbswg", "dwc")
 
 # IREF: 1.5 fF to VDD, 2 + 0.5 to VSS, 3 + 1 to others; NCAS: 0.4 to VDD, 1 to the
-# substrate; ng: 3 to VSS over two lines, 2 to PG; PG: 7 to VDD, 2 to ng
+# substrate; ng: 3 to VSS over two lines, 2 to PG and 0.8 to s2; s2: 1.2 to VSS;
+# PG: 7 to VDD, 2 to ng; PC: 3 to IREF and 9 to pcp
 STAND_IN = """\
 * a stand-in extraction
 .subckt bias_core VDD VSS IREF NCAS
@@ -30,13 +31,17 @@ Cw8 PG VDD 7e-15
 Cw9 pc pcp 9e-15
 Cw10 ng VSS
 + 3e-15
+Cw11 s2 VSS 1.2e-15
+Cw12 ng s2 8e-16
 .ends bias_core
 """
 EXPECTED = {
     "IREF": (1.5, 2.5, 4.0),
     "NCAS": (0.4, 1.0, 0.0),
-    "ng": (0.0, 3.0, 2.0),
+    "ng": (0.0, 3.0, 2.8),
+    "s2": (0.0, 1.2, 0.8),
     "PG": (7.0, 0.0, 2.0),
+    "PC": (0.0, 0.0, 12.0),
 }
 
 
@@ -48,6 +53,7 @@ def stand_in(tmp_path: Path, text: str = STAND_IN) -> Path:
 
 def test_wiring_sums_by_hand(tmp_path):
     found = wiring.wiring(wiring.read_extracted(stand_in(tmp_path)))
+    assert set(found) == set(EXPECTED) == set(wiring.LINES)
     for line, (vdd, vss, other) in EXPECTED.items():
         assert found[line]["vdd_ff"] == pytest.approx(vdd)
         assert found[line]["vss_ff"] == pytest.approx(vss)
@@ -126,7 +132,8 @@ def hand_junction(card: dict[str, float], area_um2: float, perimeter_um: float, 
 
 def test_junctions_on_the_lines_against_a_hand_calculation(kit, tmp_path):
     cells = (CASES / "tree.spice").read_text()
-    found = wiring.line_junctions(kit, cells, tmp_path)
+    # the stand-in tree has drains and sources on these four lines only
+    found = wiring.line_junctions(kit, cells, tmp_path, ("IREF", "NCAS", "ng", "PG"))
 
     # ng: the diode's drain to VSS and the pfet's drain to VDD; the gate of Xn2 adds nothing
     ng = found["ng"]
@@ -161,6 +168,15 @@ def test_the_extracted_core_takes_the_schematic_place_with_the_added_bypass():
 
     with pytest.raises(WiringError, match="more than bypass"):
         wiring.swap_core(deck.replace("w=10.81", "w=10.82"), extracted, set(drawn.splitlines()), "")
+
+
+def test_the_wiring_tables_capacitors_are_never_carried_into_the_extracted_core():
+    extracted = wiring.read_extracted(CASES / "standin_core.spice")
+    drawn = ".subckt bias_core VDD VSS IREF NCAS\nXm1 ng ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10.81 l=1\n.ends bias_core"
+    wired = drawn.replace("\n.ends", "\nCwiring1 IREF NCAS 1.000000e-14\n.ends")
+    deck = f"* bench\n{wired}\n.end\n"
+    with pytest.raises(WiringError, match="wiring table"):
+        wiring.swap_core(deck, extracted, set(drawn.splitlines()), "")
 
 
 def test_an_unwired_core_keeps_its_devices():

@@ -142,7 +142,7 @@ def wiring(args: argparse.Namespace) -> int:
 
     words = sys.argv[1:] if args.words is None else args.words
     return study.command(args.config, args.extracted, args.sized, args.out, args.markdown, args.jobs,
-                         not args.no_rerun, words)
+                         not args.no_rerun, words, args.table)
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -199,6 +199,8 @@ def main(argv: list[str] | None = None) -> int:
     wirer.add_argument("--out", type=Path, default=Path("build/wiring"))
     wirer.add_argument("--markdown", type=Path, required=True, help="where the report's tables are written")
     wirer.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each, at most 4")
+    wirer.add_argument("--table", type=Path, default=None,
+                       help="where the wiring table for the sizer's bypass stage is written, e.g. tables/wiring.json")
     wirer.add_argument("--no-rerun", action="store_true",
                        help="judge the extracted core, but leave the bypass stage alone when it misses the target")
     wirer.set_defaults(run=wiring)

@@ -39,7 +39,8 @@ class Mosfet(KitDevice):
 
 
 # a res_generic_nd trim is drawn as equal straight pieces no longer than this
-TRIM_PIECE_MAX = 40.0
+# two trims side by side fit the core's rows
+TRIM_PIECE_MAX = 33.0
 
 
 def trim_pieces(length: float) -> tuple[int, float]:

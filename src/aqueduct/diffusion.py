@@ -41,9 +41,9 @@ def strip(width: float, length: float) -> tuple[float, float]:
     return width * length, 2 * (width + length)
 
 
-def finger_count(w: float, drain_inner: bool = False) -> int:
-    """Fingers no wider than FINGER_W_MAX; an even count where the drain must sit on the inner strips."""
-    count = max(1, math.ceil(w / FINGER_W_MAX - 1e-9))
+def finger_count(w: float, drain_inner: bool = False, widest: float = FINGER_W_MAX) -> int:
+    """Fingers no wider than `widest`; an even count where the drain must sit on the inner strips."""
+    count = max(1, math.ceil(w / widest - 1e-9))
     if drain_inner and count % 2:
         count += 1
     return count

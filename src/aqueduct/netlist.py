@@ -1,3 +1,4 @@
+from collections.abc import Sequence
 from dataclasses import dataclass
 
 from .blocks import BiasCore, BiasTree, MirrorArray
@@ -7,6 +8,9 @@ from .layout.mirror_array import Stack
 
 # the res_xhigh_po card takes its body length as l - 0.0592 um
 XHIGH_LENGTH_OFFSET = 0.0592
+# ideal capacitors for the drawn core's wiring, in the sizer's bench decks only;
+# every kit instance is an X line, so a C name cannot clash with one
+WIRING_PREFIX = "Cwiring"
 
 
 def instance(name: str, device: Mosfet, drain: str, gate: str, source: str, bulk: str,
@@ -183,10 +187,22 @@ def core_instances(core: BiasCore, res_scale: float = 1.0, copy_scale: float = 1
     return parts
 
 
-def bias_core(core: BiasCore, res_scale: float = 1.0, copy_scale: float = 1.0, name: str = "bias_core") -> str:
-    """Subcircuit of the reference core."""
+def bias_core(core: BiasCore, res_scale: float = 1.0, copy_scale: float = 1.0, name: str = "bias_core",
+              wiring: Sequence[tuple[str, str, float]] = ()) -> str:
+    """Subcircuit of the reference core.
+
+    `wiring` adds an ideal capacitor (two of the core's nets and farads) for
+    each coupling of the drawn core; a net the core lacks fails.
+    """
+    parts = core_instances(core, res_scale, copy_scale)
     lines = [f".subckt {name} {' '.join(core.ports)}"]
-    lines += [part.line() for part in core_instances(core, res_scale, copy_scale)]
+    lines += [part.line() for part in parts]
+    nets = set(core.ports) | {net for part in parts for net in part.nets}
+    for index, (first, second, farads) in enumerate(wiring, 1):
+        unknown = [net for net in (first, second) if net not in nets]
+        if unknown:
+            raise ValueError(f"wiring capacitor {first} to {second}: the core has no net {unknown[0]}")
+        lines.append(f"{WIRING_PREFIX}{index} {first} {second} {farads:.6e}")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
@@ -202,11 +218,12 @@ def bias_tree(tree: BiasTree, name: str = "bias_tree", core: str = "bias_core", 
     return "\n".join(lines) + "\n"
 
 
-def bias_tree_netlist(tree: BiasTree, res_scale: float = 1.0, copy_scale: float = 1.0, tag: str = "") -> str:
+def bias_tree_netlist(tree: BiasTree, res_scale: float = 1.0, copy_scale: float = 1.0, tag: str = "",
+                      wiring: Sequence[tuple[str, str, float]] = ()) -> str:
     """The block with every subcircuit it needs; a tag renames them so that variants share a deck."""
     names = {"core": f"bias_core{tag}", "array": f"mirror_array{tag}"}
     return "\n".join([
-        bias_core(tree.core, res_scale, copy_scale, names["core"]),
+        bias_core(tree.core, res_scale, copy_scale, names["core"], wiring),
         mirror_array(tree.array, names["array"]),
         bias_tree(tree, f"bias_tree{tag}", **names),
     ])

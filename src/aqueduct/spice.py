@@ -151,10 +151,14 @@ def corner_lines(kit, process: str, res: str = "nom") -> list[str]:
 # the solver settle false points with nodes many volts beyond the rails, and so did ngspice's first,
 # unstepped Newton solve from zero (a body at 29 kV at ss, resistors low, -40 C, 1.08 V, on a sizing
 # made before this option and not kept); noopiter skips that solve, so every operating point comes
-# from source stepping
-SOLVER_OPTIONS = [".option gminsteps=0 noopiter"]
+# from source stepping. A shunt of 1e15 ohm from every node to ground, a femtoampere at 1 V, keeps the
+# small-signal solve of the extracted core from going wrong: without it the supply ripple at 160 kHz at
+# sf, 85 C, 1.2 V came out 712 %/V under KLU and 8.08 under the default solver, where a transient run
+# with a 10 mV sine on VDD measured 8.14, and with it both solvers give 8.08. It does not cure every
+# deck (design review, L10)
+SOLVER_OPTIONS = [".option gminsteps=0 noopiter rshunt=1e15"]
 # a deck with node sets takes its first Newton solve from them, which noopiter would skip
-GUIDED_OPTIONS = [".option gminsteps=0"]
+GUIDED_OPTIONS = [".option gminsteps=0 rshunt=1e15"]
 
 
 def bench_at_corner(kit, bench: str, cells: str, process: str, temp: float, vdd: float, res: str = "nom",

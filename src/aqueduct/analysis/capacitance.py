@@ -21,14 +21,19 @@ class CapacitanceError(ValueError):
 def _instance(device: MosCapacitor | MimCapacitor) -> str:
     if isinstance(device, MimCapacitor):
         return f"xcap line 0 {device.model} w={device.w:.9g} l={device.l:.9g}"
-    if isinstance(device, MosCapacitor) and device.kind.startswith("nfet_"):
+    if isinstance(device, MosCapacitor) and device.kind.startswith(("nfet_", "pfet_")):
         return f"xcap 0 line 0 0 {device.model} w={device.w:.9g} l={device.l:.9g}"
     raise CapacitanceError(f"no capacitance bench for {device!r}")
 
 
 def bench_deck(kit: Kit, device: MosCapacitor | MimCapacitor, volts: Sequence[float], process: str = "tt",
                res: str = "nom", temp: float = 27.0) -> str:
-    """One deck that runs a small-signal point at every line voltage against VSS."""
+    """One deck that runs a small-signal point at every line voltage.
+
+    The line is the gate or the top plate, and node 0 stands for the rail that
+    a MOS capacitor's drain, source and bulk sit on, so a pfet's line voltage
+    is its gate-to-bulk voltage, below zero on a line under VDD.
+    """
     volts = list(volts)
     if not volts or not all(isinstance(value, (int, float)) and math.isfinite(value) for value in volts):
         raise CapacitanceError(f"line voltages {volts!r} are not a list of numbers")
@@ -73,7 +78,7 @@ def read_capacitance(figures: dict[str, list[float]], count: int) -> list[float]
 
 def capacitance(kit: Kit, device: MosCapacitor | MimCapacitor, volts: Sequence[float], process: str = "tt",
                 res: str = "nom", temp: float = 27.0, workdir: Path | None = None) -> list[float]:
-    """Small-signal capacitance in farads from the line to VSS at each line voltage, from one run."""
+    """Small-signal capacitance in farads from the line to its rail at each line-to-rail voltage, from one run."""
     volts = list(volts)
     deck = bench_deck(kit, device, volts, process, res, temp)
     names = [f"{kind}{index}" for index in range(len(volts)) for kind in ("capacitance", "loss")]

@@ -18,7 +18,7 @@ from ..sizing.common import SizingError
 from .circuit import CircuitError, inventory
 
 CELL = "bias_core"
-LINES = ("IREF", "NCAS", "ng", "PG")
+LINES = ("IREF", "NCAS", "ng", "s2", "PG", "PC")
 RAILS = ("VDD", "VSS")
 # Magic names the substrate VSUBS where no label reaches it; the p-tap ring
 # ties it to VSS, and a net 0 would be the benches' VSS anyway
@@ -222,6 +222,10 @@ def swap_core(deck: str, extracted: Extracted, drawn: set[str], include: str) ->
         raise WiringError(f"the deck holds {len(blocks)} subcircuits {CELL}, not one")
     block = blocks[0]
     added = [line for line in block[0].splitlines() if line.strip() and line not in drawn]
+    # the extracted core holds its own wiring, so the table's capacitors are never carried into it
+    wired = [line for line in added if line.startswith(netlist.WIRING_PREFIX)]
+    if wired:
+        raise WiringError(f"the deck carries the wiring table's capacitors into the extracted core: {wired[0]}")
     foreign = [line for line in added if not netlist.is_capacitor(line)]
     if foreign:
         raise WiringError(f"the schematic's core differs from the drawn one in more than bypass: {foreign[0]}")
@@ -238,7 +242,7 @@ def bare(tree: BiasTree) -> BiasTree:
 
 
 class ExtractedBenches(SpiceBenches):
-    """The bypass stage's benches with the extracted core in place of the schematic's."""
+    """The bypass stage's benches with the extracted core in place of the schematic's, and no wiring table."""
 
     def __init__(self, kit: Kit, jobs: int, extracted: Extracted, tree: BiasTree):
         super().__init__(kit, jobs)
@@ -510,13 +514,17 @@ def markdown(report: dict) -> str:
         lines += _table(["line", "rail", "units", "pF"],
                         [[line, values["rail"], str(values["units"]), f"{values['capacitance_pf']:.2f}"]
                          for line, values in stage["added"].items()])
+    if "table" in report:
+        from .wiring_table import markdown_lines
+
+        lines += markdown_lines(report["table"])
     lines += ["", "## Not run", ""]
     lines += [f"- {item}" for item in report["not_run"]]
     return "\n".join(lines) + "\n"
 
 
 def command(config: Path | None, extracted_path: Path | None, sized: Path, out: Path, markdown_path: Path,
-            jobs: int, rerun: bool, words: list[str]) -> int:
+            jobs: int, rerun: bool, words: list[str], table_path: Path | None = None) -> int:
     """`aqueduct wiring`; 1 when an input, a run or the rerun of the bypass stage fails."""
     line = " ".join(["aqueduct", *map(shlex.quote, words)])
     try:
@@ -531,6 +539,12 @@ def command(config: Path | None, extracted_path: Path | None, sized: Path, out: 
             path, source = extracted_path, {"read": str(extracted_path)}
         extracted = read_extracted(path)
         tree = BiasTree.load(sized)
+        found = None
+        if table_path is not None:
+            # imported here, because the table's module imports this one
+            from . import wiring_table
+
+            found = wiring_table.couplings(extracted, tree.core)
         report = {"made": provenance(line), "sized": str(sized), "extraction": source}
         if config is not None:
             schematic = matched_schematic(config)
@@ -541,7 +555,13 @@ def command(config: Path | None, extracted_path: Path | None, sized: Path, out: 
             if not same:
                 print(f"wiring: the layout is matched against {schematic}, which is not the core of {sized}",
                       file=sys.stderr)
-        report |= study(Kit.load(), tree, extracted, out, jobs, rerun)
+        kit = Kit.load()
+        report |= study(kit, tree, extracted, out, jobs, rerun)
+        if found is not None:
+            worst, runs = wiring_table.worst_point(kit, tree, report["supply"]["extracted_worst"][0], found, jobs)
+            report["spice_runs"] += runs
+            content = wiring_table.table(report["made"], extracted, sized, found, worst)
+            report["table"] = wiring_table.report_entry(table_path, found, worst)
     except (WiringError, CircuitError, KitError, spice.SpiceError, ValueError, OSError) as error:
         print(f"wiring: {error}", file=sys.stderr)
         return 1
@@ -557,6 +577,9 @@ def command(config: Path | None, extracted_path: Path | None, sized: Path, out: 
         report["not_run"].append("the bypass stage")
 
     (out / "report.json").write_text(json.dumps(report, indent=2) + "\n")
+    if found is not None:
+        wiring_table.write_table(table_path, content)
+        print(f"wrote {table_path}")
     markdown_path.parent.mkdir(parents=True, exist_ok=True)
     markdown_path.write_text(markdown(report))
     for name, values in report["wiring_ff"].items():

@@ -4,8 +4,12 @@ from collections.abc import Callable
 from ..devices import Mosfet
 from .contacts import RING, device_cell, ringed
 from .mirror_array import Stack, stack_cell
-from .passives import MET3_ENCLOSE_CAPM, mim_array, trim_tile, xhigh_chain
+from .passives import (
+    CAPM_TO_MET3, MET3_ENCLOSE_CAPM, MET3_ENCLOSE_VIA3, MET4_ENCLOSE_VIA3, VIA3, channels, mim_array, stacked_mim,
+    trim_tile, xhigh_chain,
+)
 from .primitives import IMPLANT_ENCLOSE, TILE_GAP, Drawing, Pin, Tile, snap
+from .rows import stack_on
 from .transistors import Nfet, finger_tile, least_width, mosfet_tile, native_tile, nfet_cell
 
 LEAKER = (4.2, 0.9)
@@ -24,6 +28,41 @@ def mim_cell(name: str, w: float, l: float, columns: int = 1, rows: int = 1) -> 
     sheet = next(rect for rect in drawing.rects if rect.layer == "met4")
     x, y = snap((sheet.x0 + sheet.x1) / 2), snap((sheet.y0 + sheet.y1) / 2)
     drawing.pin("top", "met4", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+    return drawing
+
+
+STACK_SPACE = 2.0
+
+
+def stacked_cell(name: str, kind: str, rail: str, side: float = 10.0) -> Drawing:
+    """A MOS capacitor with a MIM unit in its channel, the bypass unit of the core: gate and top plate on G,
+    the rest and the bottom plate on `rail`."""
+    tile = mosfet_tile(Mosfet("c", kind, side, side), rail, "G", rail)
+    drawing = device_cell(tile, name, bulk=rail, space=STACK_SPACE)
+    drawing.name = name
+    (channel,) = channels(drawing)
+    stack = stacked_mim([channel], side, side, "G", rail)
+    drawing.place(stack.drawing, 0.0, 0.0)
+    plate, sheet = stack.bottom_plate, stack.sheet
+
+    # bottom plate up to the rail's track over the tile, on the right strip's column
+    column = max((rect for rect in drawing.rects if rect.layer == "met1" and rect.net == rail
+                  and rect.y0 < channel[1] and rect.y1 > channel[3]), key=lambda rect: rect.x0)
+    track = max(rect.y1 for rect in drawing.rects if rect.layer == "met2" and rect.net == rail) - 0.2
+    x = snap((column.x0 + column.x1) / 2)
+    drawing.add("met3", plate.x0, plate.y0, max(plate.x1, x + 0.2), track + 0.2, rail)
+    stack_on(drawing, x, track, rail)
+
+    # top plate: a met4 strap left to a met3 landing clear of the plate, down to the gate's column
+    gate = min((rect for rect in drawing.rects if rect.layer == "met1" and rect.net == "G"), key=lambda rect: rect.x0)
+    gate_y = snap((gate.y0 + gate.y1) / 2)
+    landing_x = snap(plate.x0 - (CAPM_TO_MET3 - MET3_ENCLOSE_CAPM) - 0.2)
+    middle = snap((sheet.y0 + sheet.y1) / 2)
+    drawing.add("met3", landing_x - 0.2, gate_y - 0.2, landing_x + 0.2, middle + VIA3 / 2 + MET3_ENCLOSE_VIA3, "G")
+    drawing.add("via3", landing_x - VIA3 / 2, middle - VIA3 / 2, landing_x + VIA3 / 2, middle + VIA3 / 2, "G")
+    drawing.add("met4", landing_x - VIA3 / 2 - MET4_ENCLOSE_VIA3, middle - 0.5, sheet.x0 + 0.5, middle + 0.5, "G")
+    stack_on(drawing, landing_x, gate_y, "G")
+    drawing.add("met1", landing_x - 0.2, gate_y - 0.16, gate.x1, gate_y + 0.16, "G")
     return drawing
 
 
@@ -83,4 +122,6 @@ DEVICE_CELLS: dict[str, Callable[[], Drawing]] = {
     "mim_single": lambda: mim_cell("mim_single", 10.0, 10.0),
     "mim_quad": lambda: mim_cell("mim_quad", 10.0, 10.0, 2, 2),
     "mim_small": lambda: mim_cell("mim_small", 4.0, 6.0),
+    "mim_on_nfet": lambda: stacked_cell("mim_on_nfet", "nfet_01v8_lvt", "VSS"),
+    "mim_on_pfet": lambda: stacked_cell("mim_on_pfet", "pfet_01v8_lvt", "VDD"),
 }

@@ -4,6 +4,7 @@ from dataclasses import dataclass
 from ..blocks import MirrorArray
 from ..diffusion import CONTACT, CONTACT_TO_GATE, DIFF_ENCLOSE_CONTACT, Junctions, stacked
 from .contacts import RING, contact_row, gate_contact, mcon_on, ring_offset, ringed, sd_contacts, via_on
+from .matching import check_covered_alike, check_pitch, gate_areas
 from .primitives import (
     GATE_LINE, IMPLANT_ENCLOSE, LI_ENCLOSE_CONTACT, LVT_ENCLOSE_GATE, MCON, MCON_SPACE, MET1_ENCLOSE_MCON, MET1_SPACE,
     MET_ENCLOSE_VIA, MET_ENCLOSE_VIA_SIDE, POLY_CONTACT_TO_DIFF, POLY_ENCLOSE_CONTACT, POLY_ENDCAP, SOURCE_DRAIN,
@@ -205,6 +206,16 @@ def draw_mirror_array(block: MirrorArray) -> Drawing:
     inner.add("nsdm", column_x(0) - IMPLANT_ENCLOSE, -IMPLANT_ENCLOSE, column_x(columns - 1) + seg.w + IMPLANT_ENCLOSE, inner_height + IMPLANT_ENCLOSE)
     inner.add("lvtn", column_x(0) - POLY_ENDCAP - LVT_ENCLOSE_GATE, -LVT_ENCLOSE_GATE,
               column_x(columns - 1) + stack.width, inner_height + LVT_ENCLOSE_GATE)
+
+    # every row's stacks and dummies at one pitch, and the units' gates covered alike
+    live = []
+    for row, y0 in rows_y.items():
+        box = (column_x(0) - POLY_ENDCAP, y0, column_x(columns - 1) + stack.width, y0 + stack.height)
+        gates = gate_areas(inner, box)
+        check_pitch(f"the array's {row} row", sorted({gate[0] for gate in gates}))
+        if not row.startswith("dummy"):
+            live += [gate for gate in gates if column_x(1) <= gate[0] < column_x(columns - 1)]
+    check_covered_alike(inner, "the array's units", live)
 
     drawing = ringed(inner, "mirror_array", space=space)
     offset = ring_offset(space)

@@ -334,6 +334,65 @@ def mim_array(w: float, l: float, columns: int, rows: int, top: str, bottom: str
     return MimArray(drawing, plate, landing)
 
 
+@dataclass
+class MimStack:
+    """MIM units stacked in MOS capacitors' channels: one met3 bottom plate and one met4 sheet over them all."""
+
+    drawing: Drawing
+    bottom_plate: Rect
+    sheet: Rect
+
+
+def channels(drawing: Drawing) -> list[tuple[float, float, float, float]]:
+    """Each gate of a tile, poly over diffusion, from the left: where a stacked capm may lie."""
+    diffusions = [rect for rect in drawing.rects if rect.layer == "diff"]
+    found = []
+    for poly in (rect for rect in drawing.rects if rect.layer == "poly"):
+        for diff in diffusions:
+            box = (max(poly.x0, diff.x0), max(poly.y0, diff.y0), min(poly.x1, diff.x1), min(poly.y1, diff.y1))
+            if box[0] < box[2] and box[1] < box[3]:
+                found.append(box)
+    return sorted(found)
+
+
+def stacked_mim(places: list[tuple[float, float, float, float]], w: float, l: float, top: str,
+                bottom: str) -> MimStack:
+    """A w by l capm centred in each channel of `places`, so that no edge of the channel's poly or diffusion,
+    and no li1 or met1 of the capacitor, lies under it (capm.10)."""
+    w, l = _side("w", w), _side("l", l)
+    top, bottom = _net("top", top), _net("bottom", bottom)
+    if top == bottom:
+        raise LayoutError(f"MIM plates are both on {top}")
+    if not places:
+        raise LayoutError("no channel to stack a MIM in")
+
+    drawing = Drawing("mim_stack")
+    units = []
+    for x0, y0, x1, y1 in places:
+        if w > x1 - x0 + GRID / 2 or l > y1 - y0 + GRID / 2:
+            raise LayoutError(f"a MIM of {w:g} by {l:g} um does not fit in the {x1 - x0:g} by {y1 - y0:g} um "
+                              f"channel at ({x0:g}, {y0:g})")
+        ux, uy = snap((x0 + x1 - w) / 2), snap((y0 + y1 - l) / 2)
+        units.append(drawing.add("capm", ux, uy, ux + w, uy + l, top))
+        _via3_grid(drawing, ux, uy, ux + w, uy + l, CAPM_ENCLOSE_VIA3, top)
+    for first, second in zip(units, units[1:]):
+        if second.x0 - first.x1 < CAPM_SPACE and second.y0 < first.y1 and first.y0 < second.y1:
+            raise LayoutError(f"capm at ({first.x0:g}, {first.y0:g}) and ({second.x0:g}, {second.y0:g}) are "
+                              f"closer than {CAPM_SPACE:g} um")
+
+    plate = drawing.add("met3", min(unit.x0 for unit in units) - MET3_ENCLOSE_CAPM,
+                        min(unit.y0 for unit in units) - MET3_ENCLOSE_CAPM,
+                        max(unit.x1 for unit in units) + MET3_ENCLOSE_CAPM,
+                        max(unit.y1 for unit in units) + MET3_ENCLOSE_CAPM, bottom)
+    cuts = [rect for rect in drawing.rects if rect.layer == "via3"]
+    sheet = drawing.add("met4", min(cut.x0 for cut in cuts) - MET4_ENCLOSE_VIA3,
+                        min(cut.y0 for cut in cuts) - MET4_ENCLOSE_VIA3,
+                        max(cut.x1 for cut in cuts) + MET4_ENCLOSE_VIA3,
+                        max(cut.y1 for cut in cuts) + MET4_ENCLOSE_VIA3, top)
+    drawing.width, drawing.height = plate.x1, plate.y1
+    return MimStack(drawing, plate, sheet)
+
+
 def drawn_units(drawing: Drawing) -> list[tuple[float, float]]:
     """(x, y) sizes of the drawing's capm shapes once merged, from the bottom left by rows."""
     shapes = [gdstk.rectangle((rect.x0, rect.y0), (rect.x1, rect.y1)) for rect in drawing.rects if rect.layer == "capm"]

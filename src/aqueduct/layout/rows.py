@@ -30,9 +30,10 @@ class Row:
     implant: str = "psdm"
     gaps: list[float] = field(default_factory=list)
     references: dict[str, str] = field(default_factory=dict)
+    offset: float = 0.0
 
     def positions(self) -> list[float]:
-        xs, x = [], 0.0
+        xs, x = [], self.offset
         for index, tile in enumerate(self.tiles):
             xs.append(snap(x))
             gap = self.gaps[index] if index < len(self.gaps) else TILE_GAP
@@ -121,21 +122,23 @@ class Placed:
     row: Row
     x: float
     y: float
+    strip: tuple[float, float] = (0.0, 0.0)
+
+    @property
+    def strip_y(self) -> float:
+        return snap(self.y + RING / 2)
 
 
-def draw_rows(drawing: Drawing, placed: list[Placed], spines: dict[str, float],
-              strip_width: float) -> dict[str, list[float]]:
+def draw_rows(drawing: Drawing, placed: list[Placed], spines: dict[str, float]) -> dict[str, list[float]]:
     """Rows with their tiles, stripes, tap strips and tracks; each track runs to its net's spine.
 
-    Every tap strip is `strip_width` long, so that the rail's spine lands on it.
-
-    Returns the heights at which each spine is reached, so that the caller can
-    draw the spines over them.
+    Returns the heights at which each spine is reached by a track, so that the
+    caller can draw the spines over them.
     """
     reached: dict[str, list[float]] = {}
     for item in placed:
         row, x, y = item.row, item.x, item.y
-        tap_strip(drawing, x, x + strip_width, y, row.rail, row.implant)
+        tap_strip(drawing, *item.strip, y, row.rail, row.implant)
         for tx, tile in zip(row.positions(), row.tiles):
             drawing.place(tile.drawing, x + tx, y + row.band_y0)
         band0 = y + row.band_y0
@@ -163,10 +166,4 @@ def draw_rows(drawing: Drawing, placed: list[Placed], spines: dict[str, float],
             elif len(columns) < 2:
                 continue
             join_columns(drawing, columns, track)
-        if row.rail in spines:
-            spine = spines[row.rail]
-            if not x <= spine - SPINE <= spine + SPINE <= x + strip_width:
-                raise LayoutError(f"row {row.name}: the {row.rail} spine at {spine:g} misses its tap strip")
-            stack_on(drawing, spine, y + RING / 2, row.rail)
-            reached.setdefault(row.rail, []).append(y + RING / 2)
     return reached

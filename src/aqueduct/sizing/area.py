@@ -1,42 +1,33 @@
-from .. import layout, netlist
-from ..analysis.circuit import inventory
+from .. import layout
 from ..blocks import BiasTree
-from .bypass import RAILS
 
-# a drawn analog core is 2.5 to 3 times its device bodies with wells, rings,
-# contacts and spacing; MOS capacitors need their taps and spacing; the
-# shielded lines, the pins and the outer ring take a share of the whole
-DRAWN_FACTOR = 3.0
-MOS_CAPACITOR_FACTOR = 1.2
-LINES_SHARE = 0.10
-
-
-def core_body_um2(tree: BiasTree) -> float:
-    """Gate and resistor bodies of the core as its netlist instances them, the capacitors left out."""
-    top = f"Xcore {' '.join(tree.core.ports)} bias_core"
-    return sum(device.w * device.l for device in inventory(netlist.bias_core(tree.core), [top]))
+# the block's plan: the core on top, under it a band of the core's width that
+# holds the mirror array, the output channel and the pins, and an outer p-tap
+# ring with its straps round both
+CHANNEL_UM = 2.4
+RING_MARGIN_UM = 1.5
+LIMIT_UM2 = 20000.0
 
 
 def estimated_area(tree: BiasTree) -> dict:
-    """The block's area estimated from its parts, against the area row's 20,000 um2.
+    """The block's outline from its drawn parts, against the area row's 20,000 um2.
 
-    The mirror array is its drawn cell. MIM over an NMOS line's MOS
-    capacitors adds nothing; MIM on a PMOS line goes over the core's devices
-    and adds only what does not fit there.
+    The core and the mirror array are drawn as `aqueduct build` draws them, so
+    their figures are their outlines; the band and the ring are the plan's.
     """
-    drawing = layout.draw_mirror_array(tree.array)
-    array = drawing.width * drawing.height
-    core = DRAWN_FACTOR * core_body_um2(tree)
-    mos = sum(part.mos_count * part.mos.w * part.mos.l for part in tree.core.bypass if part.mos) * MOS_CAPACITOR_FACTOR
-    pmos_mim = sum(part.mim_count * part.mim.w * part.mim.l for part in tree.core.bypass if RAILS[part.line] == "VDD")
-    spilled = max(0.0, pmos_mim - core)
-    parts = core + array + mos + spilled
+    core = layout.draw_bias_core(tree.core)
+    array = layout.draw_mirror_array(tree.array)
+    if array.width > core.width:
+        raise ValueError(f"the mirror array ({array.width:g} um) is wider than the core ({core.width:g} um)")
+    band_height = array.height + CHANNEL_UM
+    width = core.width + 2 * RING_MARGIN_UM
+    height = core.height + band_height + 2 * RING_MARGIN_UM
     return {
-        "core_um2": core,
-        "mirror_array_um2": array,
-        "mos_capacitors_um2": mos,
-        "mim_beyond_core_um2": spilled,
-        "lines_and_ring_um2": LINES_SHARE * parts,
-        "total_um2": parts * (1 + LINES_SHARE),
-        "limit_um2": 20000.0,
+        "core_um2": core.width * core.height,
+        "core_outline_um": [core.width, core.height],
+        "mirror_array_um2": array.width * array.height,
+        "band_um2": core.width * band_height,
+        "ring_um2": width * height - core.width * (core.height + band_height),
+        "total_um2": width * height,
+        "limit_um2": LIMIT_UM2,
     }

@@ -1,6 +1,7 @@
 import math
 import shutil
 import tempfile
+from collections.abc import Sequence
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 from typing import NamedTuple, Protocol
@@ -10,7 +11,7 @@ from ..analysis import capacitance
 from ..blocks import BiasCore, BiasTree, Bypass
 from ..devices import MimCapacitor, MosCapacitor
 from ..pdk import Kit
-from .common import NMOS, PROCESSES, SPEC_SUPPLIES, SPEC_TEMPS, SizingError, worst
+from .common import NMOS, PMOS, PROCESSES, SPEC_SUPPLIES, SPEC_TEMPS, SizingError
 from .runner import Corner
 
 # the 1 MHz row's limit and the schematic's share of it: the output lines and
@@ -22,9 +23,12 @@ STARTUP_LIMIT_US = 20.0
 # lines that can take bypass, each to its own rail
 RAILS = {"IREF": "VSS", "ng": "VSS", "NCAS": "VSS", "nc1": "VSS", "nc2": "VSS", "PG": "VDD", "PC": "VDD"}
 
-# one capacitor unit: an nfet_01v8_lvt under a MIM of the same footprint on
-# NMOS lines, a MIM alone on PMOS lines
+# one capacitor unit: a MOS capacitor to the line's rail under a MIM of the same
+# footprint, an nfet_01v8_lvt on NMOS lines and a pfet_01v8_lvt on PMOS lines
 UNIT_UM = 10.0
+# a bypass row of the drawn core: its width less the spines, at the units' pitch
+ROW_UNITS = 5
+MOS_KINDS = {"VSS": NMOS, "VDD": PMOS}
 TRIAL_F = 1e-12
 STEP_F = (0.5e-12, 4e-12)
 ROUNDS = 40
@@ -77,27 +81,20 @@ class Plan:
         return math.ceil(self.farads[line] / self.unit_farads(line) - 1e-9)
 
     def unit_farads(self, line: str) -> float:
-        needed = ["mim"] + ([line] if RAILS[line] == "VSS" else [])
-        missing = [name for name in needed if name not in self.densities]
+        missing = [name for name in ("mim", line) if name not in self.densities]
         if missing:
             raise SizingError(f"no measured capacitor density for {', '.join(missing)}")
-        mim = self.densities["mim"] * UNIT_UM ** 2
-        if RAILS[line] == "VDD":
-            return mim
-        return mim + self.densities[line] * UNIT_UM ** 2
+        return (self.densities["mim"] + self.densities[line]) * UNIT_UM ** 2
 
     def parts(self) -> list[Bypass]:
         parts = []
-        for line in RAILS:
+        for line, rail in RAILS.items():
             count = self.units(line)
             if not count:
                 continue
             mim = MimCapacitor("bypass_mim", UNIT_UM, UNIT_UM)
-            if RAILS[line] == "VDD":
-                parts.append(Bypass(line, "VDD", mim, count))
-            else:
-                mos = MosCapacitor("bypass_mos", NMOS, UNIT_UM, UNIT_UM)
-                parts.append(Bypass(line, "VSS", mim, count, mos, count))
+            mos = MosCapacitor("bypass_mos", MOS_KINDS[rail], UNIT_UM, UNIT_UM)
+            parts.append(Bypass(line, rail, mim, count, mos, count))
         return parts
 
 
@@ -105,13 +102,26 @@ def holds(figures: dict[Point, tuple[float, float]], target: float = SUPPLY_TARG
     return all(round(first, 9) <= target for first, _ in figures.values())
 
 
-def largest_share(trials: dict[str, float], base: float) -> tuple[str, float]:
-    """The line whose trial capacitor lowers the figure most, and by how much."""
-    drops = {line: base - value for line, value in trials.items()}
-    line, drop = worst(drops, "max")
-    if drop <= 0:
+def cheapest_step(trials: dict[str, float], base: float, plan: "Plan", target: float = SUPPLY_TARGET) -> tuple[str, float]:
+    """The line whose step costs the least area, and of those the one whose trial lowers the figure most; with
+    the capacitance of that step.
+
+    A step costs its new capacitor units, and the first units on a rail that has none cost a bypass row of
+    their own, which the drawn core holds at about ROW_UNITS units.
+    """
+    drops = {line: base - value for line, value in trials.items() if base - value > 0}
+    if not drops:
         raise SizingError(f"no line's bypass lowers the 1 MHz figure from {base:.2f} %/V")
-    return line, drop
+    railed = {RAILS[line] for line in RAILS if plan.units(line)}
+
+    def cost(line: str) -> tuple[int, float]:
+        added = step_farads(base, drops[line], target)
+        units = math.ceil((plan.farads.get(line, 0.0) + added) / plan.unit_farads(line) - 1e-9) - plan.units(line)
+        opening = ROW_UNITS if railed and RAILS[line] not in railed else 0
+        return units + opening, -drops[line]
+
+    line = min(drops, key=cost)
+    return line, step_farads(base, drops[line], target)
 
 
 def step_farads(base: float, drop: float, target: float = SUPPLY_TARGET, trial: float = TRIAL_F) -> float:
@@ -167,12 +177,12 @@ def size_bypass(runner: Benches, tree: BiasTree, log=print, target: float = SUPP
         base = screened[point][0]
         if len(steps) == rounds:
             raise SizingError(f"bypass: {base:.2f} %/V at {point.label} after {rounds} steps")
-        line, drop = largest_share(runner.trials(built(plan), point, TRIAL_F), base)
+        trials = runner.trials(built(plan), point, TRIAL_F)
         if not plan.densities:
             # the least density over the worst corners, each at its own line voltages
             measured = [runner.densities(built(plan), each) for each in kept]
             plan.densities = {name: min(values[name] for values in measured) for name in measured[0]}
-        added = step_farads(base, drop, target)
+        line, added = cheapest_step(trials, base, plan, target)
         plan.farads[line] = plan.farads.get(line, 0.0) + added
         steps.append({"corner": point.label, "figure_pct_per_v": base, "line": line, "added_pf": added * 1e12})
         log(f"bypass: {base:.2f} %/V at {point.label}, {added * 1e12:.2f} pF more on {line}")
@@ -197,7 +207,8 @@ def size_bypass(runner: Benches, tree: BiasTree, log=print, target: float = SUPP
                 "rail": RAILS[line],
                 "capacitance_pf": plan.units(line) * plan.unit_farads(line) * 1e12,
                 "units": plan.units(line),
-                "mos_density_ff_per_um2": plan.densities[line] * 1e15 if RAILS[line] == "VSS" else None,
+                "mos_kind": MOS_KINDS[RAILS[line]],
+                "mos_density_ff_per_um2": plan.densities[line] * 1e15,
                 "area_um2": plan.units(line) * UNIT_UM ** 2,
             }
             for line in RAILS if plan.units(line)
@@ -212,19 +223,28 @@ def size_bypass(runner: Benches, tree: BiasTree, log=print, target: float = SUPP
     return Result(final, plan, record)
 
 
-def _with_corner(kit: Kit, deck: str, tree: BiasTree, point: Point, extra: list[str] = ()) -> str:
+def _with_corner(kit: Kit, deck: str, tree: BiasTree, point: Point, extra: list[str] = (),
+                 wiring: Sequence[tuple[str, str, float]] = ()) -> str:
     corner = point.corner
-    return spice.bench_at_corner(kit, deck, netlist.bias_tree_netlist(tree), corner.process, corner.temp, point.vdd,
-                                 corner.res, extra)
+    cells = netlist.bias_tree_netlist(tree, wiring=wiring)
+    return spice.bench_at_corner(kit, deck, cells, corner.process, corner.temp, point.vdd, corner.res, extra)
 
 
 class SpiceBenches:
-    """The sign-off benches run by the sizer on the schematic, one deck a point."""
+    """The sign-off benches run by the sizer on the schematic, one deck a point.
 
-    def __init__(self, kit: Kit, jobs: int):
+    `wiring` holds capacitors (two core nets and farads) that every deck adds
+    inside the core, for the drawn core's wiring.
+    """
+
+    def __init__(self, kit: Kit, jobs: int, wiring: Sequence[tuple[str, str, float]] = ()):
         self.kit = kit
         self.jobs = jobs
+        self.wiring = tuple(wiring)
         self.runs = 0
+
+    def _deck(self, deck: str, tree: BiasTree, point: Point, extra: list[str] = ()) -> str:
+        return _with_corner(self.kit, deck, tree, point, extra, self.wiring)
 
     def _run(self, decks: list[str], names: list[list[str]]) -> list[dict[str, list[float]]]:
         folder = Path(tempfile.mkdtemp(prefix="aqueduct-bypass-"))
@@ -241,7 +261,7 @@ class SpiceBenches:
 
     def supply(self, tree, points):
         names = ["sens_1mhz_pct_per_v", "sens_10mhz_pct_per_v"]
-        decks = [_with_corner(self.kit, benches.supply_deck(), tree, point) for point in points]
+        decks = [self._deck(benches.supply_deck(), tree, point) for point in points]
         runs = self._run(decks, [names] * len(decks))
         return {point: (run[names[0]][0], run[names[1]][0]) for point, run in zip(points, runs)}
 
@@ -250,30 +270,35 @@ class SpiceBenches:
         decks = []
         for line in lines:
             rail = "vdd" if RAILS[line] == "VDD" else "0"
-            decks.append(_with_corner(self.kit, benches.supply_deck(), tree, point,
-                                      [f"Ctrial {line_node(line)} {rail} {farads:g}"]))
+            trial = f"Ctrial {line_node(line)} {rail} {farads:g}"
+            decks.append(self._deck(benches.supply_deck(), tree, point, [trial]))
         runs = self._run(decks, [["sens_1mhz_pct_per_v"]] * len(decks))
         return {line: run["sens_1mhz_pct_per_v"][0] for line, run in zip(lines, runs)}
 
     def densities(self, tree, point):
-        lines = [line for line in RAILS if RAILS[line] == "VSS"]
+        # each line against its own rail, which is the MOS capacitor's gate to bulk
+        rails = {"VSS": "0", "VDD": "v(vdd)"}
+        lines = list(RAILS)
         deck = "\n".join([
             "* bias_tree line voltages", f"Vdd vdd 0 {{vdd}}", *benches.tree_instance("", "vdd"), ".control", "op",
-            *[f"let v_{line.lower()} = v({line_node(line)})" for line in lines],
+            *[f"let v_{line.lower()} = v({line_node(line)}) - {rails[RAILS[line]]}" for line in lines],
             "print " + " ".join(f"v_{line.lower()}" for line in lines), ".endc", ".end",
         ])
-        run = self._run([_with_corner(self.kit, deck, tree, point)], [[f"v_{line.lower()}" for line in lines]])[0]
-        volts = [run[f"v_{line.lower()}"][0] for line in lines]
+        run = self._run([self._deck(deck, tree, point)], [[f"v_{line.lower()}" for line in lines]])[0]
         corner = point.corner
-        mos = MosCapacitor("bypass_mos", NMOS, UNIT_UM, UNIT_UM)
+        found = {}
+        for rail, kind in MOS_KINDS.items():
+            mine = [line for line in lines if RAILS[line] == rail]
+            mos = MosCapacitor("bypass_mos", kind, UNIT_UM, UNIT_UM)
+            volts = [run[f"v_{line.lower()}"][0] for line in mine]
+            farads = capacitance.capacitance(self.kit, mos, volts, corner.process, corner.res, corner.temp)
+            found |= {line: value / mos.area for line, value in zip(mine, farads)}
         mim = MimCapacitor("bypass_mim", UNIT_UM, UNIT_UM)
-        farads = capacitance.capacitance(self.kit, mos, volts, corner.process, corner.res, corner.temp)
         plate = capacitance.capacitance(self.kit, mim, [0.0], corner.process, corner.res, corner.temp)[0]
-        self.runs += 2
-        found = {line: value / mos.area for line, value in zip(lines, farads)}
+        self.runs += 1 + len(MOS_KINDS)
         return found | {"mim": plate / mim.area}
 
     def startup(self, tree, points):
-        decks = [_with_corner(self.kit, benches.startup_deck(), tree, point) for point in points]
+        decks = [self._deck(benches.startup_deck(), tree, point) for point in points]
         runs = self._run(decks, [["settle_us"]] * len(decks))
         return {point: run["settle_us"][0] for point, run in zip(points, runs)}

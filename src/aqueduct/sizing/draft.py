@@ -3,7 +3,7 @@ from dataclasses import dataclass, replace
 
 from ..blocks import MOSFET_FIELDS, BiasCore, BiasTree, MirrorArray
 from ..devices import Mosfet, Resistor, trim_length
-from ..diffusion import finger_count, grid
+from ..diffusion import FINGER_W_MAX, finger_count, grid
 from ..pdk import Kit
 from .common import CASCODE_L, NMOS, NMOS_L, PMOS, TRIM, XHIGH, ResistorLine, resistor_line, snap
 from .current import Loop
@@ -33,6 +33,9 @@ START_DROPS_V = {"rb": 0.12, "rp": 0.12, "rn": 0.28}
 # M3, M4 and the copy are interleaved in pairs of fingers around a drain, so
 # that no drain strip is shared by two of them
 DRAIN_INNER = ("pcas", "ncas", "copy_cascode", "pmos", "copy")
+# M1 and the units of M2 stand as single fingers, which keeps their row narrow
+# enough for the spines beside it
+SINGLE_FINGER = {"nmos": 16.0}
 
 
 def copy_ratio_of(values: dict[str, float]) -> float:
@@ -40,15 +43,16 @@ def copy_ratio_of(values: dict[str, float]) -> float:
     return math.exp(values.get("copy", math.log(COPY_CASCODE_RATIO)))
 
 
-def drawn(device: Mosfet, drain_inner: bool = False) -> Mosfet:
+def drawn(device: Mosfet, drain_inner: bool = False, widest: float = FINGER_W_MAX) -> Mosfet:
     """The device with the finger count that the generators draw, each finger on the drawing grid."""
-    fingers = finger_count(device.w, drain_inner)
+    fingers = finger_count(device.w, drain_inner, widest)
     w = round(fingers * grid(device.w / fingers), 4)
     return replace(device, w=w, fingers=fingers, drain_inner=drain_inner)
 
 
 def refingered(core: BiasCore) -> BiasCore:
-    return replace(core, **{name: drawn(getattr(core, name), name in DRAIN_INNER) for name in MOSFET_FIELDS})
+    return replace(core, **{name: drawn(getattr(core, name), name in DRAIN_INNER, SINGLE_FINGER.get(name, FINGER_W_MAX))
+                            for name in MOSFET_FIELDS})
 
 
 def pmos_family(wp: float, lp: float, cascode_scale: float = 1.0,

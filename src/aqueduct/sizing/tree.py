@@ -62,11 +62,16 @@ def size_bias_tree(
     """Size the block stage by stage; the mirror array's unit comes first, because its sigma sets K's share.
 
     The ledger counts each stage's decks and CPU seconds; a mirror array
-    sized by the caller brings its own stage in the caller's ledger.
+    sized by the caller brings its own stage in the caller's ledger. The
+    bypass stage adds the drawn core's wiring from the folder's wiring.json.
     """
+    # imported here, because the wiring study imports the sizer
+    from ..analysis.wiring_table import load_table
+
     ledger = ledger or Ledger()
     with ledger.stage("tables"):
         device_tables = tables.load_all(table_folder)
+        wiring = load_table(Path(table_folder) / "wiring.json")
         data = kit.resistors()
     runner = TreeRunner(kit, jobs)
 
@@ -106,7 +111,8 @@ def size_bias_tree(
     if headroom.sigma_pct > bound:
         raise SizingError(f"common-current sigma {headroom.sigma_pct:.2f} % exceeds the window's bound {bound:.2f} %")
 
-    bench_runner = SpiceBenches(kit, runner.jobs)
+    bench_runner = SpiceBenches(kit, runner.jobs, wiring.capacitors())
+    log(f"bypass: the wiring of {wiring.path}, {len(wiring.couplings)} couplings from commit {wiring.commit}")
     with ledger.stage("bypass"):
         bypass = size_bypass(bench_runner, tree, log)
     tree, core = bypass.tree, bypass.tree.core
@@ -135,7 +141,7 @@ def size_bias_tree(
         "bias_drops_v": {knob: headroom.knobs[knob] for knob in DROP_KNOBS},
         "headroom": headroom.judgement,
         "window": window,
-        "bypass": bypass.record,
+        "bypass": bypass.record | {"wiring_table": wiring.summary()},
         "area": area,
         "cost": ledger.record(),
         "core_current_ua": loop.current_ua,
