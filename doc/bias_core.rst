@@ -4,7 +4,7 @@ Reference core layout
 ``bias_core`` is drawn from the sized object by ``aqueduct.layout.bias_core``. The netlist writer and the
 drawing take their devices from one list, ``aqueduct.netlist.core_instances``, so every instance, its
 nets, its finger count and its drain and source areas are the same in both. The cell's ports are VDD,
-VSS, IREF and NCAS, labelled on met3 at the top edge.
+VSS, IREF and NCAS, labelled on met3 at the bottom edge, where the mirror array sits in the tree.
 
 Floorplan
 ---------
@@ -18,176 +18,174 @@ above them in one n-well, ringed by n-tap on VDD.
    * - Rows
      - Devices
    * - bypass
-     - the nfet_01v8_lvt MOS capacitors of the bypassed NMOS lines (IREF alone in this sizing), with
-       their MIM units above them
+     - the nfet_01v8_lvt MOS capacitors of the NMOS lines, each with a MIM unit in its channel, the
+       lines one after another (IREF, NCAS and nc2 in this sizing)
    * - pair
-     - M1 and the K units of M2 as equal units, M1 in the middle, a dummy at each end
-   * - NMOS cascodes
-     - M1c and M2c, beside the pair
-   * - NMOS
-     - the PMOS cascode's bias branch, the bias diodes, the sense pair, the start-up injectors and the
-       native nfet_03v3_nvt leaker
-   * - resistors
-     - the res_xhigh_po segments, each chain between two dummy segments, and the res_generic_nd trims
-   * - PMOS bias
-     - the bias branches' PMOS, the PMOS cascode's diode and the leaker's mirror
-   * - PMOS cascodes
-     - M3c, M4c and the copy's cascode in one row, the bias branches' cascodes in the next
+     - M1 and the K units of M2 as equal single-finger units, M1 in the middle, a dummy at each end, and
+       beyond the right dummy M1c, M2c and the PMOS cascode bias's copy of M1
+   * - NMOS and resistors
+     - the bias diodes, the sense pair, the start-up injectors, the native nfet_03v3_nvt leaker, the
+       res_xhigh_po chains and the res_generic_nd trims, packed first-fit from the tallest
+   * - PMOS bypass
+     - pfet_01v8_lvt MOS capacitors of the PMOS lines with their MIM units, when the sizing bypasses one
+       (none in this sizing)
+   * - PMOS
+     - the bias branches' PMOS, the PMOS cascode's diode, the leaker's mirror and the six PMOS cascodes
    * - mirror
      - M3, M4 and the copy, interleaved
 
-Each row stands on a tap strip of its rail (p-tap on VSS below the n-well, n-tap on VDD inside it), so
-that no diffusion is farther than a row from a tap. Devices are placed as tiles. A tile brings every
-terminal up to an mcon inside a vertical met1 column, and the row runs each column as a stripe across its
-band. Every net of a row that is not its rail gets one met2 track across the band, with a via1 wherever
-the track crosses one of its stripes. The rail's stripes run down into the tap strip instead. A net that
-leaves its row has a vertical met3 spine at the right of the rows, reached by each of its tracks through a
-via2, and the four ports' spines run up to the pins. met4 is kept for the MIM top plates.
+Each row stands on a tap strip of its rail, which runs into the ring on both sides. Devices are placed
+as tiles. A tile brings every terminal up to an mcon inside a vertical met1 column, and the row runs
+each column as a stripe across its band. Every net of a row that is not its rail gets one met2 track
+across the band, with a via1 wherever the track crosses one of its stripes. A net that leaves its row
+has a vertical met3 spine, reached by each of its tracks through a via2, and the four ports' spines run
+down to the pins. met4 is kept for the MIM top plates.
+
+Spines
+------
+
+The nets that follow VSS have their spines at the left edge and those that follow VDD at the right
+edge, so that a track of one group never crosses a spine of the other. From the left edge the spines
+are a VSS shield, M1's gate line, M2's source and the VSS rail, so that both sensitive lines lie between
+VSS spines and no other net's track reaches them. From the right edge they are PG, a VDD shield, PC and
+the VDD rail, so that PG is outermost and PC lies between VDD spines. The other spines follow, on the
+left those that reach lowest first and on the right those that reach highest first. No spine passes
+over a matched row or a MIM unit: the rows are planned first, the spines that pass each such row's band
+are found, and its tiles start right of the last one on the left and must end left of the first one on
+the right, a MIM unit 1.2 um clear of any met3 of another net (capm.11). Where they do not fit, the rows
+widen, and a bypass row is packed again into its room.
 
 Matched devices
 ---------------
 
 M3, M4 and the copy have an even finger count with the drain on the inner strips, so each is a set of
 pairs of fingers around a drain and no drain strip is shared by two of them. With three pairs each they
-fill three rows, one pair of each device a row, in the orders M3 M4 copy, M4 copy M3 and copy M3 M4. The
-three devices then share one centroid in both directions, and each row has a dummy finger with its gate
-on VDD at both ends. M1 and the four M2 units are separate diffusions of equal size in the order M2 M2 M1
-M2 M2 with a dummy unit, all terminals on VSS, at each end. The drawing reads the centroid of each device
-back from the drawn drain contacts and stops with an error when they differ by more than one grid step
-(5 nm). ``tests/test_core_layout.py`` checks both groups on the sized core, and that a group with one unit
-moved fails.
+fill three rows, one pair of each device a row, in the orders M3 M4 copy, M4 copy M3 and copy M3 M4, with
+a dummy finger with its gate on VDD at both ends. M1 and the four M2 units are single fingers of 10.81 um
+in the order M2 M2 M1 M2 M2, with a dummy unit at each end, drawn in the frame of a live unit so that
+every gate of the row sits at the units' pitch.
+
+The drawing checks both groups from the drawn shapes (``aqueduct.layout.matching``) and stops with
+``LayoutError`` when a check fails: every device of a group on one centroid within 5 nm, read from the
+drain contacts; every unit and dummy at one pitch within half a grid step; and capm, met3 and met4 over
+every gate of a group alike, within 0.5 % of its area. The mirror array's drawing runs the pitch and
+cover checks on its units too.
 
 Resistors
 ---------
 
 Each res_xhigh_po chain is drawn as straight horizontal segments at the sized width, stacked and joined
 in li1 at alternating ends, with a dummy segment of the same size above and below, both heads on VSS.
-Magic reports a body's length as the length of its poly_rs marker, which is drawn to the sized length.
 Each res_generic_nd trim is drawn as the equal straight pieces that the schematic holds as series
-instances. The sizer makes every trim a whole number of pieces of at most 40 um on the 5 nm grid, so the
-drawn pieces add up to the sized length exactly, and the drawing checks this from the drawn shapes.
+instances. The sizer makes every trim a whole number of pieces of at most 33 um on the 5 nm grid, so
+that two trims fit side by side in a row, and the drawing checks the drawn length from the shapes.
 
 Bypass
 ------
 
-The MOS capacitors sit in the bypass rows, each a one-finger nfet_01v8_lvt of 10 um by 10 um with its
-source and drain on VSS. The MIM units of a line are drawn as arrays over the rows of that line's rail:
-an NMOS line's over the substrate rows with the bottom plate on VSS, and a PMOS line's over the n-well
-with the bottom plate on VDD. In this sizing only IREF is bypassed, with 9 MOS capacitors in two bypass
-rows and 9 MIM units over the substrate rows. A met3 stub joins each rail's bottom plates to a tap strip
-of the rail, and each array's met4 runs over the spines to its line's spine.
+Each MOS capacitor is a one-finger transistor of 10 um by 10 um with its source and drain on its rail,
+and each MIM unit (cap_mim_m3_1, 10 um by 10 um) lies in that capacitor's channel, within both its poly
+and its diffusion, with no li1 or met1 under it, as the kit's rule capm.10 asks (SkyWater SKY130 PDK
+documentation, periphery rules, capm). The gate is reached from a poly bar below the diffusion, and the
+source and drain columns run beside the channel. An NMOS line's capacitors are nfet_01v8_lvt in the
+substrate, a PMOS line's are pfet_01v8_lvt in the n-well, and each line's bottom plate is on the rail
+of its capacitors. A row's bottom plates are one met3 sheet that runs down to the row's tap strip, with a
+via stack under every unit, and joins the plate of the bypass row below. Each line's top plates are one
+met4 sheet, which runs to the line's spine across the middle of the row, or in a lane over the sheets
+when another line's units lie in the way.
 
-The arrays lie over rows of devices, so capm edges cross the edges of diffusion, tap, poly, li1 and
-met1 below them. Rule capm.10 of the kit's older KLayout deck forbids capm to straddle those layers.
-Neither the deck that sign-off runs nor Magic's rules check it, and the drawn core does not follow it.
+The one-device cells ``mim_on_nfet`` and ``mim_on_pfet`` prove the stacked unit alone, and
+``rules/capm.drc``, the project's KLayout script of capm.10, finds no straddle on any cell that sign-off
+judges (``tests/test_capm_rule.py``, which also holds the script to a capm moved across the diffusion
+edge and to a met1 stripe under it).
 
 Device generators
 -----------------
 
-``aqueduct.layout.primitives`` draws every device from the kit's layers with the project's own rules:
-nfet_01v8_lvt and pfet_01v8_lvt (one generator, the finger count and the strip nets from the sized
-device), the MOS capacitor, nfet_03v3_nvt (thick oxide, native marker and the 3.3 V implant), res_xhigh_po
-chains, res_generic_nd trims, cap_mim_m3_1 arrays, and the p-tap and n-tap rings. A size outside the
-kit's model bins or the drawing rules raises ``LayoutError`` with the size and the limit. Each kind is
-proved alone by a one-device cell of ``aqueduct.layout.device_cells`` against a hand-written schematic in
-``tests/cases/devices``. Sign-off lists these cells beside the blocks, so every one of them passes drc,
-lvs, pex, lef and rebuilt in CI.
+``aqueduct.layout.primitives`` holds the drawing base, ``contacts`` the contacts, vias and rings,
+``transistors`` the nfet_01v8_lvt and pfet_01v8_lvt tiles (one generator, the finger count and the strip
+nets from the sized device) and nfet_03v3_nvt, and ``passives`` the res_xhigh_po chains, the
+res_generic_nd trims and the cap_mim_m3_1 arrays and stacks. A size outside the kit's model bins or the
+drawing rules raises ``LayoutError`` with the size and the limit. Each kind is proved alone by a
+one-device cell of ``aqueduct.layout.device_cells`` against a hand-written schematic in
+``tests/cases/devices``, and sign-off lists these cells beside the blocks.
 
 Sign-off
 --------
 
-``signoff run signoff/bias_tree.toml`` on the tree of commit cc157ad (2026-12-25) passes drc, lvs, pex,
-lef and rebuilt for ``bias_core``, for the mirror array and for the eighteen one-device cells, and the
-committed ``lef/bias_core.lef`` equals the one just built. LVS matches the 112 devices and four ports of
-the sized netlist, the dummies dropped as shorted, and the trims' pieces merged in series. The same
-groups passed in the clean-clone ``.ci/run`` of commits 90d2f17 and d33f020 and in sign-off at commit
-18a49a6, on earlier sizings.
+``signoff run signoff/bias_tree.toml`` at commit c548f57 (2026-12-26) passes drc, lvs, pex, lef and
+rebuilt for ``bias_core``, for the mirror array and for the twenty one-device cells.
 
-.. list-table:: Drawn core, commit cc157ad
+.. list-table:: Drawn core, commit c548f57
    :header-rows: 1
 
    * - Figure
      - Value
    * - outline
-     - 89.70 um by 168.035 um, 15,073 um2 (sign-off's ``bias_core.area_um2``, and the LEF's size)
-   * - devices in the schematic
-     - 112, of which 9 are the bypass MOS capacitors and 9 the MIM units
-   * - fingers as drawn
-     - M3, M4 and the copy 6 each, M3c, M4c, the bias branches' PMOS cascodes and the copy's cascode 10
-       each, M1c and M2c 4 each, M1 and each M2 unit 2
+     - 79.56 um by 161.72 um, 12,866 um2 (sign-off's ``bias_core.area_um2``), against the architecture's
+       13,000 um2
    * - rows
-     - 17, 82.45 um wide: bypass 1,910 um2, the M1 and M2 row 610, M1c and M2c 640, the other NMOS
-       850, resistors 3,240, PMOS bias 800, PMOS cascodes 1,880, the mirror 2,450
+     - 15, 73.01 um wide: three bypass rows with 12 units, the pair row, six rows of NMOS and resistors,
+       two PMOS rows and three mirror rows
    * - spines
-     - 31 met3 spines at a pitch of 0.8 um over the right of the rows
+     - 32 met3 spines at a pitch of 0.8 um, 20 on the left and 12 on the right
+   * - sizer's estimate
+     - the drawn core and the drawn array in the block's plan, 19,133 um2 for the block
 
-A row's area in the table is the rows' common width times its height. The architecture budgets
-13,000 um2 for the core without MIM over clear ground (AqueductBias architecture, section Area),
-against the drawn 15,073 um2, of which the rows other than the bypass rows take 10,470 um2. The
-resistor rows are the largest part. The trims are drawn as pieces of at most 40 um, and the rows are as wide as the two widest trims side by
-side. The sizer's estimate of the core, 10,214 um2 of bodies times three with 1,080 um2 of MOS
-capacitors, is 25 % under the drawn 15,073 um2.
+The levers that took the core from 15,077 um2 to 12,866 um2 were M1c and M2c beside the pair instead of
+a row of their own, the NMOS and resistor tiles packed first-fit into rows of one width, trims of pieces
+of at most 33 um, the bias and cascode PMOS in two rows, lines of one rail sharing bypass rows, and 0.65 um
+from the rings to the rows.
 
 Lines after extraction
 ----------------------
 
-``aqueduct wiring`` extracts the core as sign-off does and sets its wiring capacitance beside the
-junctions of the schematic (Design review of the architecture, finding L1). The figures below come
-from ``aqueduct wiring --config signoff/bias_tree.toml --markdown build/wiring/report.md --jobs 3`` at
-commit cc157ad on 2026-12-25 (384 ngspice runs), kept as ``doc/wiring_report.md``.
+``aqueduct wiring`` extracts the core as sign-off does and sets its wiring beside the junctions of the
+schematic (Design review of the architecture, finding L1). The figures come from ``aqueduct wiring
+--config signoff/bias_tree.toml --markdown doc/wiring_report.md --table /tmp/w8/wiring.json`` at commit
+c548f57 (167 ngspice runs), kept as ``doc/wiring_report.md``; the table it wrote was not committed.
 
-.. list-table:: Capacitance of the lines (fF), wiring of the drawn core beside the schematic's junctions at tt, 27 C, 1.2 V
+.. list-table:: Capacitance of the lines (fF), wiring of the drawn core at commit c548f57
    :header-rows: 1
 
    * - Line
      - Wiring to VDD
      - Wiring to VSS
-     - Wiring to other nets
-     - Junctions on VDD
-     - Junctions on VSS
+     - Wiring to other nets (largest)
    * - IREF
-     - 3.5
-     - 175.6
-     - 37.6 (NCAS 11.3, the copy's source 6.7, PC 6.0)
-     - 29.1
      - 1.3
+     - 161.0
+     - 35.8 (NCAS 20.1, the copy cascode's source 6.6, PC 6.0)
    * - NCAS
-     - 5.1
-     - 3.1
-     - 44.3 (IREF 11.3, bnp 6.3, PC 6.0)
-     - 31.5
-     - 1.1
+     - 1.7
+     - 68.2
+     - 80.8 (IREF 20.1, nc2 14.8, bnx 13.8)
    * - M1's gate line
-     - 3.2
-     - 27.1
-     - 77.5 (NC2 13.7, M2's drain 10.5, M1's drain 10.0)
-     - 26.8
-     - 7.6
+     - 1.8
+     - 26.3
+     - 49.2 (M2's source 10.6, PC 6.6, M3c's source 6.5)
+   * - M2's source
+     - 0.0
+     - 8.4
+     - 26.0 (M1's gate line 10.6, M2's drain 4.1, r1 3.8)
    * - PG
-     - 75.1
-     - 9.7
-     - 100.6 (M4c's source 24.6, the copy's source 17.5, PC 17.2)
-     - 29.1
-     - 7.1
+     - 74.2
+     - 8.6
+     - 69.6 (M4c's source 23.6, M3c's source 12.8, the copy cascode's source 11.9)
+   * - PC
+     - 36.9
+     - 4.2
+     - 101.7 (the copy cascode's source 13.3, M3c's source 12.6, nc1 7.7)
 
-The wrong rail's share comes mostly through coupling to nets that follow the other rail. The largest
-parts are the metal of the PMOS cascodes' sources and drains, which lie beside each other in every
-cascode, and the cascode gate line PC, which crosses the NMOS rows. The routing keeps the two groups
-apart where it can: the spines of the nets that follow VSS lie left of the rails' spines and those
-that follow VDD right of them, each row leaves an empty track between the two groups, and a stripe
-runs only as far as its track. At commit 90d2f17, before that, the worst extracted figure was 17.48 %/V.
-The PMOS cascodes are 97.2/1 and, for the copy, 98.75/1 with 10 fingers each (150.24/1 with 16 on the
-earlier sizing), and the junctions on VDD of the four lines are 26.8 to 31.5 fF against 41.4 to 48.6 fF
-in the wiring report of commit 18a49a6. NCAS has no bypass units in this sizing, and its wiring to VSS
-is 3.1 fF against 39.9 fF at commit 18a49a6, where its two MOS capacitors and two MIM units were drawn
-in the substrate rows.
-
-With the extracted core in the tree, the worst 1 MHz supply sensitivity rises from 11.71 %/V on the
-schematic to 15.52 %/V (ss, resistors low, -40 C, 1.08 V), which misses the bypass stage's 12 %/V target
-at 9 of the 81 sign-off points and holds the row's 20 %/V. With the wiring removed and the drawn devices
-kept it reads 11.63 %/V there, so the wiring carries the whole rise. Sized again with the extracted
-core, the bypass stage adds 3.69 pF: 2.79 pF on NCAS (3 MOS capacitors under 3 MIM units, to VSS) and
-0.90 pF on PG (5 MIM units to VDD), after which the worst point reads 11.69 %/V (sf, -40 C, 1.08 V)
-and the start-up at capacitors high takes at most 14.35 us. The sized object still holds the
-schematic's bypass, IREF alone. The block's rows after extraction, with the lines to the array and
-their shields, are judged once the tree is drawn (step 7).
+M1's gate line couples 49.2 fF to other nets against 77.5 fF on the core of commit cc157ad, and its
+largest neighbours now follow VSS or are the PMOS sources, which sit near VDD. The bypass stage sizes
+with ``tables/wiring.json``, every coupling of the extracted core above 0.5 fF, which ``aqueduct wiring
+--table`` writes. With it the stage bypasses IREF (8 units, 7.37 pF), NCAS (3 units, 2.85 pF) and nc2
+(1 unit, 0.91 pF), 11.18 %/V at worst on the schematic with the table, and start-up at capacitors high
+settles within 13.73 us. With the extracted core in the schematic tree the worst of the 81 sign-off
+points reads 11.18 %/V (sf, -40 C, 1.08 V), under the stage's 12 %/V. The committed table was made from
+the core of the sizing before this one (its recorded worst point reads 11.27 %/V extracted); the table
+made from this core reads 10.55 %/V on the schematic against 11.18 %/V extracted at its worst point, a
+gap that the extracted core's transistors give without any wiring, because the kit's models see each
+drawn finger at its own width and the schematic's transistor at its whole width (Design review
+findings, L7 and L11).

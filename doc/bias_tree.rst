@@ -206,7 +206,10 @@ sigma ends at 2.99 %.
 The sized record holds these counts and times under ``cost``, and ``make benchmark`` copies them into
 ``tables/benchmark.json``. The sizer of commit 9a54ac4 ran 3,870 decks, 3,424 of them in the headroom
 search. The count is the same on every machine, and
-``tests/test_tree_sizing.py::test_sized_tree_counts_its_decks_by_stage`` holds it to 1,200. The CPU
+``tests/test_tree_sizing.py::test_sized_tree_counts_its_decks_by_stage`` holds it to 1,200. The sizing
+of commit c548f57, whose bypass stage carries the drawn core's wiring and measures the pfet capacitor's
+density too, ran 1,131 decks: 692 in the headroom search, 319 in the bypass stage and 84 for the window.
+The CPU
 seconds vary from run to run, so the sized record is no longer the same byte for byte. On 8 cores the
 sizing took 1 min 36 s of wall time. On a clean clone of commit cc157ad pinned to two cores with
 ``taskset``, with an empty HOME, ``.ci/run`` passed in 11 min 35 s: 20 s to install, 4 min 44 s for the

@@ -489,7 +489,7 @@ Layout round
 
 After ``bias_core`` was drawn in step 6, the plan was measured against the drawn core and read again,
 and five findings (L5 to L9) were taken into it. They are given in the Design review of the
-architecture, section Layout round.
+architecture, section Layout round. L10 was found in the repair of ``bias_core`` that followed.
 
 .. list-table::
    :header-rows: 1
@@ -507,26 +507,46 @@ architecture, section Layout round.
      - Each capm lies inside its MOS capacitor's channel or over bare field, and the project holds
        capm.10 in a rule script of its own that sign-off runs (AqueductBias architecture, section
        Layout).
-     - Not yet covered. The repair of ``bias_core`` before step 7.
+     - ``rules/capm.drc``, the project's script of the rule, which ``tests/test_capm_rule.py`` runs on
+       every cell that sign-off judges as ``make views`` built it (no straddle on the core of commit
+       c548f57, where the core of 9a54ac4 gave 215 markers), on the stacked bypass unit ``mim_on_nfet``
+       with its capm moved 1 um across the diffusion edge and with a met1 stripe under it (each fails),
+       and on a garbled and a missing GDS (each fails). Each MIM unit is stacked in its MOS capacitor's
+       channel (``mim_on_nfet`` and ``mim_on_pfet`` pass drc and lvs alone). Sign-off cannot run the
+       script itself, because it takes own decks for a block only, which ``signoff/pending`` lists.
    * - L6
      - The matched groups of the drawn core are not covered alike by capm, met3 and met4, and the
        pair row's dummies sit off the units' pitch.
      - Degrades branch and common-current mismatch.
      - No capm, met3 or met4 over a matched group unless every unit is covered alike, every dummy
        at the units' pitch, both checked by the drawing.
-     - Not yet covered. The repair of ``bias_core`` before step 7.
+     - ``aqueduct.layout.matching``, called by the drawings of ``bias_core`` and ``mirror_array``.
+       ``tests/test_core_layout.py`` covers one unit of the M1 and M2 row under met4 (fails), a dummy
+       moved by one grid step (fails), and the built core's groups (pass). The M1 and M2 units are single
+       fingers with dummies framed to the units' pitch, and no spine passes over a matched row.
    * - L7
      - The drawn core's wiring moves the worst 1 MHz figure from 11.70 to 15.93 %/V, and a table of
        the lines' capacitance to the rails alone would miss most of it.
      - Blocks the core's 12 %/V share after extraction.
      - Sensitive spines between spines of their own rail, and every coupling of the extracted core
        above 0.5 fF in a committed wiring table that the bypass stage adds to the schematic.
-     - Not yet covered. The repair of ``bias_core`` before step 7.
+     - The spines of ``bias_core`` run in two groups, M1's gate line and M2's source between VSS
+       spines at the left edge and PG and PC between VDD spines at the right edge (``doc/bias_core.rst``).
+       ``aqueduct wiring`` writes ``tables/wiring.json`` and the bypass stage adds it. At commit c548f57
+       the extracted core in the schematic tree holds 11.18 %/V at worst over all 81 points (sf, -40 C,
+       1.08 V; ``doc/wiring_report.md``). The staleness test,
+       ``tests/test_wiring_table.py::test_the_committed_table_matches_the_core_just_built``, is a listed
+       miss: even on the extraction that made a table the two figures differ by 0.63 %/V, because the
+       extracted core's devices alone read 0.88 %/V over the schematic's at that point (9.59 against
+       8.71 %/V with no wiring), while the table matches the schematic with every extracted capacitor
+       within 0.1 %/V. The gap is the schematic's transistors against the drawn fingers (L11).
    * - L8
      - Side by side the core and the array take about 20,600 um2 of the 20,000 um2 area row.
      - Blocks the area row.
      - The array sits in a band under the core, which is budgeted at 13,000 um2.
-     - Not yet covered. The repair of ``bias_core`` and step 7.
+     - ``bias_core`` is 79.56 by 161.72 um, 12,866 um2, at commit c548f57 (sign-off's
+       ``bias_core.area_um2``). The sizer's estimate is the drawn core and array in the block's plan,
+       19,133 um2 (``tests/test_bypass.py``). The block itself is drawn in step 7.
    * - L9
      - The headroom search of step 6 ran 3,424 of the sizer's 3,870 decks and stopped at its round
        cap in both passes without converging (least margins 48, 50, -135, 47, 49 and 50 mV in the
@@ -545,3 +565,35 @@ architecture, section Layout round.
        commit cc157ad converges in 18 simulated rounds to 50.14 mV over all 96 cases, and the sizer
        runs 1,071 decks (``tests/test_tree_sizing.py::test_sized_tree_counts_its_decks_by_stage``
        holds them to 1,200).
+   * - L10
+     - The small-signal solve of the core with its wiring can be wrong by a factor of 3 to 350 and
+       still look plausible. At commit c548f57 sign-off's supply bench gave 1618 %/V on the schematic
+       at ss, resistors low, 85 C, 1.2 V with the default solver and a shunt on every node, where
+       KLU gave 4.61; on the extracted core KLU without the shunt gave 712 %/V at 160 kHz at sf, 85 C,
+       1.2 V, where a transient run with a 10 mV sine on VDD measured 8.14 %/V; on the schematic with
+       the wiring table the default solver gave 249 %/V at 160 kHz at ff, resistors high, -40 C,
+       1.08 V, where a transient run measured 12.9 and KLU 12.8. The sizer's bypass stage stepped on
+       such a figure once (55.8 %/V), which drew five capacitor units where one held.
+     - Makes the 1 MHz row and the bypass sizing untrustworthy, and can hide a real miss or add area.
+     - Sign-off solves with KLU and a shunt of 1e15 ohm from every node to ground, which matched the
+       transient runs in every case tried. The sizer's decks, which run without sign-off's
+       compatibility mode, use the shunt with the default solver, because the sizing with KLU stalled
+       at 84 %/V at ff, -40 C, 1.2 V and was not checked by a transient run.
+     - Open. The cause of the ill-conditioning was not found. A bench that takes both solvers and
+       settles their disagreement by a transient run is the next step.
+   * - L11
+     - The schematic gives a fingered transistor its whole width, and the kit's models are binned and
+       shifted by the width they are given, while the layout draws, and Magic extracts, each finger
+       at the finger's width. A pfet_01v8_lvt of 11.87 um and L 2 um carries 9 % less current than two
+       fingers of 5.935 um at the same bias, so the PMOS bias copies of the extracted core carry about
+       10 % more than the schematic's and NCAS sits 42 mV higher (0.847 against 0.804 V at sf, 85 C,
+       1.2 V). This is the gap that makes the staleness test of L7 a listed miss: with the schematic's
+       transistors put in the extracted core, its 1 MHz figure falls from 9.59 to 8.70 %/V, the
+       schematic's own.
+     - Makes every row judged after extraction differ from the schematic that the sizer sized.
+     - Each fingered transistor written as its finger repeated (``m`` and the kit's ``mult``, which
+       scales its mismatch), which ngspice solves exactly as the fingers drawn side by side.
+     - Open. Tried in the repair of ``bias_core`` and withdrawn: the sizer then widened the PMOS
+       cascodes to 168 um and the copy's cascode to 247 um, ran 1,929 decks and drew a core of
+       16,763 um2. A repair before step 7 that sizes with the drawn fingers.
+

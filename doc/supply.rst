@@ -102,18 +102,24 @@ Bypass
 The bypass is sized by simulation (``aqueduct.sizing.bypass``), as the last stage of the sizer:
 
 #. The supply bench runs on the netlist with junctions at all 81 points of the specification (nine
-   corners, three temperatures, three supplies).
+   corners, three temperatures, three supplies). Every deck of the stage carries the drawn core's
+   wiring: the couplings of ``tables/wiring.json`` as capacitors inside the core (Reference core
+   layout, section Lines after extraction). They exist only in the stage's decks; the netlist that
+   sign-off matches to the layout has none.
 #. At the worst point a trial deck adds an ideal 1 pF from each line to its rail (IREF, M1's gate line,
-   NCAS, NC1 and NC2 to VSS, PG and PC to VDD). The line whose trial lowers the figure most takes the
-   capacitance that the trial's slope says reaches 12 %/V, between 0.5 and 4 pF.
-#. An NMOS line's capacitance is built of units of a nfet_01v8_lvt MOS capacitor (W 10 um, L 10 um,
-   gate on the line) under a cap_mim_m3_1 of the same footprint to VSS. A PMOS line takes MIM alone, to
-   VDD, because a pfet at 0.3 to 0.76 V from VDD is in depletion (design review R7). A MIM's top plate
-   is on the line and its bottom plate on the rail.
+   NCAS, NC1 and NC2 to VSS, PG and PC to VDD). Each line's trial slope gives the capacitance that
+   reaches 12 %/V, between 0.5 and 4 pF, and the line whose step costs the fewest new capacitor units
+   takes it; once one rail has bypass, the first units on the other rail cost a row of five more. Of equal costs the
+   line whose trial lowers the figure most is taken.
+#. Capacitance is built of units of a MOS capacitor (W 10 um, L 10 um, gate on the line) with a
+   cap_mim_m3_1 of 10 um by 10 um in its channel: nfet_01v8_lvt to VSS on an NMOS line, pfet_01v8_lvt
+   to VDD on a PMOS line. A pfet at 0.3 to 0.76 V from VDD is in depletion and gives only part of its
+   oxide (design review R7), which the measured density carries. A MIM's top plate is on the line and
+   its bottom plate on the rail.
 #. The unit's capacitance is measured, not taken from the oxide. The C-V bench
-   (``aqueduct.analysis.capacitance``) reads each NMOS line's voltage from an operating point at the
-   three worst points and measures the MOS capacitor there, and the MIM alone, by an AC analysis at
-   1 MHz. The least density is used.
+   (``aqueduct.analysis.capacitance``) reads each line's voltage from an operating point at the three
+   worst points and measures the MOS capacitor there, against VSS or against VDD, and the MIM alone, by
+   an AC analysis at 1 MHz. The least density is used.
 #. A figure taken before the last capacitance is taken again before it is used, and the stage ends
    when every point holds 12 %/V with the final capacitors.
 #. The start-up bench then runs at every process with resistors and capacitors high, at -40 C, 27 C and
@@ -127,10 +133,10 @@ target and on start-up times just under and just over 20 us.
 Figures
 -------
 
-The figures below come from the sizing run of ``aqueduct size`` on 2026-12-25 with the sizer of commit
-cc157ad (``build/bias_tree.json``, 1,071 ngspice decks, 228 of them in the bypass stage), and from
-``signoff run signoff/bias_tree.toml`` on the schematic of the same tree and day, which ends SIGNOFF OPEN
-with every failing row pending.
+The figures below come from the sizing of commit c548f57 with the committed wiring table
+(``build/bias_tree.json``, 1,131 ngspice decks, 319 of them in the bypass stage), from ``signoff run
+signoff/bias_tree.toml`` on the schematic of the same tree on 2026-12-26, which ends SIGNOFF OPEN with
+every failing row pending, and from ``aqueduct wiring`` on the core drawn from it (``doc/wiring_report.md``).
 
 .. list-table::
    :header-rows: 1
@@ -138,58 +144,60 @@ with every failing row pending.
    * - Figure
      - Value
      - Source
-   * - 1 MHz sensitivity without bypass
-     - 41.3 %/V at worst (ss, resistors high, -40 C, 1.08 V)
+   * - 1 MHz sensitivity without bypass, with the wiring table
+     - 54.8 %/V at worst (ss, resistors high, -40 C, 1.08 V)
      - sizer
    * - bypass on IREF
-     - 8.29 pF: 9 MOS capacitors of 10/10 um (7.15 fF/um2 at the line's voltage at the worst
-       points) under 9 MIM of 10 x 10 um (2.06 fF/um2)
+     - 7.37 pF: 8 units (MOS capacitor 7.15 fF/um2 at the line's voltage, MIM 2.06 fF/um2)
      - sizer
-   * - bypass on the other lines
-     - none
+   * - bypass on NCAS
+     - 2.85 pF: 3 units (MOS capacitor 7.43 fF/um2)
+     - sizer
+   * - bypass on nc2
+     - 0.91 pF: 1 unit (MOS capacitor 7.04 fF/um2)
      - sizer
    * - 1 MHz sensitivity, the stage's last check
-     - 11.71 %/V at worst (ss, resistors low, -40 C, 1.08 V)
-     - sizer, 81 points with the final capacitors
+     - 11.18 %/V at worst (ss, resistors low, -40 C, 1.08 V)
+     - sizer, 81 points with the table
    * - 1 MHz sensitivity
-     - 3.76 to 11.68 %/V (worst at ss, resistors low, -40 C, 1.08 V), limit 20
-     - sign-off, 81 points
+     - 3.59 to 8.83 %/V (worst at ss, resistors low, -40 C, 1.08 V), limit 20
+     - sign-off on the schematic, 81 points
+   * - 1 MHz sensitivity, extracted core
+     - 11.18 %/V at worst (sf, -40 C, 1.08 V)
+     - ``aqueduct wiring``, 81 points
    * - 10 MHz sensitivity (stretch row)
-     - 19.0 to 91.1 %/V (worst at ss, resistors high, -40 C, 1.08 V), against 20, missed at 80 points
-     - sign-off, 81 points
+     - 23.52 %/V at worst, against 20
+     - sign-off on the schematic, 81 points
    * - start-up, capacitors high
-     - 11.3 to 14.3 us (slowest at ss, resistors high, -40 C, 1.08 V)
+     - 10.5 to 13.7 us (slowest at ss, resistors high, -40 C, 1.08 V)
      - sizer, 30 points
    * - start-up settle
-     - 9.9 to 14.3 us, limit 20
+     - 9.4 to 13.7 us, limit 20
      - sign-off, 81 points
    * - drift (stretch row)
-     - 19.8 to 21.9 % (worst at fs), limit 40
+     - 21.9 % at worst, limit 40
      - sign-off, nine corners at 1.2 V
    * - estimated area
-     - 14,518 um2, limit 20,000
-     - sizer (below)
+     - 19,133 um2, limit 20,000
+     - sizer, from the drawn parts
 
-The stage took three steps, and IREF's trial lowered the figure most at each of them. IREF took
-2.69 pF at ss with resistors high, -40 C, 1.08 V (41.3 %/V), 2.76 pF more at sf, -40 C, 1.08 V
-(20.4 %/V) and 1.98 pF more at ss with resistors low, -40 C, 1.08 V (14.5 %/V). Its capacitance is
-rounded up to whole units, which gives the 9 units above and leaves 11.71 %/V at worst. No other line
-carries a bypass in this sizing.
+The stage took four steps: IREF took 3.06 pF at ss with resistors high, -40 C, 1.08 V (54.8 %/V) and
+4.0 pF more at sf, -40 C, 1.08 V (24.1 %/V), NCAS 2.15 pF at ss with resistors low, -40 C, 1.08 V
+(16.8 %/V), and nc2 0.5 pF at that point (12.4 %/V). Each line's capacitance is rounded up to whole
+units. With the wiring table in its decks the stage needs more than the 8.29 pF on IREF alone that
+it put on the schematic without wiring at commit cc157ad, and the extracted core holds the stage's
+12 %/V over all 81 points.
 
-The 10 MHz stretch row is missed at 80 of the 81 points. Its worst figure rose to 91.1 %/V at ss with
-resistors high, -40 C, 1.08 V, against 25.3 %/V on the sizing of commit 90d2f17, because NCAS carries no
-bypass in this sizing. A 1 pF trial capacitor on NCAS takes it to 26.6 %/V at that point. The trial is
-one run of sign-off's supply deck with that capacitor added, not a sizing. The wiring study's rerun of the bypass stage
-with the extracted core, which puts 2.79 pF on NCAS, reads 38.8 %/V at worst at 10 MHz, at sf, -40 C and
-1.08 V (Reference core layout, section Lines after extraction). On the sizing of commit 02c3fde a trial
+The 10 MHz stretch row is missed. Its worst figure fell from 91.1 %/V at commit cc157ad, where only
+IREF was bypassed, to 23.52 %/V with NCAS and nc2 bypassed too. On the sizing of commit 02c3fde a trial
 deck with ideal 100 pF capacitors on every core line still gave 23.1 %/V at ss, resistors high, -40 C,
 1.08 V, which placed the rest at the output node's own capacitance to VSS-referenced nets, the array
-cascode's drain junction and overlap. That trial is kept as the reason the bypass is not sized for this
-row, and it has not been repeated on the sizing of commit cc157ad.
+cascode's drain junction and overlap. That trial has not been repeated on this sizing.
 
-The area is estimated from the parts, since the tree is not drawn. The core's gate and resistor bodies
-(3,405 um2) are taken three times for wells, rings, contacts and spacing, the mirror array is its drawn
-cell (1,905 um2), the MOS capacitors are taken 1.2 times for their taps (1,080 um2), MIM goes over
-them, and 10 % (1,320 um2) is added for the shielded lines, the pins and the outer ring. The drawn
-``bias_core``, bypass included, measures 89.70 by 168.035 um (15,073 um2) in the sign-off run above
-(Reference core layout).
+The small-signal solve of a circuit with the wiring can go wrong by a large factor and still look
+plausible (Design review findings, L10). The sizer's decks solve with a shunt of 1e15 ohm on every
+node and sign-off's with KLU and the shunt, and the figures above come from those.
+
+The sizer's area is the drawn core (79.56 by 161.72 um, 12,866 um2) and the drawn mirror array in the
+block's plan: a band of the core's width as tall as the array and its output channel (2.4 um) under
+the core, and 1.5 um of outer ring and straps round both.

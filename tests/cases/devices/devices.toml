@@ -9,7 +9,7 @@ cells = [
     "native_leaker", "native_short", "native_beside_lvt",
     "xhigh_leak", "xhigh_core", "xhigh_bias",
     "trim_narrow", "trim_wide",
-    "mim_single", "mim_quad", "mim_small",
+    "mim_single", "mim_quad", "mim_small", "mim_on_nfet", "mim_on_pfet",
 ]
 layout = "build/test_devices/gds/{cell}.gds"
 schematic = "tests/cases/devices/{cell}.spice"
