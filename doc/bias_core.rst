@@ -184,8 +184,9 @@ with ``tables/wiring.json``, every coupling of the extracted core above 0.5 fF, 
 (1 unit, 0.91 pF), 11.18 %/V at worst on the schematic with the table, and start-up at capacitors high
 settles within 13.73 us. With the extracted core in the schematic tree the worst of the 81 sign-off
 points reads 11.18 %/V (sf, -40 C, 1.08 V), under the stage's 12 %/V. The committed table was made from
-the core of the sizing before this one (its recorded worst point reads 11.27 %/V extracted); the table
-made from this core reads 10.55 %/V on the schematic against 11.18 %/V extracted at its worst point, a
+the core of the sizing before this one (its recorded worst point reads 11.27 %/V extracted). At that
+point the schematic with it reads 10.78 %/V against 11.18 %/V for the core just built, within the
+staleness test's 0.5 %/V, while the table made from this core reads 10.55 %/V there, a
 gap that the extracted core's transistors give without any wiring, because the kit's models see each
 drawn finger at its own width and the schematic's transistor at its whole width (Design review
 findings, L7 and L11).

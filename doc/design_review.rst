@@ -536,7 +536,9 @@ architecture, section Layout round. L10 was found in the repair of ``bias_core``
        the extracted core in the schematic tree holds 11.18 %/V at worst over all 81 points (sf, -40 C,
        1.08 V; ``doc/wiring_report.md``). The staleness test,
        ``tests/test_wiring_table.py::test_the_committed_table_matches_the_core_just_built``, is a listed
-       miss: even on the extraction that made a table the two figures differ by 0.63 %/V, because the
+       miss. With the committed table, made from the core of the sizing before, it passes at commit
+       c548f57 (10.78 against 11.18 %/V at sf, -40 C, 1.08 V), but a table made from the same core
+       misses: even on the extraction that made a table the two figures differ by 0.63 %/V, because the
        extracted core's devices alone read 0.88 %/V over the schematic's at that point (9.59 against
        8.71 %/V with no wiring), while the table matches the schematic with every extracted capacitor
        within 0.1 %/V. The gap is the schematic's transistors against the drawn fingers (L11).

@@ -296,8 +296,9 @@ def test_the_command_fails_on_an_unnamed_net_before_any_deck(tmp_path, sized_tre
 # listed miss: the extracted core reads about 0.6 %/V over the schematic with the table even on the
 # extraction that made the table, because its transistors, each finger at its own width, read 0.88 %/V
 # over the schematic's whole-width ones at sf, -40 C, 1.08 V (9.59 against 8.71 with no wiring); the
-# table itself matches the schematic with every extracted capacitor within 0.1 %/V (design review, L7
-# and L11)
+# table itself matches the schematic with every extracted capacitor within 0.1 %/V; the committed table,
+# from the core of the sizing before, passes at 0.40 %/V, so the verdict hangs on which table stands
+# (design review, L7 and L11)
 @pytest.mark.xfail(strict=False, reason="the extracted fingers read 0.88 %/V over the schematic's whole-width transistors")
 @pytest.mark.xdist_group("signoff_extract")
 def test_the_committed_table_matches_the_core_just_built(kit, sized_tree, tmp_path, monkeypatch):

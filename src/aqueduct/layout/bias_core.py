@@ -5,12 +5,12 @@ from collections import defaultdict
 from dataclasses import dataclass, replace
 
 from ..blocks import BiasCore
-from ..devices import MimCapacitor, Mosfet, Resistor
+from ..devices import Mosfet, Resistor
 from .. import netlist
 from .contacts import NWELL_ENCLOSE, RING, guard_ring
 from .matching import Box, centroids, check_centroids, check_covered_alike, check_pitch, gate_areas
 from .passives import CAPM_TO_MET3, MET3_ENCLOSE_CAPM, MET4_ENCLOSE_VIA3, VIA3, channels, drawn_trim, stacked_mim, trim_tile, xhigh_chain
-from .primitives import GRID, IMPLANT_ENCLOSE, TILE_GAP, Drawing, LayoutError, Rect, Tile, snap
+from .primitives import GRID, IMPLANT_ENCLOSE, Drawing, LayoutError, Rect, Tile, snap
 from .rows import ROW_GAP, SPINE, SPINE_PITCH, Placed, Row, draw_rows, stack_on
 from .transistors import finger_tile, mosfet_tile, native_tile
 
@@ -181,12 +181,10 @@ def numbered(parts: dict[str, netlist.Instance], tag: str) -> list[str]:
     return sorted(names, key=lambda name: int(name[len(tag) + 1:]))
 
 
-PAIR_UNITS = "pair"
-
-
 @dataclass
 class Layout:
-    """Rows from the bottom, each with the tiles that must keep clear of spines, and the rows' width."""
+    """The substrate's and the n-well's rows from the bottom, how many tiles at the start of each row must
+    keep clear of spines, and the line of each tile of the bypass rows."""
 
     substrate: list[Row]
     pmos: list[Row]
@@ -259,13 +257,6 @@ def core_layout(core: BiasCore, room: float, stack_rooms: dict[str, float], mirr
               ("rbnt", core.rn_trim), ("rpt", core.rp_trim))]
     lower += fill("nmos", nmos + chains + trims, "VSS", room)
     return Layout(lower, upper, clear, stacked)
-
-
-def core_rows(core: BiasCore, mirror_orders: list[list[str]] | None = None,
-              pair_order: list[str] | None = None) -> tuple[list[Row], list[Row], float]:
-    """The substrate's rows from the bottom, the n-well's rows from the bottom, and the rows' width."""
-    plan = plan_core(core, mirror_orders, pair_order)
-    return plan.layout.substrate, plan.layout.pmos, plan.width
 
 
 def references(core: BiasCore) -> dict[str, str]:

@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 
 from ..diffusion import CONTACT
 from .contacts import RING, TRACK, TRACK_PITCH, contact_row, join_columns, mcon_on, via_on
-from .primitives import IMPLANT_ENCLOSE, MCON, MCON_SPACE, TILE_GAP, VIA, Drawing, LayoutError, Terminal, Tile, snap
+from .primitives import IMPLANT_ENCLOSE, MCON, MCON_SPACE, TILE_GAP, VIA, Drawing, Terminal, Tile, snap
 
 TAP_SPACE = 0.34        # tap strip to the band, clear of the tiles' implants
 ROW_GAP = 0.6
