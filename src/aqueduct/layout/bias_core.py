@@ -8,8 +8,8 @@ from ..blocks import BiasCore
 from ..devices import Mosfet, Resistor
 from .. import netlist
 from .contacts import NWELL_ENCLOSE, RING, guard_ring
-from .matching import Box, centroids, check_centroids, check_covered_alike, check_pitch, gate_areas
-from .passives import CAPM_TO_MET3, MET3_ENCLOSE_CAPM, MET4_ENCLOSE_VIA3, VIA3, channels, drawn_trim, stacked_mim, trim_tile, xhigh_chain
+from .matching import Box, centroids, channels, check_centroids, check_covered_alike, check_pitch, gate_areas
+from .passives import CAPM_TO_MET3, MET3_ENCLOSE_CAPM, MET4_ENCLOSE_VIA3, VIA3, drawn_trim, stacked_mim, trim_tile, xhigh_chain
 from .primitives import GRID, IMPLANT_ENCLOSE, Drawing, LayoutError, Rect, Tile, snap
 from .rows import ROW_GAP, SPINE, SPINE_PITCH, Placed, Row, draw_rows, stack_on
 from .transistors import finger_tile, mosfet_tile, native_tile
@@ -392,38 +392,36 @@ def plan_core(core: BiasCore, mirror_orders: list[list[str]] | None = None,
         placed += upper
         extents = spine_extents(placed, left + right)
         spines = {key: snap(x_left + (k + 0.5) * SPINE_PITCH) for k, key in enumerate(left)}
+        spines |= {key: snap(x_left + width - (k + 0.5) * SPINE_PITCH) for k, key in enumerate(right)}
+        plan = Plan(layout, placed, width, x_left, spines, extents, well_y0, ntap_y0, top)
 
-        # the width that every clear row needs, with the spines that pass it; bypass rows are packed again
-        # into their room first
+        # the width that every clear row needs, its clear tiles between the spines that pass it and the
+        # whole row inside the width; bypass rows are packed again into their room first
         needed, repacked = width, False
         for item in placed:
             count = layout.clear.get(item.row.name)
             if not count:
                 continue
-            probe = Plan(layout, placed, width, x_left, spines | {key: snap(x_left + width - (k + 0.5) * SPINE_PITCH)
-                                                                  for k, key in enumerate(right)}, extents,
-                         well_y0, ntap_y0, top)
-            x0, x1 = clear_room(probe, left, right, item)
-            tiles = item.row.tiles[:count]
-            span = snap(item.row.positions()[count - 1] + tiles[-1].drawing.width - item.row.positions()[0])
-            if span <= x1 - x0 + GRID / 2:
-                continue
-            if item.row.name in layout.stacked and count > 1 and stack_rooms.get(item.row.rail) != snap(x1 - x0):
+            x0, x1 = clear_room(plan, left, right, item)
+            item.row.offset = 0.0
+            starts = item.row.positions()
+            span = snap(starts[count - 1] + item.row.tiles[count - 1].drawing.width)
+            fits = span <= x1 - x0 + GRID / 2
+            if not fits and item.row.name in layout.stacked and count > 1 \
+                    and stack_rooms.get(item.row.rail) != snap(x1 - x0):
                 stack_rooms[item.row.rail] = snap(x1 - x0)
                 repacked = True
-            else:
+                continue
+            needed = max(needed, snap(x0 - x_left + item.row.width))
+            if not fits:
                 needed = max(needed, snap(width + span - (x1 - x0)))
-        if repacked and needed <= width + GRID / 2:
-            continue
-        if needed <= width + GRID / 2:
-            spines.update({key: snap(x_left + width - (k + 0.5) * SPINE_PITCH) for k, key in enumerate(right)})
-            plan = Plan(layout, placed, width, x_left, spines, extents, well_y0, ntap_y0, top)
+        if needed > width + GRID / 2:
+            width = needed
+        elif not repacked:
             for item in placed:
                 if item.row.name in layout.clear:
-                    x0, _ = clear_room(plan, left, right, item)
-                    item.row.offset = snap(x0 - x_left)
+                    item.row.offset = snap(clear_room(plan, left, right, item)[0] - x_left)
             return plan
-        width = needed
     raise LayoutError(f"the core's rows found no width in {WIDTH_ROUNDS} rounds (last {width:g} um)")
 
 

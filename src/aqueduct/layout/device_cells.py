@@ -2,12 +2,13 @@
 from collections.abc import Callable
 
 from ..devices import Mosfet
-from .contacts import RING, device_cell, ringed
+from .contacts import RING, TRACK, device_cell, ringed
 from .mirror_array import Stack, stack_cell
 from .passives import (
-    CAPM_TO_MET3, MET3_ENCLOSE_CAPM, MET3_ENCLOSE_VIA3, MET4_ENCLOSE_VIA3, VIA3, channels, mim_array, stacked_mim,
-    trim_tile, xhigh_chain,
+    CAPM_TO_MET3, MET3_ENCLOSE_CAPM, MET3_ENCLOSE_VIA3, MET4_ENCLOSE_VIA3, VIA3, mim_array, stacked_mim, trim_tile,
+    xhigh_chain,
 )
+from .matching import channels
 from .primitives import IMPLANT_ENCLOSE, TILE_GAP, Drawing, Pin, Tile, snap
 from .rows import stack_on
 from .transistors import Nfet, finger_tile, least_width, mosfet_tile, native_tile, nfet_cell
@@ -32,6 +33,9 @@ def mim_cell(name: str, w: float, l: float, columns: int = 1, rows: int = 1) -> 
 
 
 STACK_SPACE = 2.0
+LANDING = 0.4       # met3 landing of the top plate, and of the bottom plate's stack
+STRAP = 1.0         # met4 from the top plate to its landing
+STUB = 0.32         # met1 from the landing to the gate's column
 
 
 def stacked_cell(name: str, kind: str, rail: str, side: float = 10.0) -> Drawing:
@@ -48,21 +52,23 @@ def stacked_cell(name: str, kind: str, rail: str, side: float = 10.0) -> Drawing
     # bottom plate up to the rail's track over the tile, on the right strip's column
     column = max((rect for rect in drawing.rects if rect.layer == "met1" and rect.net == rail
                   and rect.y0 < channel[1] and rect.y1 > channel[3]), key=lambda rect: rect.x0)
-    track = max(rect.y1 for rect in drawing.rects if rect.layer == "met2" and rect.net == rail) - 0.2
+    track = max(rect.y1 for rect in drawing.rects if rect.layer == "met2" and rect.net == rail) - TRACK / 2
     x = snap((column.x0 + column.x1) / 2)
-    drawing.add("met3", plate.x0, plate.y0, max(plate.x1, x + 0.2), track + 0.2, rail)
+    drawing.add("met3", plate.x0, plate.y0, max(plate.x1, x + LANDING / 2), track + LANDING / 2, rail)
     stack_on(drawing, x, track, rail)
 
     # top plate: a met4 strap left to a met3 landing clear of the plate, down to the gate's column
     gate = min((rect for rect in drawing.rects if rect.layer == "met1" and rect.net == "G"), key=lambda rect: rect.x0)
     gate_y = snap((gate.y0 + gate.y1) / 2)
-    landing_x = snap(plate.x0 - (CAPM_TO_MET3 - MET3_ENCLOSE_CAPM) - 0.2)
+    landing_x = snap(plate.x0 - (CAPM_TO_MET3 - MET3_ENCLOSE_CAPM) - LANDING / 2)
     middle = snap((sheet.y0 + sheet.y1) / 2)
-    drawing.add("met3", landing_x - 0.2, gate_y - 0.2, landing_x + 0.2, middle + VIA3 / 2 + MET3_ENCLOSE_VIA3, "G")
+    drawing.add("met3", landing_x - LANDING / 2, gate_y - LANDING / 2, landing_x + LANDING / 2,
+                middle + VIA3 / 2 + MET3_ENCLOSE_VIA3, "G")
     drawing.add("via3", landing_x - VIA3 / 2, middle - VIA3 / 2, landing_x + VIA3 / 2, middle + VIA3 / 2, "G")
-    drawing.add("met4", landing_x - VIA3 / 2 - MET4_ENCLOSE_VIA3, middle - 0.5, sheet.x0 + 0.5, middle + 0.5, "G")
+    drawing.add("met4", landing_x - VIA3 / 2 - MET4_ENCLOSE_VIA3, middle - STRAP / 2, sheet.x0 + STRAP / 2,
+                middle + STRAP / 2, "G")
     stack_on(drawing, landing_x, gate_y, "G")
-    drawing.add("met1", landing_x - 0.2, gate_y - 0.16, gate.x1, gate_y + 0.16, "G")
+    drawing.add("met1", landing_x - LANDING / 2, gate_y - STUB / 2, gate.x1, gate_y + STUB / 2, "G")
     return drawing
 
 

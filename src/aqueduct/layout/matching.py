@@ -35,6 +35,13 @@ def gate_areas(drawing: Drawing, box: Box) -> list[Box]:
     return sorted(found, key=lambda gate: (gate[0], gate[1]))
 
 
+def channels(drawing: Drawing) -> list[Box]:
+    """Every gate of a drawing, from the left: where a stacked capm may lie."""
+    rects = drawing.rects
+    return gate_areas(drawing, (min(rect.x0 for rect in rects), min(rect.y0 for rect in rects),
+                                max(rect.x1 for rect in rects), max(rect.y1 for rect in rects)))
+
+
 def check_pitch(name: str, starts: list[float]) -> None:
     """Units, dummies included, at one pitch: every step between neighbours equal within half a grid step."""
     if len(starts) < 3:

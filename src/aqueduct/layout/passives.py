@@ -343,18 +343,6 @@ class MimStack:
     sheet: Rect
 
 
-def channels(drawing: Drawing) -> list[tuple[float, float, float, float]]:
-    """Each gate of a tile, poly over diffusion, from the left: where a stacked capm may lie."""
-    diffusions = [rect for rect in drawing.rects if rect.layer == "diff"]
-    found = []
-    for poly in (rect for rect in drawing.rects if rect.layer == "poly"):
-        for diff in diffusions:
-            box = (max(poly.x0, diff.x0), max(poly.y0, diff.y0), min(poly.x1, diff.x1), min(poly.y1, diff.y1))
-            if box[0] < box[2] and box[1] < box[3]:
-                found.append(box)
-    return sorted(found)
-
-
 def stacked_mim(places: list[tuple[float, float, float, float]], w: float, l: float, top: str,
                 bottom: str) -> MimStack:
     """A w by l capm centred in each channel of `places`, so that no edge of the channel's poly or diffusion,

@@ -106,8 +106,10 @@ def cheapest_step(trials: dict[str, float], base: float, plan: "Plan", target: f
     """The line whose step costs the least area, and of those the one whose trial lowers the figure most; with
     the capacitance of that step.
 
-    A step costs its new capacitor units, and the first units on a rail that has none cost a bypass row of
-    their own, which the drawn core holds at about ROW_UNITS units.
+    A step costs its new capacitor units; once one rail carries bypass, the first units on the other rail
+    cost a bypass row of their own more, which the drawn core holds at about ROW_UNITS units. A step that
+    fits in the spare of a line's last unit costs none and changes nothing drawn until the line's
+    capacitance passes a whole unit.
     """
     drops = {line: base - value for line, value in trials.items() if base - value > 0}
     if not drops:
