@@ -142,8 +142,10 @@ Lines after extraction
 
 ``aqueduct wiring`` extracts the core as sign-off does and sets its wiring beside the junctions of the
 schematic (Design review of the architecture, finding L1). The figures come from ``aqueduct wiring
---config signoff/bias_tree.toml --markdown doc/wiring_report.md --table /tmp/w8/wiring.json`` at commit
-c548f57 (167 ngspice runs), kept as ``doc/wiring_report.md``; the table it wrote was not committed.
+--config signoff/bias_tree.toml --markdown doc/wiring_report.md --table build/wiring/wiring.json`` at
+commit 8ee6de0, whose sizing and drawn core are those of commit c548f57 (167 ngspice runs, the same
+figures as the same run at c548f57), kept as ``doc/wiring_report.md``; the table it wrote was not
+committed.
 
 .. list-table:: Capacitance of the lines (fF), wiring of the drawn core at commit c548f57
    :header-rows: 1

@@ -1,8 +1,8 @@
 # bias_core wiring after extraction
 
-Made by `aqueduct wiring --config signoff/bias_tree.toml --markdown doc/wiring_report.md --table /tmp/w8/wiring.json --out /tmp/w8/run --jobs 3` at commit c548f57 on 2026-12-26 01:00 UTC, 167 ngspice runs. The sized tree is `build/bias_tree.json`.
+Made by `aqueduct wiring --config signoff/bias_tree.toml --markdown doc/wiring_report.md --table build/wiring/wiring.json --jobs 3` at commit 8ee6de0 on 2026-12-26 01:48 UTC, 167 ngspice runs. The sized tree is `build/bias_tree.json`.
 
-The core was extracted by `signoff extract signoff/bias_tree.toml bias_core` (exit 0) and read from `/tmp/w8/run/bias_core.extracted.spice`.
+The core was extracted by `signoff extract signoff/bias_tree.toml bias_core` (exit 0) and read from `build/wiring/bias_core.extracted.spice`.
 The schematic that the layout is matched against, `build/netlist/bias_core.spice`, is the sized tree's core as the netlist writer gives it.
 Wiring is Magic's extraction of the core alone, so the array's share of IREF and NCAS is not in it. Junctions are the drain and source junctions (capbd, capbs) of the schematic tree at tt, 27 C, 1.2 V, from one operating point.
 
@@ -35,7 +35,7 @@ The stage was not rerun, because the extracted core holds 12 %/V at all 81 point
 
 ## Wiring table
 
-`/tmp/w8/wiring.json` holds the 159 couplings above 0.5 fF, 1550.4 fF in all, and the 398 under it add 34.9 fF. At the extracted core's worst point, sf -40 C, 1.08 V, the extracted core reads 11.18 %/V and the schematic with the table 10.55 %/V, 0.63 %/V apart, which is more than the 0.5 %/V that the staleness test allows.
+`build/wiring/wiring.json` holds the 159 couplings above 0.5 fF, 1550.4 fF in all, and the 398 under it add 34.9 fF. At the extracted core's worst point, sf -40 C, 1.08 V, the extracted core reads 11.18 %/V and the schematic with the table 10.55 %/V, 0.63 %/V apart, which is more than the 0.5 %/V that the staleness test allows.
 
 ## Not run
 
