@@ -7,7 +7,7 @@ AQUEDUCT := PYTHONPATH=src $(BIN)/python -m aqueduct.cli
 # test workers, one a core; each ngspice run is single threaded
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup size views mismatch mismatch200 benchmark study crossings test signoff tables benches clean
+.PHONY: all setup size views shields mismatch mismatch200 benchmark study crossings test signoff tables benches clean
 
 all: views
 
@@ -25,6 +25,10 @@ size: build/bias_tree.json
 
 views: build/bias_tree.json
 	$(AQUEDUCT) build --sized build/bias_tree.json --out build
+
+# the project's own check of the block's shields, plates and guard rings
+shields: views
+	$(AQUEDUCT) check shields build/gds/bias_tree.gds
 
 # the 40-sample proof that the tests read; the 200-sample run decides the
 # 20 % agreement of sigmas; both run in the chunks that the benchmark chose

@@ -28,7 +28,7 @@ MACRO bias_core
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 7.475 0.000 7.875 0.500 ;
+        RECT 8.275 0.000 8.675 0.500 ;
     END
   END NCAS
   PIN VDD

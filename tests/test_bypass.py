@@ -172,22 +172,21 @@ def test_every_sign_off_corner_is_screened():
     assert {point.corner.res for point in CAP_HIGH_POINTS} == {"high"}
 
 
-def test_area_estimate_is_the_drawn_parts_in_the_blocks_plan(sized_tree):
+def test_area_estimate_is_the_drawn_block(sized_tree):
     from pathlib import Path
 
-    from aqueduct.sizing.area import CHANNEL_UM, RING_MARGIN_UM, estimated_area
+    from aqueduct.sizing.area import estimated_area
 
     area = estimated_area(sized_tree)
     root = Path(__file__).resolve().parents[1]
     sizes = {}
-    for cell in ("bias_core", "mirror_array"):
+    for cell in ("bias_core", "mirror_array", "bias_tree"):
         lef = (root / "lef" / f"{cell}.lef").read_text()
         sizes[cell] = [float(word) for word in lef.split("SIZE", 1)[1].split(";")[0].split(" BY ")]
     width, height = sizes["bias_core"]
     assert area["core_um2"] == pytest.approx(width * height, rel=1e-6)
     assert area["mirror_array_um2"] == pytest.approx(sizes["mirror_array"][0] * sizes["mirror_array"][1], rel=1e-6)
-    band = sizes["mirror_array"][1] + CHANNEL_UM
-    assert area["total_um2"] == pytest.approx((width + 2 * RING_MARGIN_UM) * (height + band + 2 * RING_MARGIN_UM))
+    assert area["total_um2"] == pytest.approx(sizes["bias_tree"][0] * sizes["bias_tree"][1], rel=1e-6)
 
 
 class CountingBenches(FakeBenches):

@@ -12,8 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CELLS = layout.DEVICE_CELLS | {
     "nfet_wrong_width": lambda: layout.nfet_cell(layout.Nfet(w=2.0, l=0.5, fingers=2), "nfet_wrong_width"),
 }
-# the mirror array of block() as drawn before the layout code was split into modules (at e734c74)
-MIRROR_DIGEST = "4dc681042de1824037c8c7aa02e3c7b5033c9261d99ba7ba4f1264698cf00e2e"
+# the mirror array of block() as drawn with a VDD track on both sides of every output in its channel
+MIRROR_DIGEST = "a6f582873bec3dae463dd9b2857e378bb4866336df802f1e7e0da888dc59def5"
 
 
 def block() -> MirrorArray:
@@ -53,7 +53,21 @@ def test_netlist_repeats_instances():
     devices = [line for line in text.splitlines() if line.startswith("X")]
     assert len(devices) == 9 * 2 * 2
     assert all(" m=" not in line for line in devices)
-    assert text.splitlines()[0] == ".subckt mirror_array IREF NCAS " + " ".join(f"OUT{k}" for k in range(1, 9)) + " VSS"
+    assert text.splitlines()[0] == ".subckt mirror_array IREF NCAS " + " ".join(f"OUT{k}" for k in range(1, 9)) + " VSS VDD"
+
+
+def test_a_unit_with_one_segment_is_written_once_and_drawn_beside_a_dummy():
+    from dataclasses import replace
+
+    whole, half = block(), replace(block(), unit_segments={"1": 1})
+    devices = [line for line in netlist.mirror_array(half).splitlines() if line.startswith("X")]
+    assert len(devices) == 9 * 2 * 2 - 2
+    assert not any(line.startswith(("Xu1_2 ", "Xc1_2 ")) for line in devices)
+    assert len([r for r in layout.draw_mirror_array(half).rects if r.net == "OUT1" and r.layer == "via"]) < \
+        len([r for r in layout.draw_mirror_array(whole).rects if r.net == "OUT1" and r.layer == "via"])
+    for count in (0, 3):
+        with pytest.raises(ValueError, match="segments"):
+            netlist.mirror_array(replace(block(), unit_segments={"1": count}))
 
 
 def test_lef_has_every_port():
@@ -74,7 +88,7 @@ def digest(drawing) -> str:
     return hashlib.sha256(json.dumps(sorted(items)).encode()).hexdigest()
 
 
-def test_mirror_array_is_drawn_as_before_the_split():
+def test_mirror_array_is_drawn_as_recorded():
     assert digest(layout.draw_mirror_array(block())) == MIRROR_DIGEST
 
 

@@ -34,7 +34,8 @@ def mirror_deck(kit, block, *, section: str, temp: float, copies: int, drain_v: 
             lines.append(f"xr{copy}s{segment} nc{copy} nc{copy} rs{copy} 0 {MODEL} w={block.cascode.w:g} l={block.cascode.l:g}")
         lines.append(f"vrs{copy} rs{copy} 0 {drain_v:g}")
         pins = " ".join(f"o{copy}_{k}" for k in range(1, block.outputs + 1))
-        lines.append(f"xa{copy} ref{copy} nc{copy} {pins} 0 mirror_array")
+        # the shield tracks between the outputs have no device, so their VDD port is grounded here
+        lines.append(f"xa{copy} ref{copy} nc{copy} {pins} 0 0 mirror_array")
         for k in range(1, block.outputs + 1):
             lines.append(f"vo{copy}_{k} o{copy}_{k} 0 {outputs[k - 1]:g}")
             names.append(f"i{copy}_{k}")

@@ -19,6 +19,14 @@ class MirrorArray:
     outputs: int = 8
     iref_ua: float = 1.0
     predicted: dict = field(default_factory=dict)
+    unit_segments: dict[str, int] = field(default_factory=dict)
+
+    def segments_of(self, unit: str) -> int:
+        """Segments of the reference ("R") or an output ("1" to "8"), where one differs from `segments`."""
+        count = self.unit_segments.get(unit, self.segments)
+        if not 1 <= count <= self.segments:
+            raise ValueError(f"unit {unit} of the mirror array has {count} segments, not 1 to {self.segments}")
+        return count
 
     @property
     def unit_w(self) -> float:
@@ -30,7 +38,8 @@ class MirrorArray:
 
     @property
     def ports(self) -> list[str]:
-        return ["IREF", "NCAS"] + [f"OUT{k}" for k in range(1, self.outputs + 1)] + ["VSS"]
+        # VDD reaches only the shield tracks between the outputs
+        return ["IREF", "NCAS"] + [f"OUT{k}" for k in range(1, self.outputs + 1)] + ["VSS", "VDD"]
 
     def to_dict(self) -> dict:
         return {
@@ -41,6 +50,7 @@ class MirrorArray:
             "outputs": self.outputs,
             "iref_ua": self.iref_ua,
             "predicted": self.predicted,
+            "unit_segments": self.unit_segments,
         }
 
     @classmethod
@@ -54,6 +64,7 @@ class MirrorArray:
             outputs=int(data["outputs"]),
             iref_ua=float(data["iref_ua"]),
             predicted=dict(data.get("predicted", {})),
+            unit_segments={str(unit): int(count) for unit, count in data.get("unit_segments", {}).items()},
         )
 
 @dataclass

@@ -44,7 +44,8 @@ BLOCKS = {
                             | {f"OUT{k}": "OUTPUT" for k in range(1, tree.array.outputs + 1)}),
     "bias_core": Writers(lambda tree: netlist.bias_core(tree.core), lambda tree: layout.draw_bias_core(tree.core),
                          lambda tree: {"IREF": "OUTPUT", "NCAS": "OUTPUT"}),
-    "bias_tree": Writers(netlist.bias_tree),
+    "bias_tree": Writers(netlist.bias_tree, layout.draw_bias_tree,
+                         lambda tree: {f"OUT{k}": "OUTPUT" for k in range(1, tree.array.outputs + 1)}),
 }
 
 
@@ -145,6 +146,12 @@ def wiring(args: argparse.Namespace) -> int:
                          not args.no_rerun, words, args.table)
 
 
+def check(args: argparse.Namespace) -> int:
+    from .layout import shields
+
+    return shields.main([str(args.gds), "--cell", args.cell])
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="aqueduct")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -204,6 +211,12 @@ def main(argv: list[str] | None = None) -> int:
     wirer.add_argument("--no-rerun", action="store_true",
                        help="judge the extracted core, but leave the bypass stage alone when it misses the target")
     wirer.set_defaults(run=wiring)
+
+    checker = commands.add_parser("check", help="the project's own layout checks on a built GDS")
+    checker.add_argument("check", choices=["shields"], help="shields: every line's shields and plate, every guard ring")
+    checker.add_argument("gds", type=Path)
+    checker.add_argument("--cell", default="bias_tree")
+    checker.set_defaults(run=check)
 
     args = parser.parse_args(argv)
     args.words = argv

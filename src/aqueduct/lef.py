@@ -13,7 +13,7 @@ def obstructions(drawing: Drawing) -> list[tuple[str, tuple[float, float, float,
     """One box a metal over the block's inside, kept clear of the pins on that metal."""
     found = []
     for metal in METALS:
-        shapes = [rect for rect in drawing.rects if rect.layer == metal]
+        shapes = [rect for rect in drawing.all_rects() if rect.layer == metal]
         if not shapes:
             continue
         x0, y0 = min(r.x0 for r in shapes), min(r.y0 for r in shapes)

@@ -43,7 +43,7 @@ def mirror_array(block: MirrorArray, name: str = "mirror_array") -> str:
     lower, upper = Stack(block.segment.w, block.segment.l, block.cascode.l).junctions()
     for unit in units:
         drain = "IREF" if unit == "R" else f"OUT{unit}"
-        for segment in range(1, block.segments + 1):
+        for segment in range(1, block.segments_of(unit) + 1):
             middle = f"m{unit.lower()}_{segment}"
             tag = f"{unit.lower()}_{segment}"
             lines.append(instance(f"u{tag}", block.segment, middle, "IREF", "VSS", "VSS", lower))
@@ -212,7 +212,7 @@ def bias_tree(tree: BiasTree, name: str = "bias_tree", core: str = "bias_core", 
     lines = [
         f".subckt {name} {' '.join(tree.ports)}",
         f"Xcore VDD VSS IREF NCAS {core}",
-        "Xarray IREF NCAS " + " ".join(f"OUT{k}" for k in range(1, tree.array.outputs + 1)) + f" VSS {array}",
+        "Xarray IREF NCAS " + " ".join(f"OUT{k}" for k in range(1, tree.array.outputs + 1)) + f" VSS VDD {array}",
         f".ends {name}",
     ]
     return "\n".join(lines) + "\n"

@@ -20,6 +20,9 @@ WELL_ABOVE_ROWS = 0.8   # n-well over the last substrate row's band
 PORTS = ("VDD", "VSS", "IREF", "NCAS")
 RAILS = ("VSS", "VDD")
 PIN_HEIGHT = 0.5
+# NCAS leaves a spine pitch further from IREF than its spine, so that the block runs a VSS shield between them
+PIN_STEP = {"NCAS": SPINE_PITCH}
+MET3_SPACE = 0.3
 MIM_STRAP = 1.0
 MIM_LANE = 0.5
 MET4_SPACE = 0.4        # m4.5ab, beside a sheet wider than 3 um
@@ -515,21 +518,42 @@ def draw_bias_core(core: BiasCore, mirror_orders: list[list[str]] | None = None,
             reached.setdefault(line, []).append(strap_y)
 
     # spines, the ports down to the bottom edge
+    pins = {}
     for key, x in spines.items():
         net = key.split(":")[0]
         heights = reached.get(key, [])
         if key not in PORTS and key not in SHIELDED and len(heights) < 2:
             raise LayoutError(f"net {key} reaches its spine only {len(heights)} times")
         low, high = extents[key]
-        y0 = 0.0 if key in PORTS else min([low, *heights]) - SPINE / 2
+        y0 = min([low, *heights]) - SPINE / 2
+        if key in PORTS:
+            y0 = PIN_HEIGHT if key in PIN_STEP else 0.0
+            pins[net] = x
         y1 = max([high, *heights]) + SPINE / 2
         drawing.add("met3", x - SPINE / 2, y0, x + SPINE / 2, y1, net)
-        if key in PORTS:
-            drawing.pin(net, "met3", x - SPINE / 2, 0.0, x + SPINE / 2, PIN_HEIGHT,
-                        "POWER" if net == "VDD" else "GROUND" if net == "VSS" else "SIGNAL")
+
+    # pins, a moved one once every met3 shape is drawn
+    for net, x in pins.items():
+        if net in PIN_STEP:
+            x = step_pin(drawing, net, x, PIN_STEP[net])
+        drawing.pin(net, "met3", x - SPINE / 2, 0.0, x + SPINE / 2, PIN_HEIGHT,
+                    "POWER" if net == "VDD" else "GROUND" if net == "VSS" else "SIGNAL")
 
     check_matched(drawing, core, layout, placed)
     return drawing
+
+
+def step_pin(drawing: Drawing, net: str, x: float, step: float) -> float:
+    """Moves a port's pin along the bottom edge by `step`, under the rows; returns its new centre."""
+    moved = snap(x + step)
+    jog = (min(x, moved) - SPINE / 2, PIN_HEIGHT, max(x, moved) + SPINE / 2, PIN_HEIGHT + SPINE)
+    clear = (jog[0] - MET3_SPACE, 0.0, jog[2] + MET3_SPACE, jog[3] + MET3_SPACE)
+    for rect in drawing.rects:
+        if rect.layer == "met3" and rect.net != net and rect.x0 < clear[2] and rect.x1 > clear[0] and rect.y0 < clear[3]:
+            raise LayoutError(f"no room under the rows to move the pin of {net} beside {rect.net}")
+    drawing.add("met3", *jog, net)
+    drawing.add("met3", moved - SPINE / 2, 0.0, moved + SPINE / 2, jog[3], net)
+    return moved
 
 
 def unit_boxes(item: Placed, count: int) -> list[Box]:

@@ -1,4 +1,7 @@
 import math
+from collections.abc import Callable
+
+import gdstk
 
 from ..diffusion import CONTACT, DIFF_ENCLOSE_CONTACT
 from .primitives import (
@@ -178,3 +181,24 @@ def device_cell(tile: Tile, name: str, bulk: str = "B", space: float = 0.6) -> D
     for side in ((x0, y0, x1, ring[1]), (x0, far[1], x1, y1), (x0, ring[1], ring[0], far[1]), (far[0], ring[1], x1, far[1])):
         drawing.pins.append(Pin(bulk, "met1", *side, "POWER"))
     return drawing
+
+
+def pour(drawing: Drawing, layer: str, box: tuple[float, float, float, float], keepouts: list[tuple[float, float, float, float]],
+         gap: float, net: str, tie: Callable[[Drawing, float, float, str], None] | None = None) -> None:
+    """Fill `box` with `net` on `layer`, `gap` clear of every keep-out, as rectangles.
+
+    The keep-outs can cut the fill into islands, so `tie` is called at the
+    middle of each island's largest rectangle to join it to the layer below.
+    """
+    expanded = [gdstk.rectangle((x0 - gap, y0 - gap), (x1 + gap, y1 + gap)) for x0, y0, x1, y1 in keepouts]
+    for island in gdstk.boolean(gdstk.rectangle(box[:2], box[2:]), expanded, "not", precision=1e-4):
+        edges = sorted({snap(x) for x, _ in island.points})
+        pieces = []
+        for left, right in zip(edges, edges[1:]):
+            strip = gdstk.rectangle((left, box[1] - 1), (right, box[3] + 1))
+            for piece in gdstk.boolean(island, strip, "and", precision=1e-4):
+                (x0, y0), (x1, y1) = piece.bounding_box()
+                pieces.append(drawing.add(layer, x0, y0, x1, y1, net))
+        if tie is not None:
+            largest = max(pieces, key=lambda rect: min(rect.x1 - rect.x0, rect.y1 - rect.y0))
+            tie(drawing, snap((largest.x0 + largest.x1) / 2), snap((largest.y0 + largest.y1) / 2), net)

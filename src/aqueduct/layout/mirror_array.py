@@ -10,6 +10,7 @@ from .primitives import (
     MET_ENCLOSE_VIA, MET_ENCLOSE_VIA_SIDE, POLY_CONTACT_TO_DIFF, POLY_ENCLOSE_CONTACT, POLY_ENDCAP, SOURCE_DRAIN,
     STACK_GAP, VIA, WIRE, Drawing, Pin, snap,
 )
+from .rows import via2_on
 from .transistors import implants
 
 @dataclass
@@ -101,11 +102,17 @@ def draw_mirror_array(block: MirrorArray) -> Drawing:
     columns = len(top_row) + 2
     pitch = snap(stack.width + 0.6)
     row_space = 0.9
-    channel_tracks = ["R"] + [str(k) for k in range(1, block.outputs + 1)]
+    # a VDD track on both sides of every output, so that no output runs beside IREF
+    channel_tracks = ["R"]
+    for k in range(1, block.outputs + 1):
+        channel_tracks += [f"V{k}", str(k)]
+    channel_tracks.append(f"V{block.outputs + 1}")
     track_pitch = 0.5
     channel = snap(len(channel_tracks) * track_pitch + 1.2)
 
     def net_of(label: str) -> str:
+        if label.startswith("V"):
+            return "VDD"
         return "IREF" if label == "R" else f"OUT{label}"
 
     # rows from the bottom: dummy, bottom (drains up), channel, top (drains down), dummy
@@ -132,10 +139,15 @@ def draw_mirror_array(block: MirrorArray) -> Drawing:
     def column_x(c: int) -> float:
         return snap(x_origin + c * pitch)
 
+    # a unit's first segment is in the top row and its second in the bottom row;
+    # the place of a segment that a unit lacks holds a dummy
+    placed = {"top": {c for c, label in enumerate(top_row, start=1) if block.segments_of(label) >= 1},
+              "bottom": {c for c, label in enumerate(bottom_row, start=1) if block.segments_of(label) >= 2}}
+
     # stacks; the top rows are mirrored so their drains face the channel
     for row, flip in (("dummy_bottom", False), ("bottom", False), ("top", True), ("dummy_top", True)):
         for c in range(columns):
-            is_dummy = row.startswith("dummy") or c in (0, columns - 1)
+            is_dummy = c not in placed.get(row, ())
             inner.place(dummy if is_dummy else active, column_x(c), rows_y[row], flip)
 
     def row_y(row: str, local: float) -> float:
@@ -167,7 +179,7 @@ def draw_mirror_array(block: MirrorArray) -> Drawing:
             left = spine_vg if net == "IREF" else spine_ncas
             inner.add("met1", left - 0.1, centre - gate_line / 2, column_x(columns - 2) + stack.width, centre + gate_line / 2, net)
             lines[(row, net)] = centre
-            for c in range(1, columns - 1):
+            for c in sorted(placed[row]):
                 mcon_on(inner, column_x(c) + stack.pad_x, centre - MCON / 2, net)
 
     # spines joining the two rows' gate lines in met2
@@ -183,10 +195,12 @@ def draw_mirror_array(block: MirrorArray) -> Drawing:
         track_y[label] = snap(channel_y0 + 0.6 + k * track_pitch + WIRE / 2)
     drain_edges = contact_row(seg.w, DIFF_ENCLOSE_CONTACT)
     stub_x = {"top": drain_edges[0], "bottom": drain_edges[-1]}
-    spans = {label: [] for label in channel_tracks}
+    spans = {label: [] for label in channel_tracks if not label.startswith("V")}
     for row, labels in (("top", top_row), ("bottom", bottom_row)):
         drain_centre = row_y(row, stack.drain_contact_y + CONTACT / 2)
         for c, label in enumerate(labels, start=1):
+            if c not in placed[row]:
+                continue
             x = snap(column_x(c) + stub_x[row])
             net = net_of(label)
             mcon_on(inner, x, drain_centre - MCON / 2, net)
@@ -197,10 +211,29 @@ def draw_mirror_array(block: MirrorArray) -> Drawing:
             inner.add("met1", x - 0.045, near, x + MCON + 0.045, far, net)
             via_on(inner, x + (MCON - VIA) / 2, target - VIA / 2, net)
             spans[label].append(x + (MCON - VIA) / 2)
+    edge = inner_width + ring_offset(space)
     for label, xs in spans.items():
-        net = net_of(label)
-        left = spine_vg if label == "R" else min(xs)
-        inner.add("met2", left - MET_ENCLOSE_VIA_SIDE, track_y[label] - WIRE / 2, inner_width + ring_offset(space), track_y[label] + WIRE / 2, net)
+        if label == "R":
+            right = max(xs) + VIA + MET_ENCLOSE_VIA_SIDE
+            inner.add("met2", spine_vg - MET_ENCLOSE_VIA_SIDE, track_y[label] - WIRE / 2, right, track_y[label] + WIRE / 2, "IREF")
+        else:
+            inner.add("met2", min(xs) - MET_ENCLOSE_VIA_SIDE, track_y[label] - WIRE / 2, edge, track_y[label] + WIRE / 2, net_of(label))
+
+    # VDD tracks from clear of the gate spines to the edge, joined on met3 over the ring
+    shield_left = snap(spine_vg + VIA + MET_ENCLOSE_VIA_SIDE + 0.4)
+    shields = [track_y[label] for label in channel_tracks if label.startswith("V")]
+    bar_x = snap(inner_width + space + RING / 2)
+    for y in shields:
+        inner.add("met2", shield_left, y - WIRE / 2, edge, y + WIRE / 2, "VDD")
+        via2_on(inner, bar_x, y, "VDD")
+    inner.add("met3", bar_x - 0.165, shields[0] - 0.165, bar_x + 0.165, shields[-1] + 0.165, "VDD")
+
+    # IREF and NCAS enter from the left on met3, over the ring and the NCAS spine
+    entries = {"IREF": (spine_vg, track_y["R"]), "NCAS": (spine_ncas, snap(channel_y0 + channel / 2))}
+    for net, (x, y) in entries.items():
+        centre = snap(x + VIA / 2)
+        via2_on(inner, centre, y, net)
+        inner.add("met3", -ring_offset(space), y - 0.15, centre, y + 0.15, net)
 
     # implants over every device
     inner.add("nsdm", column_x(0) - IMPLANT_ENCLOSE, -IMPLANT_ENCLOSE, column_x(columns - 1) + seg.w + IMPLANT_ENCLOSE, inner_height + IMPLANT_ENCLOSE)
@@ -220,13 +253,12 @@ def draw_mirror_array(block: MirrorArray) -> Drawing:
     drawing = ringed(inner, "mirror_array", space=space)
     offset = ring_offset(space)
 
-    # pins: outputs and reference on the right edge, cascode gate on the left, all met2
-    for label in channel_tracks:
+    # pins: outputs and VDD on met2 at the right edge, reference and cascode gate on met3 at the left
+    for label in channel_tracks[1:]:
         y = track_y[label] + offset
         drawing.pin(net_of(label), "met2", drawing.width - 0.5, y - WIRE / 2, drawing.width, y + WIRE / 2)
-    y = snap(channel_y0 + channel / 2 + offset)
-    drawing.add("met2", 0, y - WIRE / 2, spine_ncas + offset + VIA, y + WIRE / 2, "NCAS")
-    drawing.pin("NCAS", "met2", 0, y - WIRE / 2, 0.5, y + WIRE / 2)
+    for net, (_, y) in entries.items():
+        drawing.pin(net, "met3", 0, y + offset - 0.15, 0.5, y + offset + 0.15)
     return drawing
 
 

@@ -105,6 +105,8 @@ class Drawing:
     width: float = 0.0
     height: float = 0.0
     regions: dict[str, tuple[float, float, float, float]] = field(default_factory=dict)
+    instances: list[tuple["Drawing", float, float]] = field(default_factory=list)
+    labels: list[tuple[str, str, float, float]] = field(default_factory=list)
 
     def add(self, layer: str, x0: float, y0: float, x1: float, y1: float, net: str = "") -> Rect:
         rect = Rect(layer, snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)), net)
@@ -119,8 +121,26 @@ class Drawing:
         self.add(layer, x0, y0, x1, y1, name)
         self.pins.append(Pin(name, layer, snap(x0), snap(y0), snap(x1), snap(y1), use))
 
+    def refer(self, other: "Drawing", dx: float, dy: float) -> None:
+        """`other` as a cell of its own, referenced at (dx, dy)."""
+        self.instances.append((other, snap(dx), snap(dy)))
+
+    def all_rects(self) -> list[Rect]:
+        """Every shape, those of referenced cells moved into place."""
+        found = list(self.rects)
+        for other, dx, dy in self.instances:
+            found += [rect.moved(dx, dy) for rect in other.all_rects()]
+        return found
+
+    def label(self, name: str, layer: str, x: float, y: float) -> None:
+        """A net's name on metal, with no pin."""
+        self.labels.append((name, layer, snap(x), snap(y)))
+
     def cell(self) -> gdstk.Cell:
         cell = gdstk.Cell(self.name)
+        for name, layer, x, y in self.labels:
+            number, datatype = LABEL[layer]
+            cell.add(gdstk.Label(name, (x, y), layer=number, texttype=datatype))
         by_layer: dict[str, list] = {}
         for rect in self.rects:
             by_layer.setdefault(rect.layer, []).append(gdstk.rectangle((rect.x0, rect.y0), (rect.x1, rect.y1)))
@@ -143,9 +163,19 @@ class Drawing:
         cell.add(gdstk.rectangle((0, 0), (self.width, self.height), layer=number, datatype=datatype))
         return cell
 
+    def cells(self) -> list[gdstk.Cell]:
+        """This cell first, then every cell it references, each once."""
+        top = self.cell()
+        found = [top]
+        for other, dx, dy in self.instances:
+            below = other.cells()
+            top.add(gdstk.Reference(below[0], (dx, dy)))
+            found += [cell for cell in below if cell.name not in {known.name for known in found}]
+        return found
+
     def write_gds(self, path: Path) -> None:
         library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(self.cell())
+        library.add(*self.cells())
         path.parent.mkdir(parents=True, exist_ok=True)
         library.write_gds(str(path))
 
