@@ -315,3 +315,123 @@ def test_capacitor_top_plate_is_apart_from_its_bottom_plate(tmp_path, capsys):
 def test_the_built_block_passes(capsys):
     code, lines = run(capsys, ROOT / "build" / "gds" / "bias_tree.gds")
     assert code == 0, "\n".join(lines)
+
+
+# copies of the built block, each damaged in one place
+
+BUILT = ROOT / "build" / "gds" / "bias_tree.gds"
+
+
+def damaged(tmp_path: Path, change) -> Path:
+    """A copy of the built block with `change(layout, top)` applied to its top cell."""
+    import klayout.db as db
+
+    if not BUILT.is_file():
+        pytest.fail(f"{BUILT} is missing; run make views first")
+    layout = db.Layout()
+    layout.read(str(BUILT))
+    top = layout.cell("bias_tree")
+    change(db, layout, top)
+    path = tmp_path / "bias_tree.gds"
+    layout.write(str(path))
+    return path
+
+
+def line_box(db, layout, top, net: str, metal: str):
+    """The longest top-cell shape on `metal` under the label of `net`, in database units."""
+    index = layout.find_layer(*LAYERS[metal])
+    labels = [text for text in db.Texts(top.shapes(layout.find_layer(*LABEL[metal]))).each() if text.string == net]
+    assert labels, f"no {net} label on {metal} in the built block"
+    shapes = db.Region(top.shapes(index)).merged().decompose_convex_to_region().each()
+    boxes = [piece.bbox() for piece in shapes if not (db.Region(piece) & db.Region(db.Box(labels[0].position(), labels[0].position()).enlarged(1))).is_empty()]
+    assert boxes, f"{net}'s label lies on no {metal} shape in the top cell"
+    return max(boxes, key=lambda box: max(box.width(), box.height()))
+
+
+def cut(db, layout, top, metal: str, box) -> None:
+    index = layout.find_layer(*LAYERS[metal])
+    kept = db.Region(top.shapes(index)) - db.Region(box)
+    top.shapes(index).clear()
+    top.shapes(index).insert(kept)
+
+
+def beside(box, dbu: float, reach: float):
+    """The strip right of a vertical line, `reach` um wide."""
+    import klayout.db as db
+
+    return db.Box(box.right + 1, box.bottom, box.right + round(reach / dbu), box.top)
+
+
+def test_built_block_without_one_shield_fails(tmp_path, capsys):
+    def change(db, layout, top):
+        line = line_box(db, layout, top, "OUT4", "met2")
+        cut(db, layout, top, "met2", beside(line, layout.dbu, 0.6))
+
+    code, lines = run(capsys, damaged(tmp_path, change))
+    assert code == 1
+    assert next(line for line in lines if line.startswith("OUT4 ")).endswith(": fail")
+    assert next(line for line in lines if line.startswith("OUT1 ")).endswith(": pass")
+
+
+def test_built_block_without_one_plate_fails(tmp_path, capsys):
+    def change(db, layout, top):
+        line = line_box(db, layout, top, "IREF", "met3")
+        cut(db, layout, top, "met2", line.enlarged(round(0.5 / layout.dbu), 0))
+
+    code, lines = run(capsys, damaged(tmp_path, change))
+    assert code == 1
+    assert next(line for line in lines if line.startswith("IREF ")).endswith(": fail")
+
+
+def test_built_block_with_a_shield_on_the_wrong_rail_fails(tmp_path, capsys):
+    def change(db, layout, top):
+        # the VDD pour beside OUT6 cut free of the rest and named VSS
+        line = line_box(db, layout, top, "OUT6", "met2")
+        strip = beside(line, layout.dbu, 0.6)
+        for y in (strip.bottom + round(2 / layout.dbu), strip.top - round(2 / layout.dbu)):
+            cut(db, layout, top, "met2", db.Box(strip.left, y, strip.right, y + round(0.3 / layout.dbu)))
+        where = db.Trans(line.right + round(0.37 / layout.dbu), strip.center().y)
+        top.shapes(layout.find_layer(*LABEL["met2"])).insert(db.Text("VSS", where))
+
+    code, lines = run(capsys, damaged(tmp_path, change))
+    assert code == 1
+    assert next(line for line in lines if line.startswith("OUT6 ")).endswith(": fail")
+
+
+def test_built_block_with_a_gap_in_its_ring_fails(tmp_path, capsys):
+    def change(db, layout, top):
+        # 1 um of the bottom side under the empty part of the band
+        width = round(1.0 / layout.dbu)
+        x = round(0.7 * layout.cell("bias_tree").bbox().width())
+        for layer in ("tap", "li1", "met1"):
+            cut(db, layout, top, layer, db.Box(x, 0, x + width, round(0.6 / layout.dbu)))
+
+    code, lines = run(capsys, damaged(tmp_path, change))
+    assert code == 1
+    assert "ring block: open: fail" in lines
+    assert "ring array: closed, VSS: pass" in lines
+    assert [line for line in lines if line.endswith(": fail")] == ["ring block: open: fail", "shields: fail"]
+
+
+def test_built_block_without_a_line_label_fails(tmp_path, capsys):
+    def change(db, layout, top):
+        index = layout.find_layer(*LABEL["met3"])
+        texts = [shape for shape in top.shapes(index).each() if shape.is_text() and shape.text_string == "NCAS"]
+        assert texts
+        for shape in texts:
+            top.shapes(index).erase(shape)
+
+    code, lines = run(capsys, damaged(tmp_path, change))
+    assert code == 1
+    assert lines == ["NCAS is not labelled in bias_tree itself", "shields: fail"]
+
+
+def test_built_block_cut_short_fails(tmp_path, capsys):
+    if not BUILT.is_file():
+        pytest.fail(f"{BUILT} is missing; run make views first")
+    data = BUILT.read_bytes()
+    path = tmp_path / "bias_tree.gds"
+    path.write_bytes(data[: len(data) // 2])
+    code, lines = run(capsys, path)
+    assert code == 1
+    assert lines[-1] == "shields: fail"

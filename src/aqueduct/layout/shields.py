@@ -269,9 +269,18 @@ def check(path: Path, cell_name: str) -> tuple[list[str], bool]:
         raise CheckError(f"{path}: no cell {cell_name}")
 
     nets = Nets(layout, top)
+    own_labels = set()
+    for metal in ("li1",) + METALS:
+        for spec in (LABEL[metal], PIN[metal]):
+            index = layout.find_layer(*spec)
+            if index is not None:
+                own_labels |= {text.string for text in db.Texts(top.shapes(index)).each()}
     for name in list(LINES) + sorted({ring.rail for ring in RINGS} | set(LINES.values())):
         if not nets.labelled(name):
             raise CheckError(f"no label names {name}")
+        # a label inside the core or the array names the net too, but every port and line must be named on top
+        if name not in own_labels:
+            raise CheckError(f"{name} is not labelled in {cell_name} itself")
 
     verdicts = [judge_line(layout, top, nets, line) for line in LINES]
     for ring in RINGS:
