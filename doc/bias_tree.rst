@@ -4,9 +4,9 @@ Bias tree
 The bias tree makes a reference current in ``bias_core``, copies it with a cascoded PMOS device into the
 reference unit of ``mirror_array``, and sinks eight copies of it at its outputs. It runs from 1.08 V to
 1.32 V. Every output is loaded, in every bench, by a diode-connected pfet_01v8_lvt (W 5 um, L 1 um) from
-VDD. This document covers the block at DC on the schematic. The start-up, the mismatch proof, the
-runs at the resistor crossings, the supply rejection with its bypass and the drawn core have documents
-of their own. The tree itself is not laid out yet (``signoff/pending``).
+VDD. This document covers the block at DC and its layout. The start-up, the mismatch proof, the runs
+at the resistor crossings, the supply rejection with its bypass and the drawn core have documents of
+their own, and ``doc/extraction_report.md`` gives every row on the schematic and after extraction.
 
 .. list-table:: Ports of bias_tree
    :header-rows: 1
@@ -314,10 +314,71 @@ inversion, so its gate-source difference to M2 is larger than n UT ln(K), and th
 The quiescent stretch row is missed. The core's two branches, its four bias branches and the array's
 reference each draw about 1 uA, and the leaker and its mirror add up to 0.45 uA at 85 C.
 
-Not yet done
-------------
+Layout
+------
 
-``bias_core`` is drawn (Reference core layout), but ``bias_tree`` has no layout yet, so every row of the
-specification is met only on the schematic, with the junctions of the drawn fingering and the sized
-bypass. The full run of ``signoff run signoff/bias_tree.toml`` on the sizing of commit cc157ad ends
-SIGNOFF OPEN for that reason.
+``aqueduct.layout.bias_tree`` draws the block from the sized object. ``bias_core`` sits on top and the
+mirror array, as drawn and signed off alone, sits low in a band of the core's width under it. Both
+are cells of their own, referenced from the top cell, so that each keeps its own guard ring and the
+project's checks can tell the tree's routing from the cells' insides. The outline is 81.32 by
+232.66 um, 18,920 um2 (sign-off's ``bias_tree.area_um2``).
+
+.. list-table:: Ports of the drawn block, all on met3 along the bottom edge
+   :header-rows: 1
+
+   * - Port
+     - Place
+   * - VSS
+     - left, under the IREF and NCAS channel
+   * - OUT1 to OUT8
+     - in order at a 1 um pitch, right of the array
+   * - VDD
+     - right, under the core's VDD pin
+
+IREF and NCAS leave the core on met3 and run down a channel left of the array into its left edge.
+The channel is a VSS pour on met3 with a 0.4 um gap to each line (the wide-metal spacing, within the
+0.6 um that the shield check allows), over a VSS plate on met2 that covers the whole channel. Each
+island of the pour is tied to the plate by a via2. The core's NCAS pin is moved one spine pitch away
+from IREF under its rows, so that a VSS shield fits between the two lines.
+
+The outputs leave the array's right edge on met2 and step down to their pins, OUT1 turning first, so
+that no line crosses another. They run in a VDD pour on met2 with a 0.24 um gap to each line, over a
+VDD plate on met1. Inside the array a VDD track runs on both sides of every output in the channel,
+joined by a met3 bar over the ring, so that no output runs beside IREF. The outputs' shields and
+plate are tied to VDD because each output node follows VDD through its load.
+
+An outer p-tap ring surrounds the block, 0.22 um clear of the cells' own rings, with its p+ implant
+run into theirs. VDD comes from the core's pin down a met3 strap to the VDD pin and joins the
+outputs' pour through a met2 bar. The project's capm.10 script finds no straddle on the block.
+
+``aqueduct check shields`` (``make shields``, run by CI on the built block) reads the nets from the
+labels and judges every line's run in the top cell and every ring.
+
+.. list-table:: The shield check on the block of commit c5fbad9
+   :header-rows: 1
+
+   * - Line or ring
+     - Result
+   * - IREF, NCAS
+     - 98.0 % and 97.7 % of 42.04 and 36.06 um shielded by VSS on both sides with a VSS plate
+   * - OUT1 to OUT8
+     - 95.2 % (OUT1, the shortest) to 96.6 % (OUT8) of 32.74 to 46.74 um
+   * - the array's, the core's NMOS and n-well rings, the block's ring
+     - closed, each on its rail
+
+The parts of an output's run without a plate are its first 0.3 um at the array's edge, where the
+plate keeps the wide-metal spacing to the array's ring, and its last 0.8 um over the outer ring
+beside its pin.
+
+Planted faults
+--------------
+
+The half-width output is planted in the sized object. ``tests/faults/half_width_output.py`` gives
+output 1 of the mirror array one segment instead of two (``MirrorArray.unit_segments``), and ``aqueduct
+build`` then writes the netlist with one unit and draws a dummy in the other's place, so the schematic,
+the layout and the extraction agree and LVS passes. The opened leaker is planted in the device list
+from which both the core's netlist and its drawing are written (``tests/faults/open_leaker.patch``),
+since the sized object has no way to express an open drain. In the sign-off run of commit c5fbad9,
+after extraction and with LVS matching in the fault's copy, OUT1 reads 0.384 uA at ff with resistors
+high, -40 C, 1.08 V against the window's 0.6 uA, and the opened leaker never settles at 66 of the 81
+points.

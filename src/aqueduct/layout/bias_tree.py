@@ -18,6 +18,7 @@ OUTPUT_PITCH = 1.0
 OUTPUT_CLEAR = 0.6      # array edge to the first output's turn
 PIN_HEIGHT = 0.5
 STRAP = 1.0
+STRAP_PITCH = 10.0      # vias between a pour, its plate and the rings
 CELL_GAP = 0.05        # between the array's ring and the core's, whose implants touch
 EDGE = snap(IMPLANT_ENCLOSE + RING + RING_GAP + IMPLANT_ENCLOSE)
 
@@ -31,7 +32,8 @@ class TreePlan:
 
 
 def pin_of(drawing: Drawing, name: str) -> Pin:
-    found = [pin for pin in drawing.pins if pin.name == name and pin.use == "SIGNAL" or pin.name == name and pin.layer == "met3"]
+    """A cell's one pin of a net that the block joins, leaving out the met1 of its guard ring."""
+    found = [pin for pin in drawing.pins if pin.name == name and pin.layer in ("met2", "met3")]
     if len(found) != 1:
         raise LayoutError(f"{drawing.name} has {len(found)} pins {name} to join")
     return found[0]
@@ -85,7 +87,7 @@ def draw_bias_tree(tree: BiasTree) -> Drawing:
     channel_top = core_y
     lines = left_channel(drawing, array, (array_x, array_y), iref_pin, ncas_pin, vss_pin, channel_top)
     outputs = output_channel(drawing, tree, array, (array_x, array_y))
-    supplies(drawing, array, (array_x, array_y), vdd_pin, outputs, channel_top)
+    supplies(drawing, vdd_pin, outputs, channel_top)
     drawing.regions["lines"] = lines
     return drawing
 
@@ -123,15 +125,17 @@ def left_channel(drawing: Drawing, array: Drawing, origin: tuple[float, float], 
     drawing.add("met3", vss_pin[0], top - 0.01, vss_pin[2], vss_pin[3], "VSS")
     pin_x = snap(box[0] + 0.5)
     drawing.pin("VSS", "met3", pin_x, 0, pin_x + 2 * STRAP, PIN_HEIGHT, "GROUND")
-    for x in range(4):
-        for y in (1.5, 10.0, 20.0, 40.0):
-            via2_on(drawing, snap(box[0] + 0.4 + 0.6 * x), snap(box[1] + y), "VSS")
+    heights = [snap(box[1] + 1.0 + STRAP_PITCH * k) for k in range(int((top - box[1] - 2.0) // STRAP_PITCH) + 1)]
+    for y in heights:
+        for x in range(4):
+            via2_on(drawing, snap(box[0] + 0.4 + 0.6 * x), y, "VSS")
 
     # the plate down to the outer ring's met1 and the array's
-    for y in (1.5, 10.0, 20.0, 40.0):
-        via_on(drawing, 0.255, snap(array_y + y), "VSS")
-        via_on(drawing, snap(array_x - 0.6), snap(array_y + y), "VSS")
-        drawing.add("met1", array_x - 0.8, array_y + y - 0.1, array_x + 0.55, array_y + y + 0.3, "VSS")
+    for y in heights:
+        via_on(drawing, 0.255, y, "VSS")
+        if array_y < y < array_y + array.height - 1.0:
+            via_on(drawing, snap(array_x - 0.6), y, "VSS")
+            drawing.add("met1", array_x - 0.8, y - 0.1, array_x + 0.55, y + 0.3, "VSS")
     return box
 
 
@@ -165,7 +169,7 @@ def output_channel(drawing: Drawing, tree: BiasTree, array: Drawing, origin: tup
     return box
 
 
-def supplies(drawing: Drawing, array: Drawing, origin: tuple[float, float], vdd_pin, outputs, top: float) -> None:
+def supplies(drawing: Drawing, vdd_pin, outputs, top: float) -> None:
     """VDD from the core's pin down to the block's edge, joined to the outputs' pour."""
     x0 = snap(centre_x(vdd_pin) - STRAP / 2)
     drawing.add("met3", x0, PIN_HEIGHT, x0 + STRAP, top, "VDD")

@@ -8,11 +8,11 @@ Python object (package `aqueduct`). The sizer fills in its devices, and the writ
 into an ngspice netlist, a GDS drawn with gdstk and a LEF.
 
 The block `bias_tree` contains the core `bias_core`, whose cascoded PMOS copy of the core current feeds
-the mirror array `mirror_array`. On the schematic, with the junctions of every transistor's drawn
-fingering and the bypass that the sizer sizes by simulation, it meets the window, line regulation,
-branch mismatch, 1 MHz supply rejection and both start-up rows at every process corner and at four
-resistor crossings. The mirror array and the core are drawn from the same objects, and both pass DRC,
-LVS, extraction and the LEF checks. The tree has no layout yet.
+the mirror array `mirror_array`. The block is drawn from the same objects, with the core on top and the
+array in a band under it, and passes DRC, LVS, extraction and the LEF checks, as do the core and the
+array alone. On its extracted netlist it meets the window, line regulation, branch mismatch, 1 MHz
+supply rejection, both start-up rows and the area row at every process corner and at four resistor
+crossings.
 
 | Port | Direction | Description |
 | --- | --- | --- |
@@ -21,17 +21,18 @@ LVS, extraction and the LEF checks. The tree has no layout yet.
 | OUT1 to OUT8 | output | current sinks, 1 uA nominal each, into the pin |
 
 The core's ports are VDD, VSS, the copy's drain (IREF) and the array's cascode bias (NCAS). The mirror
-array's ports are IREF, NCAS, OUT1 to OUT8 and VSS. `doc/bias_tree.rst` describes the circuit and its
+array's ports are IREF, NCAS, OUT1 to OUT8, VSS and VDD, which reaches only the shield tracks between its
+outputs. `doc/bias_tree.rst` describes the circuit and its
 sized figures, `doc/startup.rst` the start-up and its benches, `doc/supply.rst` the junctions, the
 supply and drift benches and the bypass, `doc/crossings.rst` the runs at the resistor crossings and the
-resistor-TC study, `doc/mirror_array.rst` the array, and `doc/bias_core.rst` the core's layout and its
-device generators.
+resistor-TC study, `doc/mirror_array.rst` the array, `doc/bias_core.rst` the core's layout and its
+device generators, and `doc/extraction_report.md` every row on the schematic and after extraction.
 
 ## Use
 
 On a fresh machine of the project's kind, these two commands do all the set-up. The first sizes the mirror
-array and the tree and writes every netlist, and the GDS and LEF of the array, the core and the one-device
-cells that prove each device generator, into `build/`. The second passes the tests.
+array and the tree and writes every netlist, and the GDS and LEF of the block, the array, the core and
+the one-device cells that prove each device generator, into `build/`. The second passes the tests.
 
     make
     make test
@@ -63,6 +64,10 @@ extracted core and reports what it added. With `--table FILE` it also writes eve
 extracted core above 0.5 fF; `make wiring` writes the committed `tables/wiring.json`, which the sizer's
 bypass stage adds to its decks; the block is then sized again with the new table.
 
+`make shields` (`aqueduct check shields build/gds/bias_tree.gds`) is the project's check of the drawn
+block, in KLayout's Python module: every distribution line's shields on both sides and its plate below,
+as a covered fraction of its run, and every guard ring closed and tied to its rail. CI runs it.
+
 `rules/capm.drc` is the project's KLayout script of the kit's rule capm.10, which neither of sign-off's
 decks holds and which sign-off cannot run for an analog configuration; the tests run it on every cell
 that sign-off judges, as just built.
@@ -84,7 +89,8 @@ whose last line is SIGNOFF PASS is signed off. Until every part is built the ver
 tests, prints the pending list and fails when sign-off fails.
 
 The Python side uses numpy, scipy (the sizer's linear program and the chi-square interval), spicelib
-(every ngspice run, raw files), matplotlib (the mismatch plots), gdstk, and pytest with pytest-xdist,
+(every ngspice run, raw files), matplotlib (the mismatch plots), gdstk, KLayout's Python module `klayout`
+from PyPI (the shield check), and pytest with pytest-xdist,
 which runs the tests on every core as sign-off runs its simulations, all installed by the Makefile into
 `build/venv`. The project's runner `aqueduct.spice` starts every run through spicelib's
 ngspice class without its compatibility mode, and keeps only the screening of the log for ngspice errors
