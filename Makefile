@@ -7,7 +7,7 @@ AQUEDUCT := PYTHONPATH=src $(BIN)/python -m aqueduct.cli
 # test workers, one a core; each ngspice run is single threaded
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup size views shields mismatch mismatch200 benchmark study crossings test signoff tables benches clean
+.PHONY: all setup size views shields extraction-report mismatch mismatch200 mismatch200-extracted benchmark study crossings test signoff tables benches clean
 
 all: views
 
@@ -40,6 +40,11 @@ mismatch: build/mismatch/report.json
 mismatch200: views
 	$(AQUEDUCT) mismatch --sized build/bias_tree.json --samples 200 --seed 1 --out build/mismatch200 --decide
 
+# the same on the block's extracted netlist, beside the schematic's
+mismatch200-extracted: views
+	signoff extract signoff/bias_tree.toml bias_tree
+	$(AQUEDUCT) mismatch --sized build/bias_tree.json --samples 200 --seed 1 --extracted build/extracted/bias_tree.spice --out build/mismatch200_extracted --decide
+
 # remakes the committed record that chooses the Monte Carlo's chunk
 benchmark: views
 	PYTHONPATH=src $(BIN)/python -m aqueduct.analysis.benchmark --sized build/bias_tree.json --out build/benchmark --record tables/benchmark.json
@@ -62,6 +67,10 @@ signoff: views
 # remakes the committed wiring table from the drawn core, which the sizer's bypass stage adds
 wiring: views
 	$(AQUEDUCT) wiring --config signoff/bias_tree.toml --markdown doc/wiring_report.md --table tables/wiring.json
+
+# remakes doc/extraction_report.md: both sign-off runs, the supply decks without each wiring group, the document
+extraction-report: views
+	$(AQUEDUCT) extraction-report --run --study
 
 # committed sources, remade only on purpose
 tables: $(STAMP)

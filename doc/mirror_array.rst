@@ -26,6 +26,9 @@ voltage.
    * - VSS
      - ground
      - sources, substrate, dummies and guard ring
+   * - VDD
+     - supply
+     - the shield tracks between the outputs only; no device
 
 Sizing
 ------
@@ -76,12 +79,16 @@ dummy column on each side and a dummy row above and below. The two segments of e
 point-symmetrically about the array's centre (top row R, 1 to 8 from the left, bottom row 8 to 1, R), so
 every unit's centroid is the centre. The top row is mirrored so that both rows face their drains into a
 routing channel between them. Each output has its own met2 track in the channel, reached from both of its
-segments by met1, and leaves the array on the right edge. Sources are strapped on li1 and met1 to a p+
+segments by met1, and leaves the array on the right edge. A VDD track runs on both sides of every output,
+so that no output runs beside IREF's track, and the VDD tracks are joined by a met3 bar over the ring on
+the right. IREF and NCAS enter on met3 at the left edge, IREF over the NCAS spine to its own. A unit
+given fewer segments than the others (``MirrorArray.unit_segments``, which only the half-width fault
+uses) keeps its places, with a dummy in the one it lacks. Sources are strapped on li1 and met1 to a p+
 guard ring on both sides. Both gate spines run in met2 over the left dummy column, which keeps every
 diffusion within 15 um of the ring's sides (latch-up rule LU.2 in Magic's deck) without a tap inside the
 array.
 
-Sign-off of the drawn cell passes DRC, LVS (36 devices, 11 ports), extraction and the LEF check. The cell
-is 29.48 um by 65.05 um (1,918 um2) including the ring's implant, with 69.6 fF of extracted wiring
-capacitance, from ``signoff run signoff/bias_tree.toml`` on the sized unit above. The LEF in ``lef/`` is
+Sign-off of the drawn cell passes DRC, LVS, extraction and the LEF check. With the shield tracks the
+cell is 29.48 um by 69.13 um (2,038 um2, sign-off's ``mirror_array.area_um2`` at commit c5fbad9)
+including the ring's implant. The LEF in ``lef/`` is
 written by ``aqueduct build`` and sign-off checks that it equals the one built from source.

@@ -156,6 +156,216 @@ has a sigma of 1.318 %, and the outputs stay between 0.8354 uA (-40 C) and 1.110
 sigma lies inside the 95 % interval of the project's 40-sample run (1.090 to 1.708 %). Both rows stay
 on the pending list until the block has a layout.
 
+After extraction
+----------------
+
+``aqueduct mismatch --extracted PATH`` runs the breakdown and the Monte Carlo on the block's extracted
+netlist. The flat subcircuit ``bias_tree`` that Magic writes takes the place of the schematic's cells,
+and the loads, the supply, the probes and the chunks stay as they are. The wiring capacitors (``Cw``
+lines) stay in every deck. They carry no current at the operating point, so they move neither the
+breakdown nor the draws. Magic writes res_xhigh_po as the kit's fixed-width cells (for example
+``sky130_fd_pr__res_xhigh_po_0p69``), which the decks' continuous models do not hold. Each such cell
+holds one res_xhigh_po of its width, so the reader writes the base device with that width in its place,
+and the segment's head and body nets are reached as in the schematic.
+``tests/test_extracted_mismatch.py`` checks at tt, 27 C that a ``res_xhigh_po_0p69`` cell and the base
+device written in its place carry the same current at 1 V.
+
+Every transistor of the extracted netlist keeps Magic's name, so finger ``X37`` gets the gate source
+``Vg_37`` and its delvto is read back from ``@m.xdut.x37.msky130_fd_pr__pfet_01v8_lvt``. Each finger
+takes its own draw and has its own share. The report therefore also lists the common part by device,
+with the transistors of one kind and length on the same gate, bulk and pair of drain and source nets
+taken together and their shares added in root-sum-square. The two seed-1 runs below were made before
+that table was added, so only the seed-2 reports hold it. The breakdown does not depend on the seed,
+and it came out the same in both pairs of runs. The reader fails on a missing file, a file
+without exactly the one subcircuit ``bias_tree`` with the schematic's ports, any line other than a kit
+device, a capacitor or a comment, a fixed width the kit does not have, a name used twice, a net that
+would clash with the sensitivity view's own nets (``sg_`` and ``sr_``), and a capacitor that is not
+between 0 and 1 nF. The breakdown fails on a resistor without a mismatch model other than
+res_generic_nd, where it used to list it as a trim that the kit does not model.
+
+The figures below come from four runs on 2026-12-26, with ``--jobs 3`` on three cores
+(``taskset -c 0,1,2``) while sign-off ran on the others. They ran on the working tree of commit
+fb564b2, with its uncommitted changes (the drawn ``bias_tree`` and this option among them). The sizing
+was ``build/bias_tree.json`` (sha256 3ee3d6bb..., kept as ``build/mc_extracted/bias_tree.json`` since
+the sizer has rewritten the original). The extracted netlist was the
+``build/extracted/bias_tree.spice`` that ``signoff extract signoff/bias_tree.toml bias_tree`` wrote in
+the same minute as the sizing, copied unchanged to ``build/mc_extracted/bias_tree.spice`` (sha256
+1b5c67fa...). It holds 317 kit device instances (fingers, dummies and capacitors included) and 677
+wiring capacitors. Each run was ``PYTHONPATH=src build/venv/bin/python -m aqueduct.cli`` with these
+arguments, from the project's root::
+
+  mismatch --sized build/bias_tree.json --samples 200 --seed 1 --out build/mismatch200 --decide --jobs 3
+  mismatch --sized build/bias_tree.json --samples 200 --seed 1 --out build/mismatch200_extracted --decide --jobs 3 --extracted build/mc_extracted/bias_tree.spice
+  mismatch --sized build/bias_tree.json --samples 200 --seed 2 --out build/mismatch200_seed2 --decide --jobs 3
+  mismatch --sized build/bias_tree.json --samples 200 --seed 2 --out build/mismatch200_extracted_seed2 --decide --jobs 3 --extracted build/mc_extracted/bias_tree.spice
+
+The breakdown gives every output 2.743 % on the schematic and 2.745 % after extraction. The nominal
+output current is 0.9771 uA in both.
+
+.. list-table:: Monte Carlo sigma of each output, % (ratio to the breakdown)
+   :header-rows: 1
+
+   * - Output
+     - Schematic, seed 1
+     - Extracted, seed 1
+     - Schematic, seed 2
+     - Extracted, seed 2
+   * - OUT1
+     - 2.698 (0.984)
+     - 2.919 (1.063)
+     - 2.649 (0.966)
+     - 2.824 (1.029)
+   * - OUT2
+     - 2.707 (0.987)
+     - 2.808 (1.023)
+     - 2.570 (0.937)
+     - 2.862 (1.043)
+   * - OUT3
+     - 2.782 (1.014)
+     - 2.762 (1.006)
+     - 2.534 (0.924)
+     - 2.764 (1.007)
+   * - OUT4
+     - 2.726 (0.994)
+     - 2.662 (0.970)
+     - 2.643 (0.963)
+     - 2.711 (0.988)
+   * - OUT5
+     - 2.805 (1.023)
+     - 2.710 (0.987)
+     - 2.661 (0.970)
+     - 2.781 (1.013)
+   * - OUT6
+     - 2.692 (0.981)
+     - 2.778 (1.012)
+     - 2.630 (0.959)
+     - 2.759 (1.005)
+   * - OUT7
+     - 2.719 (0.991)
+     - 2.816 (1.026)
+     - 2.641 (0.963)
+     - 2.872 (1.046)
+   * - OUT8
+     - 2.788 (1.016)
+     - 2.834 (1.032)
+     - 2.669 (0.973)
+     - 2.866 (1.044)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic, seed 1
+     - Extracted, seed 1
+     - Schematic, seed 2
+     - Extracted, seed 2
+   * - slope of simulated on predicted deviation
+     - 1.001 to 1.004
+     - 1.002 to 1.006
+     - 0.996 to 0.999
+     - 1.000 to 1.003
+   * - residual
+     - 0.016 to 0.017
+     - 0.016 to 0.018
+     - 0.015 to 0.017
+     - 0.016 to 0.018
+   * - sigma of ``branch_dev_pct``, % (breakdown 1.303 and 1.307)
+     - 1.267
+     - 1.454
+     - 1.223
+     - 1.303
+   * - chunks run again with node sets
+     - 124, 153, 193
+     - none
+     - 102, 115, 174, 179
+     - none
+   * - wall time, s
+     - 77
+     - 175
+     - 74
+     - 168
+   * - CPU time, s
+     - 151
+     - 418
+     - 165
+     - 402
+
+All four runs pass ``--decide``, and in every run the 95 % interval of every output holds the
+breakdown. On the schematic the Monte Carlo reads 2 % under to 2 % over the breakdown with seed 1 and
+3 to 8 % under with seed 2, and the 200-sample run of commit cc157ad (see Results) read 6 % under to
+1 % over. After extraction it reads 3 % under to 6 % over with seed 1 and 1 % under to 5 % over with
+seed 2. The mean ratio of the eight outputs is 0.999 and 0.957 on the schematic and 1.015 and 1.022
+after extraction. The eight outputs share most of their error, so each run gives about one estimate,
+and at 200 samples its 95 % interval spans about -9 to +11 %. The extracted runs draw for every
+finger, so their draws are not those of the schematic's run of the same seed. Because the breakdown's
+prediction on each sample's own draws follows the simulation with a slope within 0.004 of one, a ratio
+under one comes from the spread of that seed's draws and not from a missing or wrong share. Extraction
+does not change the under-reading by more than two seeds of 200 samples can resolve, which is a few
+percent. The ``branch_dev_pct`` sigma of the extracted seed 1 (1.454 %) is the only figure whose
+interval (1.324 to 1.612 %) misses its breakdown, and the same block gives 1.303 % with seed 2.
+Neither extracted run met a false operating point, where the schematic's runs met three and four. The
+extracted runs take 2.3 times the time of the schematic's, about 72 s of it in the breakdown against
+23 s. The first run replaced the output of the cc157ad run in ``build/mismatch200/``.
+
+Extraction leaves the breakdown's common part at 2.605 % (2.604 % on the schematic) and its branch part
+at 0.865 % (0.862 %). The largest shares are the same devices in both:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Schematic W/L um
+     - Drawn as
+     - Share of each output, schematic, %
+     - Share after extraction, %
+   * - M1 (``xcore.xm1``)
+     - 10.81/4
+     - 1 x 10.81/4
+     - 1.528
+     - 1.531
+   * - M4 (``xcore.xm4``)
+     - 47.46/8
+     - 6 x 7.91/8
+     - 1.325
+     - 1.325
+   * - M2 (``xcore.xm2_1`` to ``xm2_4``)
+     - 4 x 10.81/4
+     - 4 x 10.81/4
+     - 0.770
+     - 0.771
+   * - PMOS copy into the array (``xcore.xcp``)
+     - 47.46/8
+     - 6 x 7.91/8
+     - 0.700
+     - 0.700
+   * - each array reference unit (``xarray.xur_1``, ``xur_2``)
+     - 1.24/12
+     - 1 x 1.24/12
+     - 0.649
+     - 0.652
+   * - M3 (``xcore.xm3``)
+     - 47.46/8
+     - 6 x 7.91/8
+     - 0.627
+     - 0.626
+   * - the core resistor (``xcore.xr_1``)
+     - 1.41/13.795
+     - 1 x 1.41/13.795
+     - 0.474
+     - 0.474
+   * - each bias copy of the cascode lines (``xcore.xb1p``, ``xb2p``)
+     - 11.87/2
+     - 2 x 5.935/2
+     - 0.115, 0.112
+     - 0.091, 0.093
+
+The bias copies are the one place where extraction moves a share. ``xb1p``, ``xb2p`` and ``xbnp`` are
+drawn as two fingers of 5.935 um, which fall into the kit's W bin of 5 to 7 um, while the schematic's
+11.87 um devices lie in the bin of 7 to 1010 um (finding L11). After extraction the three copies carry
+11 % more current (1.022 to 1.138 uA in the branch of NC1, 1.016 to 1.127 uA in that of NCAS). NC1
+moves from 551 to 566 mV, NC2 from 612 to 634 mV and NCAS from 857 to 899 mV, while the outputs stay at
+0.9771 uA.
+
 Run time
 --------
 
@@ -220,3 +430,8 @@ Limits
   still fits the block.
 - Sign-off's own mismatch runs can meet the same false operating point, and nothing in this project
   screens them.
+- ``--extracted`` checks the netlist's subcircuit and ports, never that it was drawn from the sizing
+  given with ``--sized``.
+- A transistor whose drain, source and bulk share one net is taken as a capacitor and left out of the
+  breakdown, in the extracted netlist as in the schematic, so a drawn short across a device is not seen
+  here.

@@ -74,12 +74,13 @@ def build(args: argparse.Namespace) -> int:
 
 
 def mismatch(args: argparse.Namespace) -> int:
-    from .analysis.bench_circuits import tree_circuit
+    from .analysis.bench_circuits import extracted_circuit, tree_circuit
     from .analysis.benchmark import BenchmarkError, recorded_chunk
     from .analysis.breakdown import run_breakdown
+    from .analysis.circuit import CircuitError
     from .analysis.montecarlo import run_monte_carlo
     from .analysis.report import build_report, write_report
-    from .pdk import Kit
+    from .pdk import Kit, KitError
 
     chunk_from = "--chunk"
     if args.chunk is None:
@@ -92,13 +93,23 @@ def mismatch(args: argparse.Namespace) -> int:
     kit = Kit.load()
     tree = BiasTree.load(args.sized)
     circuit = tree_circuit(tree)
+    if args.extracted is not None:
+        try:
+            circuit = extracted_circuit(circuit, args.extracted, kit.resistors().xhigh_widths)
+        except (CircuitError, KitError) as error:
+            print(f"mismatch: {error}", file=sys.stderr)
+            return 1
     jobs = args.jobs or len(os.sched_getaffinity(0))
     work = args.out / "runs"
     breakdown = run_breakdown(kit, circuit, temp=args.temp, folder=work / "breakdown", jobs=jobs)
     samples = run_monte_carlo(kit, circuit, samples=args.samples, seed=args.seed, temp=args.temp,
                               folder=work / "montecarlo", jobs=jobs, chunk=args.chunk, nominal=breakdown)
     command = f"aqueduct mismatch --samples {args.samples} --seed {args.seed} --chunk {args.chunk} --temp {args.temp:g}"
-    report = build_report(breakdown, samples, {"command": command, "sized": str(args.sized), "chunk_from": chunk_from})
+    run = {"sized": str(args.sized), "chunk_from": chunk_from}
+    if args.extracted is not None:
+        command += f" --extracted {args.extracted}"
+        run["extracted"] = str(args.extracted)
+    report = build_report(breakdown, samples, {"command": command, **run})
     for name, path in write_report(report, breakdown, samples, args.out).items():
         print(f"wrote {path}")
     for row in report["outputs"]:
@@ -146,6 +157,12 @@ def wiring(args: argparse.Namespace) -> int:
                          not args.no_rerun, words, args.table)
 
 
+def extraction_report(args: argparse.Namespace) -> int:
+    from .analysis import extraction_report as report
+
+    return report.main(args.options)
+
+
 def check(args: argparse.Namespace) -> int:
     from .layout import shields
 
@@ -178,6 +195,8 @@ def main(argv: list[str] | None = None) -> int:
                          help="the benchmark record that chooses the chunk")
     matcher.add_argument("--temp", type=float, default=27.0)
     matcher.add_argument("--jobs", type=int, default=None, help="ngspice runs at once, one thread each")
+    matcher.add_argument("--extracted", type=Path, default=None,
+                         help="an extracted bias_tree netlist, simulated in place of the schematic's cells")
     matcher.add_argument("--out", type=Path, default=Path("build/mismatch"))
     matcher.add_argument("--decide", action="store_true",
                          help="fail unless every output's Monte Carlo sigma is within 20 %% of the breakdown's")
@@ -212,13 +231,21 @@ def main(argv: list[str] | None = None) -> int:
                        help="judge the extracted core, but leave the bypass stage alone when it misses the target")
     wirer.set_defaults(run=wiring)
 
+    # the report parses its own options (--run, --study, --help)
+    reporter = commands.add_parser("extraction-report", add_help=False,
+                                   help="every row on the schematic and after extraction, into doc/extraction_report.md")
+    reporter.set_defaults(run=extraction_report)
+
     checker = commands.add_parser("check", help="the project's own layout checks on a built GDS")
     checker.add_argument("check", choices=["shields"], help="shields: every line's shields and plate, every guard ring")
     checker.add_argument("gds", type=Path)
     checker.add_argument("--cell", default="bias_tree")
     checker.set_defaults(run=check)
 
-    args = parser.parse_args(argv)
+    args, rest = parser.parse_known_args(argv)
+    if args.command != "extraction-report" and rest:
+        parser.error(f"unrecognized arguments: {' '.join(rest)}")
+    args.options = rest
     args.words = argv
     return args.run(args)
 

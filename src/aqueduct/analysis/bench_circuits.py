@@ -1,7 +1,10 @@
+from dataclasses import replace
+from pathlib import Path
+
 from ..benches import OUTPUTS, tree_instance
 from ..blocks import BiasTree
 from ..netlist import bias_tree_netlist
-from .circuit import Circuit
+from .circuit import Circuit, CircuitError, read_extracted
 
 NOMINAL_VDD = 1.2
 MIRROR_LOAD_V = 0.6
@@ -17,6 +20,15 @@ def tree_circuit(tree: BiasTree, vdd: float = NOMINAL_VDD) -> Circuit:
         outputs=tuple(f"out{k}" for k in range(1, OUTPUTS + 1)),
         probe=lambda tag, output: f"v{tag}m{output[3:]}",
     )
+
+
+def extracted_circuit(circuit: Circuit, path: Path, fixed_widths: tuple[float, ...]) -> Circuit:
+    """The same bench with the extracted subcircuit of the block in place of the schematic's cells."""
+    heads = [line.split() for line in circuit.cells.splitlines()]
+    ports = [words[2:] for words in heads if words[:2] == [".subckt", circuit.name]]
+    if len(ports) != 1:
+        raise CircuitError(f"the schematic holds {len(ports)} subcircuits {circuit.name}, not one")
+    return replace(circuit, cells=read_extracted(path, circuit.name, ports[0], fixed_widths))
 
 
 def mirror_circuit(w: float, l: float, current_a: float = 1e-6, kind: str = "nfet_01v8_lvt") -> Circuit:

@@ -15,6 +15,8 @@ STEP_V = 1e-3
 # a segment under this current is a dummy and has no share
 IDLE_A = 1e-15
 XHIGH = "res_xhigh_po"
+# resistors the kit gives no mismatch, reported with a sensitivity and no share
+UNMODELLED = ("res_generic_nd",)
 # every node of a block on 1.32 V or less stays inside these
 PLAUSIBLE_V = (-0.3, 1.6)
 # ngspice 45 perturbs W and L of every BSIM4 device during .sens, prints these
@@ -108,8 +110,10 @@ def device_sigma(kit: Kit, device: Device, operating: dict) -> float:
     """The sigma of a device's own variable; NaN where the kit models none."""
     if not device.is_resistor:
         return kit.pelgrom_sigma_v(device.kind, device.w, device.l)
-    if device.kind != XHIGH:
+    if device.kind in UNMODELLED:
         return math.nan
+    if device.kind != XHIGH:
+        raise BreakdownError(f"{device.path} is a {device.kind}, which the breakdown has no mismatch model for")
     body = kit.res_body / math.sqrt(device.w * device.l)
     head = kit.res_head / math.sqrt(device.w)
     parts = operating["segment_parts"][device.path]

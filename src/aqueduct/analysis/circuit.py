@@ -1,5 +1,7 @@
+import re
 from collections.abc import Callable
 from dataclasses import dataclass
+from pathlib import Path
 
 from ..netlist import GATE_SOURCE, SEGMENT_SOURCE, KIT_PREFIX, is_capacitor, kit_kind
 
@@ -139,3 +141,95 @@ def inventory(cells: str, top: list[str]) -> list[Device]:
     if not devices:
         raise CircuitError("the circuit holds no kit device")
     return devices
+
+
+# extracted netlists
+
+FIXED_WIDTH = re.compile(r"^(res_xhigh_po)_(\d+)p(\d+)$")
+# nets the sensitivity view adds in series with every gate and segment
+VIEW_NETS = ("sg_", "sr_")
+
+
+def _wiring_capacitor(words: list[str], line: str) -> None:
+    if len(words) != 4:
+        raise CircuitError(f"a wiring capacitor takes two nets and a value in: {line}")
+    try:
+        farads = float(words[3])
+    except ValueError:
+        raise CircuitError(f"capacitance {words[3]!r} does not parse in: {line}") from None
+    if not 0.0 < farads < 1e-9:
+        raise CircuitError(f"capacitance {words[3]} is not a wiring capacitor in: {line}")
+
+
+def _kit_line(words: list[str], line: str, fixed_widths: tuple[float, ...]) -> str:
+    kind = kit_kind(line)
+    if kind is None:
+        raise CircuitError(f"not a kit device, and the extracted netlist must be flat: {line}")
+    match = FIXED_WIDTH.match(kind)
+    if match is None:
+        return line
+    # the kit's fixed-width cell holds one res_xhigh_po of its width, written
+    # out here so that the breakdown reaches the segment's head and body nets
+    width = float(f"{match[2]}.{match[3]}")
+    if width not in fixed_widths:
+        raise CircuitError(f"{KIT_PREFIX}{kind} is not one of the kit's fixed widths in: {line}")
+    if any(word.lower().startswith("w=") for word in words):
+        raise CircuitError(f"a fixed-width resistor is given a width in: {line}")
+    model = next(index for index, word in enumerate(words) if word.lower() == f"{KIT_PREFIX}{kind}")
+    words = [*words[:model], f"{KIT_PREFIX}{match[1]}", f"w={width:g}", *words[model + 1:]]
+    return " ".join(words)
+
+
+def read_extracted(path: Path, name: str, ports: list[str], fixed_widths: tuple[float, ...]) -> str:
+    """An extracted subcircuit of kit devices and wiring capacitors, as the breakdown and the Monte Carlo read it.
+
+    The kit's fixed-width res_xhigh_po cells become the base device at their
+    width. Any line other than a kit device, a capacitor or a comment fails.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise CircuitError(f"no extracted netlist at {path}")
+    text = path.read_text(errors="replace")
+
+    # one subcircuit with the schematic's ports
+    cells = _subcircuits(text)
+    if list(cells) != [name.lower()]:
+        raise CircuitError(f"{path} holds subcircuits {', '.join(cells) or 'none'}, not exactly {name}")
+    formal, body = cells[name.lower()]
+    if formal != [port.lower() for port in ports]:
+        raise CircuitError(f"{path} gives {name} the ports {' '.join(formal)}, not {' '.join(ports)}")
+    inside = False
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = True
+        elif head == ".ends":
+            inside = False
+        elif not inside and head != ".end":
+            raise CircuitError(f"line outside {name} in {path}: {line}")
+
+    # kit devices and wiring capacitors only
+    lines, names = [f".subckt {name} {' '.join(ports)}"], set()
+    for line in body:
+        words = line.split()
+        element = words[0].lower()
+        if element in names:
+            raise CircuitError(f"{words[0]} is named twice in {path}")
+        names.add(element)
+        clash = [word for word in words[1:] if word.lower().startswith(VIEW_NETS)]
+        if clash:
+            raise CircuitError(f"net {clash[0]} would clash with the sensitivity view's own nets in: {line}")
+        if element[0] == "c":
+            _wiring_capacitor(words, line)
+            lines.append(line)
+        elif element[0] == "x":
+            lines.append(_kit_line(words, line, fixed_widths))
+        else:
+            raise CircuitError(f"neither a kit device nor a capacitor in {path}: {line}")
+    if not any(kit_kind(line) for line in lines[1:]):
+        raise CircuitError(f"{path} holds no kit device")
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"

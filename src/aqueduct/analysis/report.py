@@ -5,6 +5,7 @@ import numpy as np
 
 from . import plots, stats
 from .breakdown import Breakdown
+from .circuit import Device
 from .montecarlo import MonteCarlo
 
 # the sample-by-sample check of CI: the breakdown's prediction on each
@@ -34,10 +35,42 @@ def contribution_rows(breakdown: Breakdown, parts: np.ndarray) -> list[dict]:
             "sensitivity_a_per_v": float(breakdown.sensitivity[0, index]),
             "scale": None if np.isnan(breakdown.scale[index]) else float(breakdown.scale[index]),
             "share_pct": float(parts[index]) if modelled else None,
+            "nets": list(device.nets),
             "pct_per_unit": float(per_unit[0, index]),
         })
     modelled_rows = sorted((row for row in rows if row["share_pct"] is not None), key=lambda row: -abs(row["share_pct"]))
     return modelled_rows + [row for row in rows if row["share_pct"] is None]
+
+
+def _group_key(device: Device) -> tuple:
+    if device.is_resistor:
+        return (device.path,)
+    drain, gate, source, bulk = device.nets
+    return (device.kind, device.l, gate, frozenset((drain, source)), bulk)
+
+
+def group_rows(breakdown: Breakdown, parts: np.ndarray) -> list[dict]:
+    """Transistors of one kind and length on the same nets taken together, largest first.
+
+    Each finger of a drawn device takes its own draw, so the fingers' shares
+    add in root-sum-square.
+    """
+    groups: dict[tuple, list[int]] = {}
+    for index, device in enumerate(breakdown.devices):
+        if breakdown.modelled[index]:
+            groups.setdefault(_group_key(device), []).append(index)
+    rows = []
+    for members in groups.values():
+        first = breakdown.devices[members[0]]
+        rows.append({
+            "devices": [breakdown.devices[index].path for index in members],
+            "kind": first.kind,
+            "w_um": float(sum(breakdown.devices[index].w for index in members)),
+            "l_um": first.l,
+            "nets": list(first.nets),
+            "share_pct": float(np.sqrt(sum(parts[index] ** 2 for index in members))),
+        })
+    return sorted(rows, key=lambda row: -row["share_pct"])
 
 
 def output_rows(breakdown: Breakdown, monte_carlo: MonteCarlo) -> list[dict]:
@@ -109,6 +142,7 @@ def build_report(breakdown: Breakdown, monte_carlo: MonteCarlo, run: dict) -> di
                                          for index, value in enumerate(breakdown.common_parts())}),
         "devices": contribution_rows(breakdown, relative[0]),
         "common": contribution_rows(breakdown, breakdown.common_parts()),
+        "common_groups": group_rows(breakdown, breakdown.common_parts()),
         "branch": contribution_rows(breakdown, breakdown.branch_parts()[0]),
         "not_modelled": [
             {"device": device.path, "kind": device.kind, "pct_per_unit": float(breakdown.per_unit()[0, index])}
@@ -138,6 +172,10 @@ def _guided(report: dict) -> str:
     named = f"Chunk {chunks[0]}" if len(chunks) == 1 else "Chunks " + ", ".join(str(index) for index in chunks)
     return (f"{named} held a copy at a false operating point (a node outside the rails) and ran again with the "
             "nominal operating point as node sets.")
+
+
+def _members(devices: list[str]) -> str:
+    return devices[0] if len(devices) == 1 else f"{devices[0]} and {len(devices) - 1} more"
 
 
 def markdown(report: dict) -> str:
@@ -186,6 +224,12 @@ def markdown(report: dict) -> str:
         rows = [[row["device"], row["kind"], f"{row['w_um']:g}/{row['l_um']:g}", _share(row["share_pct"])]
                 for row in shown]
         lines += _table(["device", "kind", "W/L um", "share %"], rows) + [""]
+    lines += ["### Common part by device on the same nets", "",
+              "Transistors of one kind and length on the same gate, bulk and pair of drain and source nets are "
+              "taken together, their shares in root-sum-square.", ""]
+    rows = [[_members(row["devices"]), row["kind"], f"{row['w_um']:g}/{row['l_um']:g}", " ".join(row["nets"]),
+             f"{row['share_pct']:.3f}"] for row in report["common_groups"][:SHOWN]]
+    lines += _table(["devices", "kind", "W/L um", "nets", "share %"], rows) + [""]
     lines += ["### Not modelled by the kit", "",
               "The kit gives res_generic_nd no mismatch, so these trims have a sensitivity and no share.", ""]
     rows = [[row["device"], f"{row['pct_per_unit'] / 100:.4f}"] for row in report["not_modelled"]]
