@@ -122,7 +122,8 @@ def invocation() -> list[str]:
     cpus = sorted(os.sched_getaffinity(0))
     if len(cpus) < (os.cpu_count() or 0):
         words += ["taskset", "-c", ",".join(map(str, cpus))]
-    if Path(sys.argv[0]).name == "aqueduct":
+    # the command line, whether it came through the aqueduct entry point or python -m aqueduct.cli
+    if Path(sys.argv[0]).name == "aqueduct" or Path(sys.argv[0]).parts[-2:] == ("aqueduct", "cli.py"):
         return words + [COMMAND]
     return words + ["python", "-m", "aqueduct.analysis.extraction_report"]
 
