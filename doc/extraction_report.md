@@ -5,10 +5,10 @@ The bias tree is drawn with the core on top and the mirror array in a band under
 
 ## Runs
 
-- Extracted: `signoff run signoff/bias_tree.toml` at commit fb564b2 (with uncommitted changes). The run is the CI run of the block's owner, which wrote its report at 02:19 UTC on 2026-12-26, and the commit and state were read while it ran. Report `build/signoff/bias_tree/report.json` (sha256 9c8888bf76e7).
-- Schematic: `taskset -c 3,4,5 signoff run build/extraction/extraction_schematic.toml --only spec` at commit fb564b2 (with uncommitted changes), 111 s. It started at 02:19 UTC on 2026-12-26 and ends SIGNOFF FAIL, because every binding row fails as not yet judged after extraction and no pending list names this configuration. Report `build/signoff/extraction_schematic/report.json` (sha256 e1fbd95ebae3).
+- Extracted: `signoff run signoff/bias_tree.toml --only drc,lvs,pex,spec` at commit 5ad6778 (clean), started at 02:33 UTC on 2026-12-26, 80 s. It ends SIGNOFF PARTIAL (exit 0). Checks drc, lvs, pex and spec passed. Report `build/signoff/bias_tree/report.json` (sha256 27a0039df7e7).
+- Schematic: `signoff run build/extraction/extraction_schematic.toml --only spec` at commit 5ad6778 (clean), started at 02:34 UTC on 2026-12-26, 40 s. It ends SIGNOFF FAIL (exit 1). Check spec failed. Every row that gates fails there as not yet judged after extraction. Report `build/signoff/extraction_schematic/report.json` (sha256 36b9f7bf4292).
 
-The schematic run uses a copy of `signoff/bias_tree.toml` in which the `bias_tree` cell has `layout = ""` and `lef = []`, so sign-off judges the schematic in its items ROW/schematic. Its includes and paths are those of the project.
+Both runs are made from the project's root by `aqueduct extraction-report --run`, in the order given, and recorded in `build/extraction/runs.json`. The schematic run uses a copy of `signoff/bias_tree.toml` in which the `bias_tree` cell has `layout = ""` and `lef = []`, so sign-off judges the schematic in its items ROW/schematic. Its includes and paths are those of the project.
 
 ## Specification rows
 
@@ -19,7 +19,7 @@ The schematic run uses a copy of `signoff/bias_tree.toml` in which the `bias_tre
 | line_regulation | binding | at most 5 %/V | 3.087 (met) | ss_res_low, -40 C | 2.723 (met) | ss_res_low, -40 C |
 | supply_sensitivity_1mhz | binding | at most 20 %/V | 8.826 (met) | ss_res_low, -40 C, 1.08 V | 11.59 (met) | sf, -40 C, 1.08 V |
 | startup_settle | binding | at most 20 us | 13.7 (met) | ss_res_high, -40 C, 1.08 V | 13.71 (met) | ss_res_high, -40 C, 1.08 V |
-| startup_no_zero_state | binding | at least 0.6 uA | 0.7675 (met) | ff_res_high, -40 C, 1.08 V | 0.7679 (met) | ff_res_high, -40 C, 1.08 V |
+| startup_no_zero_state | binding | at least 0.6 uA | 0.7675 (met) | ff_res_high, -40 C, 1.08 V | 0.768 (met) | ff_res_high, -40 C, 1.08 V |
 | area | binding | at most 20000 um2 | no layout |  | 18,920 (met) | the bounding box of bias_tree |
 | supply_sensitivity_10mhz | stretch | at most 20 %/V | 23.52 (missed) | sf, -40 C, 1.08 V | 48.24 (missed) | sf, -40 C, 1.08 V |
 | quiescent_current | stretch | at most 4 uA | 9.18 (missed) | ss_res_low, 85 C, 1.32 V | 9.53 (missed) | ss_res_low, 85 C, 1.32 V |
@@ -65,4 +65,4 @@ At sf, -40 C, 1.08 V, the worst point of `supply_sensitivity_1mhz` and `supply_s
 
 At 1 MHz the figure rises from 8.70 %/V on the schematic to 11.59 %/V after extraction, and reads 9.59 %/V with every wiring capacitor removed. The wiring thus adds 1.99 %/V, and the drawn devices without wiring 0.89 %/V over the schematic. Removing IREF changes it most (-1.23 %/V), and removing the output lines by -0.12, NCAS by -0.08 and the rest by -0.57 %/V. The output lines' capacitors to VSS-referenced nets change it by -0.12 %/V and those to VDD-referenced nets by +0.00 %/V. At 10 MHz the figure rises from 23.52 %/V on the schematic to 48.24 %/V after extraction, and reads 36.60 %/V with every wiring capacitor removed. The wiring thus adds 11.63 %/V, and the drawn devices without wiring 13.08 %/V over the schematic. Removing the output lines changes it most (-11.47 %/V), and removing IREF by -4.21, NCAS by -1.27 and the rest by +0.06 %/V. The output lines' capacitors to VSS-referenced nets change it by -11.66 %/V and those to VDD-referenced nets by +0.35 %/V. The rest includes 545.7 fF from VDD to VSS, which lies across the bench's supply source and carries none of the output's ripple.
 
-The study ran as `taskset -c 3,4,5 python -m aqueduct.analysis.extraction_report --study` at commit c5fbad9 (with uncommitted changes), 9 ngspice runs on one thread each.
+The study ran as `python -m aqueduct.analysis.extraction_report --run --study` at commit 5ad6778 (clean), 9 ngspice runs on one thread each.
