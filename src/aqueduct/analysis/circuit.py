@@ -56,7 +56,8 @@ class Device:
         return f"{self.path}.{name}"
 
 
-def _subcircuits(text: str) -> dict[str, tuple[list[str], list[str]]]:
+def _subcircuits(text: str, strays: list[str] | None = None) -> dict[str, tuple[list[str], list[str]]]:
+    """Each subcircuit's ports and body; lines outside every subcircuit go to `strays` when given."""
     cells: dict[str, tuple[list[str], list[str]]] = {}
     current = None
     for line in text.splitlines():
@@ -75,6 +76,8 @@ def _subcircuits(text: str) -> dict[str, tuple[list[str], list[str]]]:
             current = None
         elif current is not None:
             cells[current][1].append(line)
+        elif strays is not None and head != ".end":
+            strays.append(line)
     if current is not None:
         raise CircuitError(f"subcircuit {current} is not closed")
     return cells
@@ -192,24 +195,15 @@ def read_extracted(path: Path, name: str, ports: list[str], fixed_widths: tuple[
     text = path.read_text(errors="replace")
 
     # one subcircuit with the schematic's ports
-    cells = _subcircuits(text)
+    strays: list[str] = []
+    cells = _subcircuits(text, strays)
     if list(cells) != [name.lower()]:
         raise CircuitError(f"{path} holds subcircuits {', '.join(cells) or 'none'}, not exactly {name}")
     formal, body = cells[name.lower()]
     if formal != [port.lower() for port in ports]:
         raise CircuitError(f"{path} gives {name} the ports {' '.join(formal)}, not {' '.join(ports)}")
-    inside = False
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            inside = True
-        elif head == ".ends":
-            inside = False
-        elif not inside and head != ".end":
-            raise CircuitError(f"line outside {name} in {path}: {line}")
+    if strays:
+        raise CircuitError(f"line outside {name} in {path}: {strays[0]}")
 
     # kit devices and wiring capacitors only
     lines, names = [f".subckt {name} {' '.join(ports)}"], set()
