@@ -174,30 +174,31 @@ Every transistor of the extracted netlist keeps Magic's name, so finger ``X37`` 
 ``Vg_37`` and its delvto is read back from ``@m.xdut.x37.msky130_fd_pr__pfet_01v8_lvt``. Each finger
 takes its own draw and has its own share. The report therefore also lists the common part by device,
 with the transistors of one kind and length on the same gate, bulk and pair of drain and source nets
-taken together and their shares added in root-sum-square. The two seed-1 runs below were made before
-that table was added, so only the seed-2 reports hold it. The breakdown does not depend on the seed,
-and it came out the same in both pairs of runs. The reader fails on a missing file, a file
+taken together and their shares added in root-sum-square. The breakdown does not depend on the seed, and it came out the same
+in both pairs of runs. The reader fails on a missing file, a file
 without exactly the one subcircuit ``bias_tree`` with the schematic's ports, any line other than a kit
 device, a capacitor or a comment, a fixed width the kit does not have, a name used twice, a net that
 would clash with the sensitivity view's own nets (``sg_`` and ``sr_``), and a capacitor that is not
 between 0 and 1 nF. The breakdown fails on a resistor without a mismatch model other than
 res_generic_nd, where it used to list it as a trim that the kit does not model.
 
-The figures below come from four runs on 2026-12-26, with ``--jobs 3`` on three cores
-(``taskset -c 0,1,2``) while sign-off ran on the others. They ran on the working tree of commit
-fb564b2, with its uncommitted changes (the drawn ``bias_tree`` and this option among them). The sizing
-was ``build/bias_tree.json`` (sha256 3ee3d6bb..., kept as ``build/mc_extracted/bias_tree.json`` since
-the sizer has rewritten the original). The extracted netlist was the
-``build/extracted/bias_tree.spice`` that ``signoff extract signoff/bias_tree.toml bias_tree`` wrote in
-the same minute as the sizing, copied unchanged to ``build/mc_extracted/bias_tree.spice`` (sha256
-1b5c67fa...). It holds 317 kit device instances (fingers, dummies and capacitors included) and 677
-wiring capacitors. Each run was ``PYTHONPATH=src build/venv/bin/python -m aqueduct.cli`` with these
-arguments, from the project's root::
+The figures below come from four runs on 2026-12-26 at commit d0889ab, with nothing uncommitted, with
+``--jobs 8`` on the machine's eight cores, one after the other. The sizing was ``build/bias_tree.json``
+of ``make views`` at that commit (sha256 c6cda463...), and the extracted netlist the
+``build/extracted/bias_tree.spice`` that ``signoff extract signoff/bias_tree.toml bias_tree`` wrote from
+it (sha256 1c6a8af3...), both copied to ``build/mc_runs/`` first. The netlist holds 317 kit device
+instances (fingers, dummies and capacitors included) and 677 wiring capacitors. Each run was
+``PYTHONPATH=src build/venv/bin/python -m aqueduct.cli`` with these arguments, from the project's
+root::
 
-  mismatch --sized build/bias_tree.json --samples 200 --seed 1 --out build/mismatch200 --decide --jobs 3
-  mismatch --sized build/bias_tree.json --samples 200 --seed 1 --out build/mismatch200_extracted --decide --jobs 3 --extracted build/mc_extracted/bias_tree.spice
-  mismatch --sized build/bias_tree.json --samples 200 --seed 2 --out build/mismatch200_seed2 --decide --jobs 3
-  mismatch --sized build/bias_tree.json --samples 200 --seed 2 --out build/mismatch200_extracted_seed2 --decide --jobs 3 --extracted build/mc_extracted/bias_tree.spice
+  mismatch --sized build/mc_runs/bias_tree.json --samples 200 --seed 1 --out build/mc_runs/schematic_seed1 --decide --jobs 8
+  mismatch --sized build/mc_runs/bias_tree.json --samples 200 --seed 1 --out build/mc_runs/extracted_seed1 --decide --jobs 8 --extracted build/mc_runs/bias_tree.spice
+  mismatch --sized build/mc_runs/bias_tree.json --samples 200 --seed 2 --out build/mc_runs/schematic_seed2 --decide --jobs 8
+  mismatch --sized build/mc_runs/bias_tree.json --samples 200 --seed 2 --out build/mc_runs/extracted_seed2 --decide --jobs 8 --extracted build/mc_runs/bias_tree.spice
+
+The same four runs made earlier the same day on three cores, on the uncommitted tree before that commit,
+gave the same figures to every printed digit. ``make mismatch200-extracted`` makes the extracted run
+of seed 1.
 
 The breakdown gives every output 2.743 % on the schematic and 2.745 % after extraction. The nominal
 output current is 0.9771 uA in both.
@@ -279,16 +280,11 @@ output current is 0.9771 uA in both.
      - none
      - 102, 115, 174, 179
      - none
-   * - wall time, s
-     - 77
-     - 175
-     - 74
-     - 168
-   * - CPU time, s
-     - 151
-     - 418
-     - 165
-     - 402
+   * - wall time on eight cores, s
+     - 36
+     - 85
+     - 37
+     - 85
 
 All four runs pass ``--decide``, and in every run the 95 % interval of every output holds the
 breakdown. On the schematic the Monte Carlo reads 2 % under to 2 % over the breakdown with seed 1 and
@@ -298,14 +294,13 @@ seed 2. The mean ratio of the eight outputs is 0.999 and 0.957 on the schematic 
 after extraction. The eight outputs share most of their error, so each run gives about one estimate,
 and at 200 samples its 95 % interval spans about -9 to +11 %. The extracted runs draw for every
 finger, so their draws are not those of the schematic's run of the same seed. Because the breakdown's
-prediction on each sample's own draws follows the simulation with a slope within 0.004 of one, a ratio
+prediction on each sample's own draws follows the simulation with a slope within 0.006 of one, a ratio
 under one comes from the spread of that seed's draws and not from a missing or wrong share. Extraction
 does not change the under-reading by more than two seeds of 200 samples can resolve, which is a few
 percent. The ``branch_dev_pct`` sigma of the extracted seed 1 (1.454 %) is the only figure whose
 interval (1.324 to 1.612 %) misses its breakdown, and the same block gives 1.303 % with seed 2.
 Neither extracted run met a false operating point, where the schematic's runs met three and four. The
-extracted runs take 2.3 times the time of the schematic's, about 72 s of it in the breakdown against
-23 s. The first run replaced the output of the cc157ad run in ``build/mismatch200/``.
+extracted runs take 2.3 times the wall time of the schematic's.
 
 Extraction leaves the breakdown's common part at 2.605 % (2.604 % on the schematic) and its branch part
 at 0.865 % (0.862 %). The largest shares are the same devices in both:
