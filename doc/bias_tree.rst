@@ -354,7 +354,7 @@ outputs' pour through a met2 bar. The project's capm.10 script finds no straddle
 ``aqueduct check shields`` (``make shields``, run by CI on the built block) reads the nets from the
 labels and judges every line's run in the top cell and every ring.
 
-.. list-table:: The shield check on the block of commit c5fbad9
+.. list-table:: The shield check on the block of commit a40ffce
    :header-rows: 1
 
    * - Line or ring
@@ -378,7 +378,7 @@ output 1 of the mirror array one segment instead of two (``MirrorArray.unit_segm
 build`` then writes the netlist with one unit and draws a dummy in the other's place, so the schematic,
 the layout and the extraction agree and LVS passes. The opened leaker is planted in the device list
 from which both the core's netlist and its drawing are written (``tests/faults/open_leaker.patch``),
-since the sized object has no way to express an open drain. In the sign-off run of commit c5fbad9,
+since the sized object has no way to express an open drain. In the sign-off run of commit a40ffce,
 after extraction and with LVS matching in the fault's copy, OUT1 reads 0.384 uA at ff with resistors
 high, -40 C, 1.08 V against the window's 0.6 uA, and the opened leaker never settles at 66 of the 81
 points.

@@ -443,8 +443,8 @@ Release 2 round.
        (``doc/supply.rst``). With the drawn core extracted in its place (``aqueduct wiring`` at
        cc157ad), the worst point reads 15.52 %/V, and the bypass stage sized again adds 3.69 pF on NCAS
        and PG (``doc/bias_core.rst``, ``doc/wiring_report.md``). After extraction of the drawn
-       ``bias_tree`` (``signoff run signoff/bias_tree.toml`` on the block of commit c5fbad9) the 1 MHz
-       row holds 4.74 to 11.59 %/V over all 81 points (worst at sf, -40 C, 1.08 V, against 8.83 on the
+       ``bias_tree`` (``signoff run signoff/bias_tree.toml`` on the block of commit a40ffce) the 1 MHz
+       row holds 4.73 to 11.59 %/V over all 81 points (worst at sf, -40 C, 1.08 V, against 8.83 on the
        schematic) and start-up 9.4 to 13.7 us at every point (``doc/extraction_report.md``).
    * - L2
      - ``benches/dc.sp`` read its headroom margins through device paths
@@ -475,7 +475,7 @@ Release 2 round.
      - The half-width output is planted in the sized object (``tests/faults/half_width_output.py``
        gives output 1 one segment of two, and ``aqueduct build`` writes and draws it so), and the
        opened leaker in the device list from which both the core's netlist and its drawing are
-       written (``tests/faults/open_leaker.patch``). In the sign-off run of commit c5fbad9 each fault's
+       written (``tests/faults/open_leaker.patch``). In the sign-off run of commit a40ffce each fault's
        copy is extracted and matches its schematic uniquely, and the rows fail after extraction: OUT1
        at 0.384 uA on ``output_window`` (ff, resistors high, -40 C, 1.08 V) and no settling at 66 of 81
        points on ``startup_settle`` (``doc/bias_tree.rst``, section Planted faults).
@@ -551,16 +551,16 @@ architecture, section Layout round. L10 was found in the repair of ``bias_core``
        8.71 %/V with no wiring), while the table matches the schematic with every extracted capacitor
        within 0.1 %/V. The gap is the schematic's transistors against the drawn fingers (L11). With
        the whole block drawn and extracted, the 1 MHz row holds 11.59 %/V at worst (sf, -40 C, 1.08 V)
-       in the sign-off run of commit c5fbad9, and removing one group of wiring capacitors at a time
-       from that netlist shows IREF's wiring moving it most (10.36 %/V without it), the output lines
-       next (``doc/extraction_report.md``).
+       in the sign-off run of commit a40ffce. Removing one group of wiring capacitors at a time from
+       the same extracted netlist (``doc/extraction_report.md``, runs of commit 5ad6778) shows IREF's
+       wiring moving it most (10.36 %/V without it) and the rest of the core's next (11.02 %/V).
    * - L8
      - Side by side the core and the array take about 20,600 um2 of the 20,000 um2 area row.
      - Blocks the area row.
      - The array sits in a band under the core, which is budgeted at 13,000 um2.
      - ``bias_core`` is 79.56 by 161.72 um, 12,866 um2, at commit c548f57 (sign-off's
        ``bias_core.area_um2``). ``bias_tree`` is drawn with the array in a band under the core, 81.32 by
-       232.66 um, 18,920 um2 at commit c5fbad9 (sign-off's ``bias_tree.area_um2``, inside the 19,000 um2
+       232.66 um, 18,920 um2 at commit a40ffce (sign-off's ``bias_tree.area_um2``, inside the 19,000 um2
        budget), and the sizer's estimate is that drawing (``tests/test_bypass.py``). A VDD track runs
        on both sides of every output inside the array, and each output's extracted capacitance to
        VSS-referenced nets is 1.14 to 1.76 fF against the 8 fF budget (``doc/extraction_report.md``).
@@ -613,7 +613,7 @@ architecture, section Layout round. L10 was found in the repair of ``bias_core``
      - Open. Tried in the repair of ``bias_core`` and withdrawn: the sizer then widened the PMOS
        cascodes to 168 um and the copy's cascode to 247 um, ran 1,929 decks and drew a core of
        16,763 um2. Step 7 was taken without the repair, and every binding row holds on the extracted
-       block (sign-off run of commit c5fbad9). The gap shows most in the 10 MHz stretch row: the
+       block (sign-off run of commit a40ffce). The gap shows most in the 10 MHz stretch row: the
        extracted block with every wiring capacitor removed reads 36.60 %/V at sf, -40 C, 1.08 V against
        23.52 on the schematic (``doc/extraction_report.md``). A sizing with the drawn fingers is still
        to be made.

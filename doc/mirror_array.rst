@@ -89,6 +89,6 @@ diffusion within 15 um of the ring's sides (latch-up rule LU.2 in Magic's deck) 
 array.
 
 Sign-off of the drawn cell passes DRC, LVS, extraction and the LEF check. With the shield tracks the
-cell is 29.48 um by 69.13 um (2,038 um2, sign-off's ``mirror_array.area_um2`` at commit c5fbad9)
+cell is 29.48 um by 69.13 um (2,038 um2, sign-off's ``mirror_array.area_um2`` at commit a40ffce)
 including the ring's implant. The LEF in ``lef/`` is
 written by ``aqueduct build`` and sign-off checks that it equals the one built from source.
