@@ -194,10 +194,10 @@ def test_missing_label_fails(tmp_path, capsys):
 
 def test_label_off_its_metal_fails(tmp_path, capsys):
     block = draw_block()
-    block.label("stray", "bias_tree", "met2", "OUT9", 22.0, 2.0)
+    block.label("stray", "bias_tree", "met2", "VDD", 22.0, 2.0)
     code, lines = run(capsys, block.write(tmp_path / "block.gds"))
     assert code == 1
-    assert lines == ["label OUT9 on met2 at (22.000, 2.000) lies on no met2 shape", "shields: fail"]
+    assert lines == ["label VDD on met2 at (22.000, 2.000) lies on no met2 shape", "shields: fail"]
 
 
 def test_missing_cell_fails(tmp_path, capsys):
@@ -435,3 +435,13 @@ def test_built_block_cut_short_fails(tmp_path, capsys):
     code, lines = run(capsys, path)
     assert code == 1
     assert lines[-1] == "shields: fail"
+
+
+def test_built_block_with_an_unknown_net_fails(tmp_path, capsys):
+    def change(db, layout, top):
+        line = line_box(db, layout, top, "OUT2", "met2")
+        top.shapes(layout.find_layer(*LABEL["met2"])).insert(db.Text("OUT9", db.Trans(line.center())))
+
+    code, lines = run(capsys, damaged(tmp_path, change))
+    assert code == 1
+    assert lines == ["unknown net OUT9 labelled in bias_tree", "shields: fail"]

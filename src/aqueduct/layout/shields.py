@@ -268,14 +268,19 @@ def check(path: Path, cell_name: str) -> tuple[list[str], bool]:
     if top is None:
         raise CheckError(f"{path}: no cell {cell_name}")
 
-    nets = Nets(layout, top)
     own_labels = set()
     for metal in ("li1",) + METALS:
         for spec in (LABEL[metal], PIN[metal]):
             index = layout.find_layer(*spec)
             if index is not None:
                 own_labels |= {text.string for text in db.Texts(top.shapes(index)).each()}
-    for name in list(LINES) + sorted({ring.rail for ring in RINGS} | set(LINES.values())):
+    known = set(LINES) | {ring.rail for ring in RINGS} | set(LINES.values())
+    unknown = sorted(own_labels - known)
+    if unknown:
+        raise CheckError(f"unknown net {unknown[0]} labelled in {cell_name}")
+
+    nets = Nets(layout, top)
+    for name in list(LINES) + sorted(known - set(LINES)):
         if not nets.labelled(name):
             raise CheckError(f"no label names {name}")
         # a label inside the core or the array names the net too, but every port and line must be named on top
