@@ -1,16 +1,14 @@
 """The whole block: the core on top, the mirror array in a band under it, the lines between them shielded."""
-from dataclasses import dataclass
-
 from ..blocks import BiasTree
 from .bias_core import draw_bias_core
 from .contacts import RING, guard_ring, pour, via_on
 from .mirror_array import draw_mirror_array
-from .primitives import IMPLANT_ENCLOSE, VIA, WIRE, Drawing, LayoutError, Pin, snap
+from .primitives import IMPLANT_ENCLOSE, WIRE, Drawing, LayoutError, Pin, snap
 from .rows import via2_on
 
-RING_GAP = 0.22         # tap to tap between the outer ring and a cell's own ring, over the 0.27 rule
+RING_GAP = 0.22         # outer ring to a cell's outline, which puts their taps 0.345 um apart (rule 0.27)
 MET2_GAP = 0.24         # shield to line on met2, as in the array's channel
-MET3_GAP = 0.4         # the wide-metal spacing of a pour
+MET3_GAP = 0.4          # the wide-metal spacing of a pour
 WIDE_MET1_GAP = 0.3
 LINE = 0.4              # met3 lines, as wide as the core's pins
 ENTRY = 0.3             # met3 lines into the array, as its pins
@@ -19,16 +17,8 @@ OUTPUT_CLEAR = 0.6      # array edge to the first output's turn
 PIN_HEIGHT = 0.5
 STRAP = 1.0
 STRAP_PITCH = 10.0      # vias between a pour, its plate and the rings
-CELL_GAP = 0.05        # between the array's ring and the core's, whose implants touch
+CELL_GAP = 0.05         # between the array's ring and the core's, whose implants touch
 EDGE = snap(IMPLANT_ENCLOSE + RING + RING_GAP + IMPLANT_ENCLOSE)
-
-
-@dataclass
-class TreePlan:
-    width: float
-    height: float
-    core: tuple[float, float]
-    array: tuple[float, float]
 
 
 def pin_of(drawing: Drawing, name: str) -> Pin:
@@ -84,11 +74,9 @@ def draw_bias_tree(tree: BiasTree) -> Drawing:
                 (array_x, core_y - CELL_GAP - RING - IMPLANT_ENCLOSE, array_x + array.width, core_y + RING + IMPLANT_ENCLOSE)):
         drawing.add("psdm", *box)
 
-    channel_top = core_y
-    lines = left_channel(drawing, array, (array_x, array_y), iref_pin, ncas_pin, vss_pin, channel_top)
+    left_channel(drawing, array, (array_x, array_y), iref_pin, ncas_pin, vss_pin, core_y)
     outputs = output_channel(drawing, tree, array, (array_x, array_y))
-    supplies(drawing, vdd_pin, outputs, channel_top)
-    drawing.regions["lines"] = lines
+    supplies(drawing, vdd_pin, outputs, core_y)
     return drawing
 
 
