@@ -54,7 +54,13 @@ agreement of each output's sigma decides. Both run the copies of the block in th
 committed benchmark record `tables/benchmark.json` chose. `make benchmark` times the breakdown and
 20 samples in chunks of 1 to 20, chooses the chunk of least CPU time and writes that record again,
 with the sizer's decks and CPU seconds by stage copied from the sized record beside its times.
-`doc/mismatch.rst` describes the method and its figures.
+`aqueduct mismatch --extracted PATH` runs both on an extracted netlist of the block in place of the
+schematic's cells, and `make mismatch200-extracted` runs 200 samples on the netlist that
+`signoff extract` writes. `doc/mismatch.rst` describes the method and its figures.
+
+`make extraction-report` (`aqueduct extraction-report --run --study`) runs sign-off on the extracted block
+and on the schematic, runs the 1 MHz and 10 MHz supply decks at their worst point with each group of
+wiring capacitors taken out in turn, and writes `doc/extraction_report.md`, which names both runs.
 
 `aqueduct wiring --config signoff/bias_tree.toml --markdown FILE` extracts the drawn core as sign-off does,
 reports the wiring capacitance of IREF, NCAS, M1's gate line, M2's source, PG and PC to each rail and to
