@@ -324,23 +324,33 @@ MET2_FRINGE = 67.05
 MET2_SIDEWALL, SIDEWALL_OFFSET = 50.0, 0.3
 
 
+@pytest.mark.xdist_group("signoff_extract")
 def test_out8_to_vdd_against_plate_fringe_and_sidewall():
     """OUT8 on met2 over its VDD plate on met1, between VDD shields on met2, in the top cell's channel.
 
     The sidewall is taken as value / (spacing + offset) per um of facing edge,
     which is the form that the tech file's value and offset suggest.
     """
+    import shutil
+    import subprocess
+
     import klayout.db as klayout
 
     from aqueduct.blocks import BiasTree
     from aqueduct.layout.bias_tree import MET2_GAP
     from aqueduct.layout.primitives import LABEL, LAYERS
 
+    # the block as `make views` built it, extracted as sign-off extracts it
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    result = subprocess.run(["signoff", "extract", "signoff/bias_tree.toml", "bias_tree"], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
     paths = [ROOT / "build" / "gds" / "bias_tree.gds", ROOT / "build" / "extracted" / "bias_tree.spice",
              ROOT / "build" / "bias_tree.json"]
     for path in paths:
         if not path.is_file():
-            pytest.fail(f"{path} is missing; build and extract the block first")
+            pytest.fail(f"{path} is missing; build the block first")
 
     layout = klayout.Layout()
     layout.read(str(paths[0]))
