@@ -77,7 +77,7 @@ def test_missing_file_fails(widths, tmp_path):
     ("Cw0 IN OUT 2.1e-15", "+ w=5", "neither a kit device"),
     ("Cw0", "X0", "named twice"),
     ("X1 OUT IN", "X1 sg_0 IN", "clash"),
-    ("* mirror, extracted by Magic", "Vx IN 0 1", "outside mirror"),
+    ("* mirror: written for the tests in the form that Magic's extraction takes", "Vx IN 0 1", "outside mirror"),
 ])
 def test_garbled_mirror_fails(widths, tmp_path, old, new, words):
     path = garble(tmp_path, MIRROR, old, new)

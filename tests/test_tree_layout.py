@@ -88,3 +88,20 @@ def test_pour_fills_round_a_line_and_ties_each_island():
     assert area == pytest.approx(25.0 - 1.2 * 5.0)
     assert all(r.x1 <= 1.6 + 1e-9 or r.x0 >= 2.8 - 1e-9 for r in drawing.rects)
     assert len(ties) == 2 and {net for *_, net in ties} == {"VSS"}
+
+
+@pytest.mark.parametrize("apart, refused", [(0.3, False), (0.295, True)])
+def test_a_pin_moves_only_where_no_other_met3_lies(apart, refused):
+    from aqueduct.layout.bias_core import PIN_HEIGHT, step_pin
+    from aqueduct.layout.rows import SPINE
+
+    drawing = layout.Drawing("core")
+    drawing.add("met3", 1.0 - SPINE / 2, PIN_HEIGHT, 1.0 + SPINE / 2, 20.0, "NCAS")
+    beside = 1.8 + SPINE / 2 + apart
+    drawing.add("met3", beside, 0.0, beside + 0.4, 20.0, "s2")
+    if refused:
+        with pytest.raises(LayoutError, match="no room under the rows to move the pin of NCAS beside s2"):
+            step_pin(drawing, "NCAS", 1.0, 0.8)
+    else:
+        assert step_pin(drawing, "NCAS", 1.0, 0.8) == pytest.approx(1.8)
+        assert [rect.y0 for rect in drawing.rects if rect.net == "NCAS"][-1] == 0.0

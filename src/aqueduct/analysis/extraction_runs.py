@@ -12,6 +12,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from .extraction_reading import CELL, COMMAND, CONFIG, ReportError, load_report
+from .wiring import git_output
 
 RUNS = Path("build", "extraction", "runs.json")
 SCHEMATIC_CONFIG = Path("build", "extraction", "extraction_schematic.toml")
@@ -103,21 +104,13 @@ def write_schematic_config(config: Path, target: Path) -> None:
 
 # running sign-off
 
-def git(*words: str) -> str:
-    try:
-        result = subprocess.run(["git", *words], capture_output=True, text=True, check=False)
-    except OSError as error:
-        raise ReportError(f"git {words[0]}: {error}") from None
-    if result.returncode != 0:
-        raise ReportError(f"git {' '.join(words)} exited {result.returncode}: {result.stderr.strip()}")
-    return result.stdout
-
-
 def tree_state() -> tuple[str, bool]:
     """The commit checked out and whether anything outside build/ differs from it."""
-    commit = git("rev-parse", "--short", "HEAD").strip()
-    status = git("status", "--porcelain", "--", ".", ":(exclude)build")
-    return commit, bool(status.strip())
+    commit = git_output("rev-parse", "--short", "HEAD")
+    status = git_output("status", "--porcelain", "--", ".", ":(exclude)build")
+    if commit is None or status is None:
+        raise ReportError("git cannot tell the commit and the state of the tree")
+    return commit, bool(status)
 
 
 def stamp(path: Path) -> tuple[int, int] | None:

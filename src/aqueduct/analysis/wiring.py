@@ -304,7 +304,8 @@ def decide(figures: dict[Point, tuple[float, float]], target: float = SUPPLY_TAR
 
 # record
 
-def _git(*words: str) -> str | None:
+def git_output(*words: str) -> str | None:
+    """What a git command prints, or None when git cannot run or fails."""
     try:
         result = subprocess.run(["git", *words], capture_output=True, text=True, check=False)
     except OSError:
@@ -313,8 +314,8 @@ def _git(*words: str) -> str | None:
 
 
 def provenance(command: str) -> dict:
-    commit = _git("rev-parse", "--short", "HEAD")
-    status = _git("status", "--porcelain")
+    commit = git_output("rev-parse", "--short", "HEAD")
+    status = git_output("status", "--porcelain")
     return {
         "command": command,
         "commit": commit or "not available",

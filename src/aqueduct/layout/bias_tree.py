@@ -2,19 +2,21 @@
 from ..blocks import BiasTree
 from .bias_core import draw_bias_core
 from .contacts import RING, guard_ring, pour, via_on
-from .mirror_array import draw_mirror_array
+from .mirror_array import ENTRY, draw_mirror_array
 from .primitives import IMPLANT_ENCLOSE, WIRE, Drawing, LayoutError, Pin, snap
-from .rows import via2_on
+from .rows import MET2_ENCLOSE_VIA2, VIA2, via2_on
 
 RING_GAP = 0.22         # outer ring to a cell's outline, which puts their taps 0.345 um apart (rule 0.27)
 MET2_GAP = 0.24         # shield to line on met2, as in the array's channel
 MET3_GAP = 0.4          # the wide-metal spacing of a pour
 WIDE_MET1_GAP = 0.3
 LINE = 0.4              # met3 lines, as wide as the core's pins
-ENTRY = 0.3             # met3 lines into the array, as its pins
 OUTPUT_PITCH = 1.0
 OUTPUT_CLEAR = 0.6      # array edge to the first output's turn
 PIN_HEIGHT = 0.5
+PIN_VIA = 0.25          # height of each output's via2 up to its pin
+OUTPUT_PIN = 0.6        # an output pin's width, which with its height meets met3's least area
+PAD = snap(VIA2 / 2 + MET2_ENCLOSE_VIA2)
 STRAP = 1.0
 STRAP_PITCH = 10.0      # vias between a pour, its plate and the rings
 CELL_GAP = 0.05         # between the array's ring and the core's, whose implants touch
@@ -137,16 +139,17 @@ def output_channel(drawing: Drawing, tree: BiasTree, array: Drawing, origin: tup
         y = centre_y(moved(pin_of(array, f"OUT{k}"), array_x, array_y))
         x = snap(first + (k - 1) * OUTPUT_PITCH)
         net = f"OUT{k}"
-        rects = [(edge, y - WIRE / 2, x + WIRE, y + WIRE / 2), (x, 0.25 - 0.185, x + WIRE, y + WIRE / 2)]
+        middle = snap(x + WIRE / 2)
+        rects = [(edge, y - WIRE / 2, x + WIRE, y + WIRE / 2), (x, PIN_VIA - PAD, x + WIRE, y + WIRE / 2)]
         for rect in rects:
             drawing.add("met2", *rect, net)
-        via2_on(drawing, snap(x + WIRE / 2), 0.25, net)
-        drawing.pin(net, "met3", x + WIRE / 2 - 0.3, 0, x + WIRE / 2 + 0.3, PIN_HEIGHT)
-        drawing.label(net, "met2", snap(x + WIRE / 2), snap(y / 2))
-        lines += rects + [(x + WIRE / 2 - 0.185, 0.065, x + WIRE / 2 + 0.185, 0.435)]
+        via2_on(drawing, middle, PIN_VIA, net)
+        drawing.pin(net, "met3", middle - OUTPUT_PIN / 2, 0, middle + OUTPUT_PIN / 2, PIN_HEIGHT)
+        drawing.label(net, "met2", middle, snap(y / 2))
+        lines += rects + [(middle - PAD, PIN_VIA - PAD, middle + PAD, PIN_VIA + PAD)]
     top = snap(centre_y(moved(pin_of(array, f"OUT{tree.array.outputs}"), array_x, array_y)) + OUTPUT_PITCH / 2)
     right = snap(first + (tree.array.outputs - 1) * OUTPUT_PITCH + WIRE + MET2_GAP + 1.0)
-    box = (edge, 0.065, right, snap(top + WIRE / 2))
+    box = (edge, PIN_VIA - PAD, right, snap(top + WIRE / 2))
     pour(drawing, "met2", box, lines, MET2_GAP, "VDD")
 
     # the plate on met1, clear of the outer ring and the array's

@@ -10,8 +10,10 @@ from .primitives import (
     MET_ENCLOSE_VIA, MET_ENCLOSE_VIA_SIDE, POLY_CONTACT_TO_DIFF, POLY_ENCLOSE_CONTACT, POLY_ENDCAP, SOURCE_DRAIN,
     STACK_GAP, VIA, WIRE, Drawing, Pin, snap,
 )
-from .rows import via2_on
+from .rows import MET3_ENCLOSE_VIA2, VIA2, via2_on
 from .transistors import implants
+
+ENTRY = 0.3     # the met3 lines that bring IREF and NCAS in at the left edge
 
 @dataclass
 class Stack:
@@ -226,14 +228,15 @@ def draw_mirror_array(block: MirrorArray) -> Drawing:
     for y in shields:
         inner.add("met2", shield_left, y - WIRE / 2, edge, y + WIRE / 2, "VDD")
         via2_on(inner, bar_x, y, "VDD")
-    inner.add("met3", bar_x - 0.165, shields[0] - 0.165, bar_x + 0.165, shields[-1] + 0.165, "VDD")
+    pad = VIA2 / 2 + MET3_ENCLOSE_VIA2
+    inner.add("met3", bar_x - pad, shields[0] - pad, bar_x + pad, shields[-1] + pad, "VDD")
 
     # IREF and NCAS enter from the left on met3, over the ring and the NCAS spine
     entries = {"IREF": (spine_vg, track_y["R"]), "NCAS": (spine_ncas, snap(channel_y0 + channel / 2))}
     for net, (x, y) in entries.items():
         centre = snap(x + VIA / 2)
         via2_on(inner, centre, y, net)
-        inner.add("met3", -ring_offset(space), y - 0.15, centre, y + 0.15, net)
+        inner.add("met3", -ring_offset(space), y - ENTRY / 2, centre, y + ENTRY / 2, net)
 
     # implants over every device
     inner.add("nsdm", column_x(0) - IMPLANT_ENCLOSE, -IMPLANT_ENCLOSE, column_x(columns - 1) + seg.w + IMPLANT_ENCLOSE, inner_height + IMPLANT_ENCLOSE)
@@ -258,7 +261,7 @@ def draw_mirror_array(block: MirrorArray) -> Drawing:
         y = track_y[label] + offset
         drawing.pin(net_of(label), "met2", drawing.width - 0.5, y - WIRE / 2, drawing.width, y + WIRE / 2)
     for net, (_, y) in entries.items():
-        drawing.pin(net, "met3", 0, y + offset - 0.15, 0.5, y + offset + 0.15)
+        drawing.pin(net, "met3", 0, y + offset - ENTRY / 2, 0.5, y + offset + ENTRY / 2)
     return drawing
 
 
