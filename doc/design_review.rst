@@ -251,7 +251,8 @@ Findings
        (ss and ff, each with resistors and capacitors high and low), and ``aqueduct crossings`` runs
        the dc bench at both resistor corners against every process outside CI
        (``doc/crossings.rst``). ``benches/drift.sp`` under sign-off at the nine corners gives 19.7 to
-       21.7 % against the stretch row's 40 % (``doc/supply.rst``).
+       21.7 % against the stretch row's 40 % with the simulator's resistor TC; with the card's TC it is
+       missed at ss with resistors high (``doc/supply.rst``).
 
 Second round
 ------------

@@ -175,7 +175,8 @@ every failing row pending, and from ``aqueduct wiring`` on the core drawn from i
      - 9.4 to 13.7 us, limit 20
      - sign-off, 81 points
    * - drift (stretch row)
-     - 21.9 % at worst, limit 40
+     - 21.9 % at worst with the simulator's resistor TC, which drops the res_xhigh_po body TC; with
+       the model card's TC the row is missed at ss with resistors high; limit 40
      - sign-off, nine corners at 1.2 V
    * - estimated area
      - 19,133 um2, limit 20,000
